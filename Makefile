@@ -1,0 +1,101 @@
+# ==============================================================================
+#  Makefile  --  IKAL netlists, benches, recorded runs and checks
+# ==============================================================================
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+CONFIG   := signoff/ikal.toml
+
+CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCHES  := tone sp noise startup power trim bias_loop
+
+.PHONY: netlists typical check test signoff pending trim-table runs clean
+.DELETE_ON_ERROR:
+
+# ------------------------------------------------------------------------------
+#  Netlists
+# ------------------------------------------------------------------------------
+# xschem exits 0 on some failures, so the netlist is removed first and its
+# .subckt line is checked afterwards.
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
+#  Main job: every bench at typical
+# ------------------------------------------------------------------------------
+
+typical: netlists
+	@mkdir -p build
+	@rm -f build/typical.log
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt 2>&1 | tee -a build/typical.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
+	$(PYTHON) tools/results.py $(BENCHES) --out build/typical_table.md
+
+# ------------------------------------------------------------------------------
+#  Checks
+# ------------------------------------------------------------------------------
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists build/trim_table.csv
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+#  Generated data and recorded runs
+# ------------------------------------------------------------------------------
+
+# The typical header and start-up file match what the sign-off command uses
+# for its own runs: the kit's sections, seed 1 and the [spice] options.
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+build/trim/.spiceinit:
+	@mkdir -p build/trim
+	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; echo "set norefvalue"; echo "set numdgt=10"; \
+	  for osdi in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$osdi"; done; } > $@
+
+build/trim/header_tt.spice:
+	@mkdir -p build/trim
+	{ echo ".lib $(MODELS)/cornerMOSlv.lib mos_tt"; echo ".lib $(MODELS)/cornerMOShv.lib mos_tt"; \
+	  echo ".lib $(MODELS)/cornerRES.lib res_typ"; echo ".lib $(MODELS)/cornerCAP.lib cap_typ"; \
+	  echo ".lib $(MODELS)/cornerHBT.lib hbt_typ"; echo ".lib $(MODELS)/cornerDIO.lib dio_tt"; \
+	  echo ".option seed=1 reltol=1e-4 method=gear gminfactor=3"; echo ".temp 27"; \
+	  echo ".param vdd=1.5"; echo ".param vdig=1.2"; } > $@
+
+build/trim/cells.spice: $(NETLISTS)
+	@mkdir -p build/trim
+	cat $^ > $@
+
+build/trim_table.csv: build/trim/.spiceinit build/trim/header_tt.spice build/trim/cells.spice benches/trim_fixture.inc \
+                      benches/fixture_ac.inc spice/ikal_lna.spice spice/ikal_core.spice python/ikal/trimtable.py
+	SPICE_USERINIT_DIR=$(CURDIR)/build/trim PYTHONPATH=python $(PYTHON) -m ikal.trimtable \
+	  --fixture benches/trim_fixture.inc --header build/trim/header_tt.spice \
+	  --netlist build/trim/cells.spice --out $@ --work build/trim/run
+
+trim-table: build/trim_table.csv
+	cp build/trim_table.csv data/trim_table.csv
+
+runs: netlists build/trim_table.csv
+	$(PYTHON) tools/runs.py --out doc/runs
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+ikal_bias start-up from a 50 us supply ramp
+* ==============================================================================
+*  bias_startup.sp  --  bias core start-up into the stage reference diodes
+* ==============================================================================
+.param vdd=1.5 vdig=1.2 code=0
+.param tramp=50u
+
+.include ../build/xschem/ikal_bias.spice
+.include ../build/xschem/ikal_dac.spice
+
+* supply ramp from 0 V
+vcc vcc 0 pwl(0 0 {tramp} {vdd})
+vbiassup vcc vccbias 0
+
+* trim code through 1 kohm with 100 ps edges, rising as the supply ramp ends
+vtrim0 trimsrc0 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdig*(floor(code/1) - 2*floor(code/2))})
+vtrim1 trimsrc1 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdig*(floor(code/2) - 2*floor(code/4))})
+vtrim2 trimsrc2 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdig*(floor(code/4) - 2*floor(code/8))})
+vtrim3 trimsrc3 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdig*(floor(code/8) - 2*floor(code/16))})
+rtrim0 trimsrc0 trim0 1k
+rtrim1 trimsrc1 trim1 1k
+rtrim2 trimsrc2 trim2 1k
+rtrim3 trimsrc3 trim3 1k
+
+* cells
+xbias vccbias 0 pbias iref1 iref2 iref3 ikal_bias
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 itrim2 itrim3 ikal_dac
+
+* output ammeters
+viref1 iref1 ref1 0
+viref2 iref2 ref2 0
+viref3 iref3 ref3 0
+vitrim2 itrim2 ref2 0
+vitrim3 itrim3 ref3 0
+
+* stage reference diodes as drawn in ikal_stage1 to ikal_stage3
+xqr1 ref1 ref1 0 0 npn13G2 Nx=1
+xcd1 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+xcd2 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+xcd3 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+xcd4 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
+xrer2 er2 0 0 rppd w=2e-6 l=0.764e-6 m=1 b=0
+xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
+xrer3 er3 0 0 rppd w=4e-6 l=1.0e-6 m=1 b=0
+
+.options method=gear reltol=1e-4
+.tran 0.1u 400u 0 0.2u
+
+* figures
+.meas tran iref1_early find i(viref1) at={tramp+10u}
+.meas tran iref1_late find i(viref1) at={tramp+300u}
+.meas tran iref1_max max i(viref1) from=300u to=400u
+.meas tran iref1_min min i(viref1) from=300u to=400u
+.meas tran iref2_late find i(viref2) at={tramp+300u}
+.meas tran iref3_late find i(viref3) at={tramp+300u}
+.meas tran itrim2_late find i(vitrim2) at={tramp+300u}
+.meas tran itrim3_late find i(vitrim3) at={tramp+300u}
+.meas tran bias_late find i(vbiassup) at={tramp+300u}
+.meas tran startup_iref1_ua param='1e6*iref1_early'
+.meas tran settle_pct param='100*abs(iref1_early - iref1_late)/iref1_late'
+.meas tran ripple_pct param='100*(iref1_max - iref1_min)/iref1_late'
+.meas tran iref1_ua param='1e6*iref1_late'
+.meas tran iref2_ua param='1e6*iref2_late'
+.meas tran iref3_ua param='1e6*iref3_late'
+.meas tran itrim2_ua param='1e6*itrim2_late'
+.meas tran itrim3_ua param='1e6*itrim3_late'
+.meas tran core_ua param='1e6*(bias_late - iref1_late - iref2_late - iref3_late)'
+.end

@@ -1,0 +1,14 @@
+* ==============================================================================
+*  power.sp  --  supply power from a settled transient
+* ==============================================================================
+.param vdd=1.5 vdig=1.2 code=15
+.param tramp=1u
+.include fixture_tran.inc
+
+vin rfin 0 0
+rload rfout 0 50
+
+.tran 10n 20u 0 50n
+.meas tran icc_avg avg par('-i(vcc)') from=15u to=20u
+.meas tran power_mw param='1e3*vdd*icc_avg'
+.end

@@ -1,0 +1,52 @@
+* ==============================================================================
+*  sp.sp  --  S-parameters 0.1 to 40 GHz with bias guard
+* ==============================================================================
+.param vdd=1.5 vdig=1.2 code=8
+.include fixture_ac.inc
+.include guard.inc
+
+vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+* ngspice 45 falls back to a transient operating point whenever Newton, gmin
+* and source stepping fail, and no setting turns that off. At 125 C the
+* self-heating HBTs make the direct operating point fail for some codes, so
+* the fallback is set to a real power-up: supplies ramped over 10 us and the
+* circuit run to 30 us, long after the bias core has started.
+optran 1 1 1 10n 30u 10u
+op
+let icc = -i(vcc)
+let code = v(codeprobe)
+let icc_ma = icc*1e3
+echo icc_ma = $&icc_ma
+let low = icc lt (4.0e-3 + 0.10e-3*code)
+let high = icc gt (16.0e-3 + 0.30e-3*code)
+let s21_floor = 10 - 0.5*(8 - code)*(code lt 8)
+set bias_low = $&low
+set bias_high = $&high
+set s21_floor = $&s21_floor
+sp lin 400 0.1e9 40e9
+let s21db = db(S_2_1)
+meas sp s21_6g5_db find s21db at=6.5e9
+
+* A dead or half-biased core is passive, so K and B1 would pass on it. The
+* S-parameters are written only inside the guard window, so a run outside it
+* prints no stability or match figure.
+if $bias_low
+  echo guard: supply current below its window
+else
+  if $bias_high
+    echo guard: supply current above its window
+  else
+    if s21_6g5_db lt $s21_floor
+      echo guard: gain at 6.5 GHz below its floor
+    else
+      set wr_singlescale
+      set wr_vecnames
+      wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+    end
+  end
+end
+.endc
+.end

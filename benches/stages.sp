@@ -1,0 +1,35 @@
+* ==============================================================================
+*  stages.sp  --  gain of each stage at 3.1, 6.5 and 9 GHz
+* ==============================================================================
+.param vdd=1.5 vdig=1.2 code=8
+.include fixture_ac.inc
+
+vs vsrc 0 dc 0 ac 1
+rs vsrc rfin 50
+rload rfout 0 50
+
+.control
+* ngspice 45 falls back to a transient operating point whenever Newton, gmin
+* and source stepping fail, and no setting turns that off. At 125 C the
+* self-heating HBTs make the direct operating point fail for some codes, so
+* the fallback is set to a real power-up: supplies ramped over 10 us and the
+* circuit run to 30 us, long after the bias core has started.
+optran 1 1 1 10n 30u 10u
+op
+ac lin 60 3.1e9 9e9
+
+* stage 1 from the source's available voltage, stages 2 and 3 node to node
+let stage1 = vdb(xdut.xcore.c1) + 6.0206
+let stage2 = vdb(xdut.xcore.c2) - vdb(xdut.xcore.c1)
+let stage3 = vdb(rfout) - vdb(xdut.xcore.c2)
+meas ac stage1_3g1_db find stage1 at=3.1e9
+meas ac stage1_6g5_db find stage1 at=6.5e9
+meas ac stage1_9g_db find stage1 at=9e9
+meas ac stage2_3g1_db find stage2 at=3.1e9
+meas ac stage2_6g5_db find stage2 at=6.5e9
+meas ac stage2_9g_db find stage2 at=9e9
+meas ac stage3_3g1_db find stage3 at=3.1e9
+meas ac stage3_6g5_db find stage3 at=6.5e9
+meas ac stage3_9g_db find stage3 at=9e9
+.endc
+.end

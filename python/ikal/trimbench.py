@@ -1,0 +1,217 @@
+# ==============================================================================
+#  trimbench.py  --  gain trim at 27 C, then gain at the corner
+# ==============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ikal import rf, trim
+from ikal.session import NgspiceError, Session
+
+TRIM_TEMP   = 27.0
+TRIM_VDD    = 1.5
+TRIM_VDIG   = 1.2
+SWEEP       = "sp lin 241 0.1e9 12.1e9"
+BAND        = (3.1e9, 9.0e9)
+TRIM_POINT  = 6.5e9
+GAIN_POINTS = (
+    ("gain_6g5_db", 6.5e9),
+    ("gain_3g1_db", 3.1e9),
+    ("gain_9g_db",  9.0e9),
+)
+SUPPLY      = "vcc"
+DECK        = "trimbench.sp"
+LOG         = "run.log"
+
+# A sweep point counts as one of the named frequencies within this fraction,
+# which covers the rounding of the linear sweep steps.
+GRID_RTOL = 1e-9
+
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+               "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDIG")
+
+
+class BenchError(RuntimeError):
+    """A bench input or result that stops the run."""
+
+
+class _Parser(argparse.ArgumentParser):
+    # Usage errors are kept to one line on stderr, as for run errors.
+    def error(self, message):
+        self.exit(2, f"ikal.trimbench: {message}\n")
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+def existing(path, label):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{label} {path} is not a file")
+    return path.resolve()
+
+
+def compose_deck(title, header, netlist, fixture):
+    """Deck text: corner header, cell netlist, mid code and the fixture."""
+    if "\n" in title:
+        raise ValueError("the title must be one line")
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".param code={trim.MID_CODE}",
+        f".include {fixture}",
+        ".end",
+        "",
+    ])
+
+
+# ------------------------------------------------------------------------------
+#  Measurements
+# ------------------------------------------------------------------------------
+
+# ngspice falls back to a transient operating point when Newton, gmin and
+# source stepping fail, and it cannot be turned off. At 125 C the self-heating
+# HBTs make the direct point fail for some codes, so the fallback is a real
+# power-up: supplies ramped over 10 us, run to 30 us. It must follow reset.
+OPTRAN = "optran 1 1 1 10n 30u 10u"
+
+
+def set_point(session, temperature, vdd, vdig, code):
+    session.set_temperature(temperature)
+    session.alter_parameter("vdd", vdd)
+    session.alter_parameter("vdig", vdig)
+    session.alter_parameter("code", code)
+    session.reset()
+    session.command(OPTRAN)
+
+
+def supply_current_ma(session, low, high, where):
+    """Supply current from an operating point, checked against its window."""
+    session.run("op")
+    branch = session.vector(f"{SUPPLY}#branch", real=True)
+    if branch.size != 1:
+        raise BenchError(f"{where}: {SUPPLY}#branch has {branch.size} values, expected 1")
+
+    # The branch current flows into the positive terminal, so a supply that
+    # delivers current reads negative.
+    current = -1e3 * float(branch[0])
+    if not low <= current <= high:
+        raise BenchError(f"{where}: supply current {current:.3f} mA is outside "
+                         f"{low:g} to {high:g} mA")
+    return current
+
+
+def gain_curve(session, where):
+    """Frequency and |S21| in dB from one sweep."""
+    session.run(SWEEP)
+    frequency = session.vector("frequency", real=True)
+    s21 = session.vector("S_2_1")
+    if s21.shape != frequency.shape:
+        raise BenchError(f"{where}: S_2_1 and frequency differ in length")
+
+    for point in (TRIM_POINT, *BAND):
+        if np.min(np.abs(frequency - point)) > GRID_RTOL * point:
+            raise BenchError(f"{where}: the sweep has no point at {point / 1e9:g} GHz")
+    return frequency, rf.db20(s21)
+
+
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
+
+def window(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not finite")
+    return value
+
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if len(missing) == 1:
+        raise BenchError(f"environment variable {missing[0]} is not set")
+    if missing:
+        raise BenchError(f"environment variables {', '.join(missing)} are not set")
+    values = {}
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
+        try:
+            values[name] = trim.reading(os.environ[name], name)
+        except trim.TrimError as error:
+            raise BenchError(str(error)) from None
+    return values
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def bench(args):
+    values = environment()
+    header = existing(os.environ["SIGNOFF_HEADER"], "SIGNOFF_HEADER")
+    netlist = existing(os.environ["SIGNOFF_NETLIST"], "SIGNOFF_NETLIST")
+    fixture = existing(args.fixture, "fixture")
+    table = trim.load_table(args.table)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    title = f"IKAL trim bench, corner {corner or 'unnamed'}" + (f", mismatch seed {seed}" if seed else "")
+
+    session = Session()
+    try:
+        session.load(folder / DECK, compose_deck(title, header, netlist, fixture))
+
+        # trim point
+        set_point(session, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, trim.MID_CODE)
+        supply_current_ma(session, args.icc_min_ma, args.icc_max_ma, "trim point")
+        frequency, gain = gain_curve(session, "trim point")
+        untrimmed = rf.value_at(frequency, gain, TRIM_POINT)
+        code, _ = trim.choose_code(table, untrimmed)
+        figure("untrimmed_db", untrimmed)
+        print(f"code = {code}", flush=True)
+
+        # corner
+        set_point(session, values["SIGNOFF_TEMP"], values["SIGNOFF_VDD"], values["SIGNOFF_VDIG"], code)
+        supply_current_ma(session, args.icc_min_ma, args.icc_max_ma, "corner")
+        frequency, gain = gain_curve(session, "corner")
+        figures = [(name, rf.value_at(frequency, gain, point)) for name, point in GAIN_POINTS]
+        least, least_at = rf.worst_min(frequency, gain, *BAND)
+        figures += [("gain_min_db", least), ("gain_min_at_ghz", least_at / 1e9)]
+        for name, value in figures:
+            figure(name, value)
+    finally:
+        session.write_log(folder / LOG)
+
+
+def main(argv=None):
+    parser = _Parser(prog="python3 -m ikal.trimbench",
+                     description="Gain trim at 27 C and 1.5 V, then gain at the sign-off corner.")
+    parser.add_argument("--fixture", required=True, help="fixture netlist around ikal_lna")
+    parser.add_argument("--table", required=True, help="code,gain_db CSV file")
+    parser.add_argument("--icc-min-ma", type=window, required=True, help="least supply current, mA")
+    parser.add_argument("--icc-max-ma", type=window, required=True, help="greatest supply current, mA")
+    args = parser.parse_args(argv)
+    if args.icc_min_ma >= args.icc_max_ma:
+        parser.error(f"--icc-min-ma {args.icc_min_ma:g} is not below --icc-max-ma {args.icc_max_ma:g}")
+
+    try:
+        bench(args)
+    except (BenchError, NgspiceError, trim.TrimError, rf.RfError, OSError, ValueError) as error:
+        print(f"ikal.trimbench: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"ikal.trimbench: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+* ==============================================================================
+*  ikal_lna.spice  --  IKAL hard macro
+* ==============================================================================
+* The pad and the mixer load are bench fixtures and stay out of this cell.
+
+.include ikal_coil.spice
+.include ikal_core.spice
+
+.subckt ikal_lna rfin rfout vcc gnd trim0 trim1 trim2 trim3
+xcore vcc gnd rfin lad vb1 b1 ref2 ref3 rfout ikal_core
+
+* ladder coils
+xl1 lad vb1 ikal_coil l=2.88n
+xl2 lad b1 ikal_coil l=0.853n
+
+* bias and trim
+xbias vcc gnd pbias vb1 ref2 ref3 ikal_bias
+xdac vcc gnd pbias trim0 trim1 trim2 trim3 ref2 ref3 ikal_dac
+.ends ikal_lna

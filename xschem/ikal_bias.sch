@@ -1,0 +1,226 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==============================================================
+ ikal_bias.sch
+ PTAT delta-VBE bias core with start-up
+==============================================================} -400 -900 0 0 0.3 0.3 {}
+T {MOS junction areas and perimeters come from w and ng
+(kit subcircuits with as=0 and pre_layout=1).} -400 -620 0 0 0.2 0.2 {}
+T {Unit PMOS finger: w 8 um, l 1.5 um, 2.5 uA at tt.
+Every PMOS on pbias is ng of these, so a ratio is set by ng and w together.} -400 -560 0 0 0.2 0.2 {}
+T {Core mirror and gain device} 0 -560 0 0 0.25 0.25 {}
+T {MA, MB 6 fingers: 15 uA into each side of the pair
+MD 24 fingers: sets pbias, 60 uA from MN
+MN: gate on the high-impedance collector node} 0 -520 0 0 0.2 0.2 {}
+T {Delta-VBE pair} 0 -220 0 0 0.25 0.25 {}
+T {QN1..QN16 against QU1..QU2: N = 8, every device one Nx=1 instance
+RPTAT carries VT ln(N), 54 mV at 27 C} 0 -180 0 0 0.2 0.2 {}
+T {Compensation} 1150 -220 0 0 0.25 0.25 {}
+T {RZ 6.0 kohm with CC 8.4 pF: dominant pole on collector,
+zero at 3.1 MHz against the pole of pbias} 1150 -180 0 0 0.2 0.2 {}
+T {Start-up} 0 360 0 0 0.25 0.25 {}
+T {MSENSE mirrors the core into sense against MSINK (about 1 uA).
+While sense is low, kick is high and MKICK pulls pbias down. Once the core runs,
+sense sits at vcc, MKICK is off and only the MSINK current flows.} 0 400 0 0 0.2 0.2 {}
+T {Reference outputs} 0 800 0 0 0.25 0.25 {}
+T {iref1 134, iref2 65, iref3 106 unit fingers: 335, 162 and 265 uA at tt} 0 840 0 0 0.2 0.2 {}
+T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
+C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -360 -680 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -360 -660 0 0 {name=p3 lab=pbias}
+C {opin.sym} -260 -700 0 0 {name=p4 lab=iref1}
+C {opin.sym} -260 -680 0 0 {name=p5 lab=iref2}
+C {opin.sym} -260 -660 0 0 {name=p6 lab=iref3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -350 0 0 {name=MA l=1.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -320 0 1 {name=l1 lab=base}
+C {lab_pin.sym} -20 -350 0 0 {name=l2 lab=pbias}
+C {lab_pin.sym} 20 -380 0 1 {name=l3 lab=vcc}
+C {lab_pin.sym} 20 -350 0 1 {name=l4 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -350 0 0 {name=MB l=1.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -320 0 1 {name=l5 lab=collector}
+C {lab_pin.sym} 180 -350 0 0 {name=l6 lab=pbias}
+C {lab_pin.sym} 220 -380 0 1 {name=l7 lab=vcc}
+C {lab_pin.sym} 220 -350 0 1 {name=l8 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -350 0 0 {name=MD l=1.5u w=192u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -320 0 1 {name=l9 lab=pbias}
+C {lab_pin.sym} 380 -350 0 0 {name=l10 lab=pbias}
+C {lab_pin.sym} 420 -380 0 1 {name=l11 lab=vcc}
+C {lab_pin.sym} 420 -350 0 1 {name=l12 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -350 0 0 {name=MN l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -380 0 1 {name=l13 lab=pbias}
+C {lab_pin.sym} 580 -350 0 0 {name=l14 lab=collector}
+C {lab_pin.sym} 620 -320 0 1 {name=l15 lab=gnd}
+C {lab_pin.sym} 620 -350 0 1 {name=l16 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 40 -30 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 60 -60 0 1 {name=l17 lab=base}
+C {lab_pin.sym} 20 -30 0 0 {name=l18 lab=base}
+C {lab_pin.sym} 60 0 0 1 {name=l19 lab=emitter}
+C {lab_pin.sym} 60 -30 0 1 {name=l20 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 170 -30 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 190 -60 0 1 {name=l21 lab=base}
+C {lab_pin.sym} 150 -30 0 0 {name=l22 lab=base}
+C {lab_pin.sym} 190 0 0 1 {name=l23 lab=emitter}
+C {lab_pin.sym} 190 -30 0 1 {name=l24 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 300 -30 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 -60 0 1 {name=l25 lab=base}
+C {lab_pin.sym} 280 -30 0 0 {name=l26 lab=base}
+C {lab_pin.sym} 320 0 0 1 {name=l27 lab=emitter}
+C {lab_pin.sym} 320 -30 0 1 {name=l28 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 430 -30 0 0 {name=QN4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 450 -60 0 1 {name=l29 lab=base}
+C {lab_pin.sym} 410 -30 0 0 {name=l30 lab=base}
+C {lab_pin.sym} 450 0 0 1 {name=l31 lab=emitter}
+C {lab_pin.sym} 450 -30 0 1 {name=l32 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 560 -30 0 0 {name=QN5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 580 -60 0 1 {name=l33 lab=base}
+C {lab_pin.sym} 540 -30 0 0 {name=l34 lab=base}
+C {lab_pin.sym} 580 0 0 1 {name=l35 lab=emitter}
+C {lab_pin.sym} 580 -30 0 1 {name=l36 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 690 -30 0 0 {name=QN6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 710 -60 0 1 {name=l37 lab=base}
+C {lab_pin.sym} 670 -30 0 0 {name=l38 lab=base}
+C {lab_pin.sym} 710 0 0 1 {name=l39 lab=emitter}
+C {lab_pin.sym} 710 -30 0 1 {name=l40 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 820 -30 0 0 {name=QN7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 840 -60 0 1 {name=l41 lab=base}
+C {lab_pin.sym} 800 -30 0 0 {name=l42 lab=base}
+C {lab_pin.sym} 840 0 0 1 {name=l43 lab=emitter}
+C {lab_pin.sym} 840 -30 0 1 {name=l44 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 950 -30 0 0 {name=QN8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 970 -60 0 1 {name=l45 lab=base}
+C {lab_pin.sym} 930 -30 0 0 {name=l46 lab=base}
+C {lab_pin.sym} 970 0 0 1 {name=l47 lab=emitter}
+C {lab_pin.sym} 970 -30 0 1 {name=l48 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 40 100 0 0 {name=QN9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 60 70 0 1 {name=l49 lab=base}
+C {lab_pin.sym} 20 100 0 0 {name=l50 lab=base}
+C {lab_pin.sym} 60 130 0 1 {name=l51 lab=emitter}
+C {lab_pin.sym} 60 100 0 1 {name=l52 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 170 100 0 0 {name=QN10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 190 70 0 1 {name=l53 lab=base}
+C {lab_pin.sym} 150 100 0 0 {name=l54 lab=base}
+C {lab_pin.sym} 190 130 0 1 {name=l55 lab=emitter}
+C {lab_pin.sym} 190 100 0 1 {name=l56 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 300 100 0 0 {name=QN11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 70 0 1 {name=l57 lab=base}
+C {lab_pin.sym} 280 100 0 0 {name=l58 lab=base}
+C {lab_pin.sym} 320 130 0 1 {name=l59 lab=emitter}
+C {lab_pin.sym} 320 100 0 1 {name=l60 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 430 100 0 0 {name=QN12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 450 70 0 1 {name=l61 lab=base}
+C {lab_pin.sym} 410 100 0 0 {name=l62 lab=base}
+C {lab_pin.sym} 450 130 0 1 {name=l63 lab=emitter}
+C {lab_pin.sym} 450 100 0 1 {name=l64 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 560 100 0 0 {name=QN13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 580 70 0 1 {name=l65 lab=base}
+C {lab_pin.sym} 540 100 0 0 {name=l66 lab=base}
+C {lab_pin.sym} 580 130 0 1 {name=l67 lab=emitter}
+C {lab_pin.sym} 580 100 0 1 {name=l68 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 690 100 0 0 {name=QN14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 710 70 0 1 {name=l69 lab=base}
+C {lab_pin.sym} 670 100 0 0 {name=l70 lab=base}
+C {lab_pin.sym} 710 130 0 1 {name=l71 lab=emitter}
+C {lab_pin.sym} 710 100 0 1 {name=l72 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 820 100 0 0 {name=QN15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 840 70 0 1 {name=l73 lab=base}
+C {lab_pin.sym} 800 100 0 0 {name=l74 lab=base}
+C {lab_pin.sym} 840 130 0 1 {name=l75 lab=emitter}
+C {lab_pin.sym} 840 100 0 1 {name=l76 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 950 100 0 0 {name=QN16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 970 70 0 1 {name=l77 lab=base}
+C {lab_pin.sym} 930 100 0 0 {name=l78 lab=base}
+C {lab_pin.sym} 970 130 0 1 {name=l79 lab=emitter}
+C {lab_pin.sym} 970 100 0 1 {name=l80 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 40 230 0 0 {name=QU1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 60 200 0 1 {name=l81 lab=collector}
+C {lab_pin.sym} 20 230 0 0 {name=l82 lab=base}
+C {lab_pin.sym} 60 260 0 1 {name=l83 lab=gnd}
+C {lab_pin.sym} 60 230 0 1 {name=l84 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 170 230 0 0 {name=QU2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 190 200 0 1 {name=l85 lab=collector}
+C {lab_pin.sym} 150 230 0 0 {name=l86 lab=base}
+C {lab_pin.sym} 190 260 0 1 {name=l87 lab=gnd}
+C {lab_pin.sym} 190 230 0 1 {name=l88 lab=gnd}
+C {sg13g2_pr/rppd.sym} 440 230 0 0 {name=RPTAT w=2e-6 l=28.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 200 0 1 {name=l89 lab=emitter}
+C {lab_pin.sym} 440 260 0 1 {name=l90 lab=gnd}
+C {sg13g2_pr/rppd.sym} 1200 -30 0 0 {name=RZ w=1e-6 l=23e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -60 0 1 {name=l91 lab=collector}
+C {lab_pin.sym} 1200 0 0 1 {name=l92 lab=zero}
+C {sg13g2_pr/cap_cmim.sym} 1350 -30 0 0 {name=CC1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1350 -60 0 1 {name=l93 lab=zero}
+C {lab_pin.sym} 1350 0 0 1 {name=l94 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 530 0 0 {name=MSENSE l=1.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 560 0 1 {name=l95 lab=sense}
+C {lab_pin.sym} -20 530 0 0 {name=l96 lab=pbias}
+C {lab_pin.sym} 20 500 0 1 {name=l97 lab=vcc}
+C {lab_pin.sym} 20 530 0 1 {name=l98 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 530 0 0 {name=MSINK l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 500 0 1 {name=l99 lab=sense}
+C {lab_pin.sym} 180 530 0 0 {name=l100 lab=vcc}
+C {lab_pin.sym} 220 560 0 1 {name=l101 lab=gnd}
+C {lab_pin.sym} 220 530 0 1 {name=l102 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 530 0 0 {name=MKP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 560 0 1 {name=l103 lab=kick}
+C {lab_pin.sym} 380 530 0 0 {name=l104 lab=sense}
+C {lab_pin.sym} 420 500 0 1 {name=l105 lab=vcc}
+C {lab_pin.sym} 420 530 0 1 {name=l106 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 660 0 0 {name=MKN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l107 lab=kick}
+C {lab_pin.sym} 380 660 0 0 {name=l108 lab=sense}
+C {lab_pin.sym} 420 690 0 1 {name=l109 lab=gnd}
+C {lab_pin.sym} 420 660 0 1 {name=l110 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 530 0 0 {name=MKICK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 500 0 1 {name=l111 lab=pbias}
+C {lab_pin.sym} 580 530 0 0 {name=l112 lab=kick}
+C {lab_pin.sym} 620 560 0 1 {name=l113 lab=gnd}
+C {lab_pin.sym} 620 530 0 1 {name=l114 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 930 0 0 {name=MREF1 l=1.5u w=1072u ng=134 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 960 0 1 {name=l115 lab=iref1}
+C {lab_pin.sym} -20 930 0 0 {name=l116 lab=pbias}
+C {lab_pin.sym} 20 900 0 1 {name=l117 lab=vcc}
+C {lab_pin.sym} 20 930 0 1 {name=l118 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 930 0 0 {name=MREF2 l=1.5u w=520u ng=65 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 960 0 1 {name=l119 lab=iref2}
+C {lab_pin.sym} 180 930 0 0 {name=l120 lab=pbias}
+C {lab_pin.sym} 220 900 0 1 {name=l121 lab=vcc}
+C {lab_pin.sym} 220 930 0 1 {name=l122 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 930 0 0 {name=MREF3 l=1.5u w=848u ng=106 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 960 0 1 {name=l123 lab=iref3}
+C {lab_pin.sym} 380 930 0 0 {name=l124 lab=pbias}
+C {lab_pin.sym} 420 900 0 1 {name=l125 lab=vcc}
+C {lab_pin.sym} 420 930 0 1 {name=l126 lab=vcc}
+C {sg13g2_pr/cap_cpara.sym} 0 1230 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1200 0 1 {name=l127 lab=base}
+C {lab_pin.sym} 0 1260 0 1 {name=l128 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 120 1230 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 120 1200 0 1 {name=l129 lab=collector}
+C {lab_pin.sym} 120 1260 0 1 {name=l130 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 240 1230 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 240 1200 0 1 {name=l131 lab=emitter}
+C {lab_pin.sym} 240 1260 0 1 {name=l132 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 360 1230 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 1200 0 1 {name=l133 lab=zero}
+C {lab_pin.sym} 360 1260 0 1 {name=l134 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 480 1230 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 480 1200 0 1 {name=l135 lab=sense}
+C {lab_pin.sym} 480 1260 0 1 {name=l136 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 600 1230 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 1200 0 1 {name=l137 lab=kick}
+C {lab_pin.sym} 600 1260 0 1 {name=l138 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 720 1230 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 720 1200 0 1 {name=l139 lab=pbias}
+C {lab_pin.sym} 720 1260 0 1 {name=l140 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 840 1230 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 840 1200 0 1 {name=l141 lab=iref1}
+C {lab_pin.sym} 840 1260 0 1 {name=l142 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 960 1230 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 1200 0 1 {name=l143 lab=iref2}
+C {lab_pin.sym} 960 1260 0 1 {name=l144 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1080 1230 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1080 1200 0 1 {name=l145 lab=iref3}
+C {lab_pin.sym} 1080 1260 0 1 {name=l146 lab=gnd}
