@@ -23,10 +23,12 @@ reading.
        current, so codes 8 to 15 gave 0.7 to 1.35 dB instead of 1.75 dB, and
        buying the range with current cost 34.7 mW.
      - serious
-     - The trim is budgeted from the designed slope S (dB per neper of
-       stage-2/3 current) against the measured spread. Stages 2 and 3 run at
-       low current with RE above 1/gm only by a factor of about 2, so S is
-       about 6.5 dB/Np at 6.5 GHz.
+     - The trim is budgeted from the slope S (dB per neper of stage-2/3
+       current) against the measured spread. Stages 2 and 3 run at 1.6 and
+       3.65 mA with RE only about twice 1/gm, so S is about 6.5 dB/Np at
+       6.5 GHz, and the DAC spans about 0.49 to 1.42 times the code-8
+       current, which covers every sample of the signoff run (codes 2 to 14)
+       at 18.8 mW at code 15.
      - trim sweep of codes 0 to 15 at tt, ss and ff (doc/runs/trim_sweep.txt);
        power row at code 15
    * - R2
@@ -42,7 +44,9 @@ reading.
      - An rsil RE2 costs 1.25 dB at 125 C; an rhigh PTAT resistor makes the
        current 1.67 times at 125 C.
      - serious
-     - Every resistor that sets a gain, a current or a ratio is rppd.
+     - Every resistor that sets a gain or a ratio is rppd. The PTAT resistor
+       is 70 % rppd and 30 % rhigh in series on purpose: its -570 ppm/K
+       cancels the HBT gain loss at 125 C (doc/failures.rst, entry 6).
      - stage gains at -40, 27 and 125 C (doc/runs/stage2_temperature.txt);
        gain_6g5 at ss_hot and ff_cold
    * - R4
@@ -56,8 +60,9 @@ reading.
      - Later stages at 80 ohm of noise resistance after +10 dB give 4.7 dB at
        tt and 6.3 dB at ss_hot.
      - serious
-     - Stage 1 carries 16 dB at 6.5 GHz. The noise bench prints each
-       device's share at 3.1, 6.5 and 9 GHz.
+     - Stage 1 carries about 16 dB at 6.5 GHz. The noise bench prints each
+       device's share at 3.1, 6.5 and 9 GHz; the worst NF is 4.62 dB at
+       ss_hot.
      - noise bench (nf_band); doc/runs/noise_breakdown.txt
    * - R6
      - No budget for band droop after trim: a part at 16.05 dB at 6.5 GHz
@@ -101,8 +106,9 @@ reading.
      - Three 10:1 mirrors need 1.6 mA of references; the vb1 bypass needs
        13 to 26 pF.
      - minor
-     - Mirrors run at 1:10 (stage 1), 1:4 and 1:5 with about 1.3 mA of
-       references in all; the vb1 bypass is four 5 pF devices of 57.7 um.
+     - Mirrors run at 1:10 (stage 1), 1:4 and 1:5.4. The reference outputs
+       (335, 212 and 350 uA), the DAC (0.98 mA) and the core draw 1.96 mA at
+       tt. The vb1 bypass is four 5 pF devices of 57.7 um.
      - power row
    * - R13
      - Stage-1 gain falls as 1/f above its collector pole, so a part trimmed
@@ -124,7 +130,9 @@ reading.
      - A current-linear DAC cannot give 0.35 dB steps over +-2.5 dB, and a
        low code can fall below a fixed 10 dB gain guard.
      - serious
-     - The DAC keeps two thirds of the code-8 current fixed, so the range is
-       about -3.5 to +2 dB with the largest step at code 0. The guard floor
-       follows the code.
+     - Steps are budgeted for a current-linear DAC: about half of the
+       code-8 current is fixed, so the typical range is -4.9 to +1.9 dB with
+       steps from 0.22 dB (code 14 to 15) to 0.94 dB (code 0 to 1). The trimmed gain
+       lands within 16.97 to 18.08 dB over all samples. The guard floor is
+       10 dB from code 8 up and 0.5 dB lower for each code below.
      - trim sweep; sp guard at codes 0 and 15

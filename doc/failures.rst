@@ -50,3 +50,97 @@ redirection, printed an error about a missing file named after the limit,
 and the guard never tripped. The guard uses `lt` and `gt`. Vectors made
 after `op` also vanish from view once `sp` or `ac` makes a new plot, so the
 guard results are kept in control variables before the AC analysis.
+
+5. Direct operating point fails at 125 C
+-----------------------------------------
+
+With the real bias core in place, every AC bench at ss_hot stopped with
+"Transient op failed, timestep too small" after Newton, gmin and source
+stepping had failed, with the note "The temperature limiting function
+received NaN" from the HBT self-heating model. A DC sweep of vcc from 0 V
+reached the same circuit at 125 C without trouble, and turning self-heating
+off in Q2 or Q3 alone made the direct point converge, so the circuit has a
+solution and only Newton's start is lost. Options tried without a lasting
+fix: itl1, gmin, gshunt, rshunt, pivtol, srcsteps, nodesets on the bias and
+thermal nodes, and larger Nx for Q2 and Q3. `gminfactor=3` helped some codes.
+
+Fix: the AC benches set ngspice's fallback, which cannot be turned off
+(entry 3), to a real power-up with `optran 1 1 1 10n 30u 10u`: supplies
+ramped over 10 us and the circuit run to 30 us, long after the 5.5 us that
+the bias core needs at ss. The trim bench sends the same command after each
+reset. At code 8 and 124 C the direct point and the fallback at 125 C agree
+within 0.04 dB at 6.5 GHz. The bias guard of each AC bench still catches a
+core that did not start.
+
+One ss_hot mismatch sample (seed 16, code 13) then stopped inside that
+power-up on a time step. Retried in place, the next power-up finished with
+the core off (0 mA), which the supply window of the trim bench caught. The
+trim bench now resets the circuit and tries two more power-up profiles
+(20 ns steps over 60 us, 5 ns steps over 20 us); the sample then trims to
+code 14 and meets both rows.
+
+6. Trimmed gain falls at 125 C
+-------------------------------
+
+With an all-rppd PTAT resistor the gain at 6.5 GHz fell 1.0 dB from -40 to
+125 C at tt, mostly in stage 1, whose collector load includes the diffusion
+capacitance gm tf while tf grows with temperature. In the first full run
+(signoff run, before the fix) the ss_hot sample 12 trimmed to 15.74 dB at
+6.5 GHz and 14.50 dB at 9 GHz, and 7 of 20 ss_hot samples missed the 15 dB
+band limit.
+
+Attempt 1 tilted the band instead: a smaller CC23 (0.33 pF), a smaller RB3
+(220 ohm) and a larger CE3 (3.0 pF) were each run at ss, 125 C and code 10.
+None raised the 9 GHz gain against 6.5 GHz, since the droop comes from the
+1/f of stage 1, and the first two lowered the gain everywhere.
+
+Attempt 2 made the bias current rise slightly faster than PTAT. RPTAT is now
+70 % rppd and 30 % rhigh in series (about -570 ppm/K). The gain at 6.5 GHz
+at tt and code 7 now reads 17.22, 17.51 and 17.56 dB at -40, 27 and 125 C,
+against 17.88, 17.58 and 16.89 dB before, and every ss_hot sample meets both
+rows (signoff sim signoff/ikal.toml trim --corner ss_hot). The gain ratios
+stay rppd throughout.
+
+7. Start-up current at the lowest code
+---------------------------------------
+
+The start-up row asks for 5 mA 10 us after the ramp at code 0. With the DAC
+first holding a third of the code-8 stage-2/3 current fixed, ss_cold gave
+4.67 mA, and the rhigh share of entry 6 lowers the cold current further.
+The fixed reference outputs were raised to 212 and 350 uA (LSBs 25 and
+40 uA, about half the code-8 current fixed) and stage 1 to 3.35 mA, with
+RL1 cut to 180 ohm to keep VCE above 0.5 V at 125 C. ss_cold now gives
+5.31 mA. The trim range still spans every sample: in the last signoff run the ss
+samples trim to codes 8 to 14 and the ff samples to codes 2 to 4.
+
+8. Tone bench read a dead amplifier
+------------------------------------
+
+The first tone bench ramped the supply in 100 ns and read the tone at 400 ns,
+and later at 5 us. The bias core needs about 5.5 us to start at ss (the
+start-up kick charges about 29 pF of PMOS gates and the 8.4 pF compensation
+capacitor), so the ss corners read -4 and -10 dB. The tone now starts at
+15 us. A 2 ps step limit over the whole run would have taken minutes, so a
+pulse source on a node of its own sets breakpoints every 2 ps only from 1 ns
+before the tone.
+
+9. Bias core and DAC first cut
+-------------------------------
+
+Three faults of the first cut of ikal_bias and ikal_dac were found and mended
+at block level. The operating point of the loop-gain bench failed at 125 C
+with the same NaN as entry 5, so that bench runs its three load diodes
+without self-heating (selft=0); the cells themselves keep it. With the DAC
+switch bulks tied to the tails, an off switch forward-biased its drain
+junction and the code-1 current was 2.9 % off at ff, bcs and 125 C, so the
+bulks sit on vcc. A PMOS start-up kick could not pull pbias low enough at ss
+and -40 C, and the core started only after about 90 us, so the kick is an
+NMOS driven from an inverter.
+
+10. Dot analyses lost the operating point
+------------------------------------------
+
+The per-stage bench first used `.ac` with `.meas` lines. At tt its operating
+point stopped with "Too many iterations without convergence", while `op` in
+a .control block of the same circuit converged. The bench runs op and ac
+from .control, as the sp and noise benches do.

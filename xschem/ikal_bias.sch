@@ -18,7 +18,10 @@ MD 24 fingers: sets pbias, 60 uA from MN
 MN: gate on the high-impedance collector node} 0 -520 0 0 0.2 0.2 {}
 T {Delta-VBE pair} 0 -220 0 0 0.25 0.25 {}
 T {QN1..QN16 against QU1..QU2: N = 8, every device one Nx=1 instance
-RPTAT carries VT ln(N), 54 mV at 27 C} 0 -180 0 0 0.2 0.2 {}
+RPTAT carries VT ln(N), 54 mV at 27 C.
+RPTAT (rppd, 2.58 kohm) in series with RPTATH (rhigh, 1.11 kohm): the
+rhigh share gives about -570 ppm/K, so the current rises a little faster than
+PTAT and offsets the HBT gain loss at 125 C.} 0 -180 0 0 0.2 0.2 {}
 T {Compensation} 1150 -220 0 0 0.25 0.25 {}
 T {RZ 6.0 kohm with CC 8.4 pF: dominant pole on collector,
 zero at 3.1 MHz against the pole of pbias} 1150 -180 0 0 0.2 0.2 {}
@@ -27,7 +30,7 @@ T {MSENSE mirrors the core into sense against MSINK (about 1 uA).
 While sense is low, kick is high and MKICK pulls pbias down. Once the core runs,
 sense sits at vcc, MKICK is off and only the MSINK current flows.} 0 400 0 0 0.2 0.2 {}
 T {Reference outputs} 0 800 0 0 0.25 0.25 {}
-T {iref1 134, iref2 65, iref3 106 unit fingers: 335, 162 and 265 uA at tt} 0 840 0 0 0.2 0.2 {}
+T {iref1 134, iref2 85, iref3 140 unit fingers: 335, 212 and 350 uA at tt} 0 840 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
 C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -680 0 0 {name=p2 lab=gnd}
@@ -145,9 +148,15 @@ C {lab_pin.sym} 190 200 0 1 {name=l85 lab=collector}
 C {lab_pin.sym} 150 230 0 0 {name=l86 lab=base}
 C {lab_pin.sym} 190 260 0 1 {name=l87 lab=gnd}
 C {lab_pin.sym} 190 230 0 1 {name=l88 lab=gnd}
-C {sg13g2_pr/rppd.sym} 440 230 0 0 {name=RPTAT w=2e-6 l=28.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 230 0 0 {name=RPTAT w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 200 0 1 {name=l89 lab=emitter}
-C {lab_pin.sym} 440 260 0 1 {name=l90 lab=gnd}
+C {lab_pin.sym} 440 260 0 1 {name=l90 lab=ptatmid}
+C {sg13g2_pr/rhigh.sym} 440 330 0 0 {name=RPTATH w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 300 0 1 {name=l90a lab=ptatmid}
+C {lab_pin.sym} 440 360 0 1 {name=l90b lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 520 330 0 0 {name=CWPTAT model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 300 0 1 {name=l90c lab=ptatmid}
+C {lab_pin.sym} 520 360 0 1 {name=l90d lab=gnd}
 C {sg13g2_pr/rppd.sym} 1200 -30 0 0 {name=RZ w=1e-6 l=23e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -60 0 1 {name=l91 lab=collector}
 C {lab_pin.sym} 1200 0 0 1 {name=l92 lab=zero}
@@ -184,12 +193,12 @@ C {lab_pin.sym} 20 960 0 1 {name=l115 lab=iref1}
 C {lab_pin.sym} -20 930 0 0 {name=l116 lab=pbias}
 C {lab_pin.sym} 20 900 0 1 {name=l117 lab=vcc}
 C {lab_pin.sym} 20 930 0 1 {name=l118 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 930 0 0 {name=MREF2 l=1.5u w=520u ng=65 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 930 0 0 {name=MREF2 l=1.5u w=680u ng=85 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 960 0 1 {name=l119 lab=iref2}
 C {lab_pin.sym} 180 930 0 0 {name=l120 lab=pbias}
 C {lab_pin.sym} 220 900 0 1 {name=l121 lab=vcc}
 C {lab_pin.sym} 220 930 0 1 {name=l122 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 930 0 0 {name=MREF3 l=1.5u w=848u ng=106 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 930 0 0 {name=MREF3 l=1.5u w=1120u ng=140 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 960 0 1 {name=l123 lab=iref3}
 C {lab_pin.sym} 380 930 0 0 {name=l124 lab=pbias}
 C {lab_pin.sym} 420 900 0 1 {name=l125 lab=vcc}

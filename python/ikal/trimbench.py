@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ikal import rf, trim
-from ikal.session import NgspiceError, Session
+from ikal.session import AnalysisError, NgspiceError, Session
 
 TRIM_TEMP   = 27.0
 TRIM_VDD    = 1.5
@@ -80,7 +80,10 @@ def compose_deck(title, header, netlist, fixture):
 # source stepping fail, and it cannot be turned off. At 125 C the self-heating
 # HBTs make the direct point fail for some codes, so the fallback is a real
 # power-up: supplies ramped over 10 us, run to 30 us. It must follow reset.
+# Where that power-up itself stops on a time step, the next profile is tried;
+# each is a full power-up, so any that finishes gives the same circuit state.
 OPTRAN = "optran 1 1 1 10n 30u 10u"
+OPTRAN_RETRIES = ("optran 1 1 1 20n 60u 20u", "optran 1 1 1 5n 20u 5u")
 
 
 def set_point(session, temperature, vdd, vdig, code):
@@ -94,7 +97,18 @@ def set_point(session, temperature, vdd, vdig, code):
 
 def supply_current_ma(session, low, high, where):
     """Supply current from an operating point, checked against its window."""
-    session.run("op")
+    for retry in (None, *OPTRAN_RETRIES):
+        if retry:
+            # A failed power-up leaves the circuit state behind it, so the
+            # circuit is reset before the next profile.
+            session.reset()
+            session.command(retry)
+        try:
+            session.run("op")
+            break
+        except AnalysisError as error:
+            if "Transient op failed" not in str(error) or retry == OPTRAN_RETRIES[-1]:
+                raise
     branch = session.vector(f"{SUPPLY}#branch", real=True)
     if branch.size != 1:
         raise BenchError(f"{where}: {SUPPLY}#branch has {branch.size} values, expected 1")

@@ -13,8 +13,12 @@ device, so no PMOS diode is stacked on a VBE. Two equal PMOS sources, MA and
 MB, feed the node base, where sixteen diode-connected npn13G2 units (QN1 to
 QN16) sit above RPTAT, and the node collector, where two units (QU1, QU2)
 have their bases on base and their emitters on ground. The pair settles
-where RPTAT carries VT ln 8, which is 54 mV at 27 C, so each side carries
-15 uA at tt. MN has its gate on collector and sinks 60 uA through the PMOS
+where RPTAT and RPTATH in series carry VT ln 8, which is 54 mV at 27 C, so
+each side carries 15 uA at tt. RPTATH is rhigh and takes 30 % of the
+resistance, which gives the pair about -570 ppm/K, so the current rises
+faster than PTAT. This offsets the loss of HBT gain at 125 C (fT and the
+diffusion capacitance of stage 1), and the trimmed gain at 6.5 GHz moves
+about 0.3 dB from -40 to 125 C instead of 1.0 dB with an all-rppd resistor. MN has its gate on collector and sinks 60 uA through the PMOS
 diode MD, which sets pbias for every PMOS source of the core, the outputs and
 the DAC. A current that is too low lets collector rise, MN pulls pbias down,
 and the current grows.
@@ -25,8 +29,8 @@ so collector sits at 0.84 to 0.95 V across the corners, 0.05 to 0.33 V above
 base, and QU1 and QU2 never approach saturation.
 
 The collector node is the dominant pole (CC of 8.4 pF through RZ of
-6.0 kohm). The pbias node carries the gates of 762 unit fingers, about
-28 pF, against the 1/gm of MD, and the RZ zero at 3.1 MHz sits against that
+6.0 kohm). The pbias node carries the gates of 787 unit fingers, about
+29 pF, against the 1/gm of MD, and the RZ zero at 3.1 MHz sits against that
 pole. MD carries four times the current of one side of the pair to keep the
 pbias pole high.
 
@@ -51,8 +55,8 @@ less than 3 pA into pbias.
 
 Every PMOS on pbias is built from one unit finger, sg13_hv_pmos with 8 um
 per finger and l = 1.5 um, which carries 2.5 uA at tt. A ratio is changed by
-editing ng and w together (w = 8 um times ng). The outputs have 120, 48 and
-76 fingers for 300, 120 and 190 uA. The density was chosen at ss and 125 C,
+editing ng and w together (w = 8 um times ng). The outputs have 134, 85 and
+140 fingers for 335, 212 and 350 uA. The density was chosen at ss and 125 C,
 the corner with the least headroom for a 1.15 V output on a 1.425 V supply:
 with 0.275 V across the source it loses 1.1 % of its current against a
 0.675 V drop, where l = 1 um loses 1.4 % and a half-width finger 2.3 %.
@@ -60,11 +64,11 @@ with 0.275 V across the source it loses 1.1 % of its current against a
 1.4 Trim DAC
 ~~~~~~~~~~~~
 
-ikal_dac steers binary-weighted groups of unit fingers. Bit k has 12 x 2^k
-fingers for itrim2 (a 30 uA LSB at tt) and 20 x 2^k for itrim3 (50 uA). Each
+ikal_dac steers binary-weighted groups of unit fingers. Bit k has 10 x 2^k
+fingers for itrim2 (a 25 uA LSB at tt) and 16 x 2^k for itrim3 (40 uA). Each
 group MU feeds a tail, from which MO (3 um of l = 0.4 um per finger) passes
-the current to the output and MX (1 um per finger) dumps it to ground, so
-the DAC draws 1.2 mA at tt at every code. The trim pins drive only two hv
+the current to the output and MX (4 um per finger) dumps it to ground, so
+the DAC draws 0.98 mA at tt at every code. The trim pins drive only two hv
 inverters per bit on vcc, so the pins draw no static current and the switch
 gates swing from rail to rail. A 1.08 V high leaves the first inverter's
 PMOS with 0.35 to 0.5 V of gate drive, so its output stays within a few mV of
@@ -101,13 +105,13 @@ The bias core has the following ports.
      - common PMOS gate, also biases the DAC unit sources
    * - iref1
      - output
-     - 300 uA at tt into the stage-1 reference diode
+     - 335 uA at tt into the stage-1 reference diode
    * - iref2
      - output
-     - 120 uA at tt into the stage-2 reference
+     - 212 uA at tt into the stage-2 reference
    * - iref3
      - output
-     - 190 uA at tt into the stage-3 reference
+     - 350 uA at tt into the stage-3 reference
 
 The trim DAC has the following ports.
 
@@ -132,10 +136,10 @@ The trim DAC has the following ports.
      - static code from 1.2 V logic (high 1.08 to 1.32 V), a higher code adds current
    * - itrim2
      - output
-     - 30 uA per LSB at tt, joined to iref2
+     - 25 uA per LSB at tt, joined to iref2
    * - itrim3
      - output
-     - 50 uA per LSB at tt, joined to iref3
+     - 40 uA per LSB at tt, joined to iref3
 
 3. Device sizes
 ---------------
@@ -164,8 +168,11 @@ terminals during power-up.
      - npn13G2, Nx = 1 each
      - delta-VBE pair, N = 8
    * - RPTAT
-     - rppd, w 2 um, l 28.2 um (3.69 kohm)
-     - PTAT resistor
+     - rppd, w 2 um, l 19.66 um (2.58 kohm)
+     - PTAT resistor, positive part
+   * - RPTATH
+     - rhigh, w 2 um, l 1.48 um (1.11 kohm)
+     - PTAT resistor, negative-tempco part
    * - RZ
      - rppd, w 1 um, l 23 um (6.0 kohm)
      - compensation zero
@@ -185,16 +192,16 @@ terminals during power-up.
      - hv NMOS, w 1 um, l 2 um
      - start-up kick
    * - MREF1, MREF2, MREF3
-     - 120, 48 and 76 unit fingers
+     - 134, 85 and 140 unit fingers
      - reference outputs
    * - MU2_k, MU3_k
-     - 12 x 2^k and 20 x 2^k unit fingers
+     - 10 x 2^k and 16 x 2^k unit fingers
      - DAC sources of bit k
    * - MO2_k, MO3_k
      - l 0.4 um, 3 um per unit finger
      - output switches
    * - MX2_k, MX3_k
-     - l 0.4 um, 1 um per unit finger
+     - l 0.4 um, 4 um per finger, about a quarter of the MU fingers
      - dump switches
    * - MIPkA, MINkA, MIPkB, MINkB
      - PMOS w 2 / l 0.4 um, NMOS w 1 / l 0.45 um
@@ -250,229 +257,13 @@ for the same reason.
 5. Results
 ----------
 
-5.1 How the figures were made
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The netlists were written by the Makefile's xschem command
-(``make netlists``). Each figure comes from ``ngspice -b`` on a wrapper deck
-that holds a title line, the six .lib sections and the .temp of the corner,
-the bench included without its title line, and ``.param vdd= vdig= code=``
-for the corner. The mismatch samples add ``.option seed=N`` and take the
-_mismatch sections. At tt,
-``signoff sim signoff/ikal.toml BENCH --corner tt`` gave the same figures for
-all three benches.
-
-5.2 Corners
-~~~~~~~~~~~
-
-The bias figures at the four corners are listed below (bias_startup at
-code 0, bias_loop at code 8).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - startup_iref1_ua
-     - 300.24
-     - 211.92
-     - 362.63
-     - 257.91
-   * - settle_pct
-     - 6e-10
-     - 8e-10
-     - 6e-10
-     - 3e-9
-   * - ripple_pct
-     - 7e-9
-     - 2e-8
-     - 3e-9
-     - 2e-8
-   * - iref2_ua
-     - 120.11
-     - 84.78
-     - 145.08
-     - 103.17
-   * - iref3_ua
-     - 190.15
-     - 134.22
-     - 229.67
-     - 163.34
-   * - core_ua
-     - 91.3
-     - 64.6
-     - 109.6
-     - 79.3
-   * - loop_gain_db
-     - 61.11
-     - 61.24
-     - 54.86
-     - 64.48
-   * - unity_mhz
-     - 3.94
-     - 3.46
-     - 3.41
-     - 4.21
-   * - pm_deg
-     - 88.1
-     - 92.1
-     - 91.9
-     - 83.3
-
-At code 15 bias_startup gave the same startup_iref1_ua at every corner and
-itrim2_ua of 449.5, 317.3, 542.4 and 386.4 uA. At tt and 1.5 V iref1 reads
-232.6, 300.2 and 397.3 uA at -40, 27 and 125 C, within 0.3 % of the ratio
-of absolute temperatures.
-
-The DAC figures at the four corners are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - lsb_itrim2_ua
-     - 29.97
-     - 21.15
-     - 36.16
-     - 25.76
-   * - lsb_itrim3_ua
-     - 49.93
-     - 35.24
-     - 60.24
-     - 42.92
-   * - step_max_lsb
-     - 1.0007
-     - 1.0005
-     - 1.0011
-     - 1.0007
-   * - step_min_lsb
-     - 0.9990
-     - 0.9992
-     - 0.9983
-     - 0.9993
-   * - monotonic
-     - 1
-     - 1
-     - 1
-     - 1
-   * - dac_supply_span_pct
-     - 0.044
-     - 0.058
-     - 0.107
-     - 0.020
-   * - trim_input_na
-     - 2e-8
-     - 2e-8
-     - 7e-8
-     - 7e-8
-   * - compliance_itrim_pct
-     - 0.42
-     - 0.42
-     - 1.25
-     - 0.35
-   * - compliance_iref_pct
-     - 0.57
-     - 0.67
-     - 1.12
-     - 0.49
-
-An operating-point listing of every device at ss and -40 C (code 0 and
-code 15) shows at least 0.25 V between VDS and the saturation voltage of
-every current source, MN and the core mirror, and VBC of every HBT at most
-0 V.
-
-5.3 Crossings
-~~~~~~~~~~~~~
-
-The crossings were run once, outside CI, with the trim-pin high at 1.08 V
-where the supply is 1.425 V and at the ss, 125 C, 1.575 V crossing (the
-largest inverter gate drive), and at 1.32 V for the cold crossing. The MOS
-devices are tt where a crossing names no MOS process.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 10 10 10 10 10
-
-   * - Crossing
-     - Code
-     - startup_iref1_ua
-     - settle_pct
-     - pm_deg
-     - compliance_itrim_pct
-     - compliance_iref_pct
-   * - ff, bcs, 125 C, 1.425 V
-     - 0
-     - 439.96
-     - 4e-10
-     - 83.1
-     - 1.46
-     - 1.24
-   * - ss, wcs, 125 C, 1.575 V
-     - 0
-     - 362.88
-     - 8e-10
-     - 91.7
-     - 0.37
-     - 0.51
-   * - bcs HBT, wcs res and cap, -40 C, 1.575 V
-     - 15
-     - 211.28
-     - 3e-10
-     - 91.8
-     - 0.29
-     - 0.49
-   * - wcs HBT, bcs res and cap, 125 C, 1.425 V
-     - 0
-     - 442.84
-     - 1e-9
-     - 83.5
-     - 1.55
-     - 1.28
-
-dac_codes was monotonic at every crossing, with steps from 0.9975 to
-1.0017 LSB. The core and start-up draw up to 134 uA at the hot crossings
-with bcs resistors.
-
-5.4 Mismatch
-~~~~~~~~~~~~
-
-Five mismatch samples of bias_startup were run at tt and code 8, with
-seeds 1 to 5.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 16 16 16
-
-   * - Seed
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-   * - iref1_ua
-     - 308.16
-     - 276.40
-     - 307.84
-     - 293.68
-     - 295.63
-   * - itrim2_ua
-     - 246.63
-     - 219.33
-     - 245.89
-     - 234.71
-     - 237.55
-
-The spread (sigma about 4 % on five samples) is the expected PTAT spread of
-the pair, which the trim absorbs.
+The figures of this block at the four corners come from the signoff
+configuration (bias_loop_pm row) and from the recorded runs in doc/runs
+(bias_dac.txt at the four corners, crossings.txt at the four crossings),
+which tools/runs.py makes with signoff sim. The first sizing of the block
+(outputs of 300, 120 and 190 uA, LSBs of 30 and 50 uA, an all-rppd RPTAT)
+was also run at the corners and crossings, but its tables are not kept here
+because the sizes have since changed.
 
 6. Not run
 ----------
@@ -486,6 +277,5 @@ The following were not run:
 - the crossing at ss, 125 C and 1.575 V with a 1.32 V trim-pin high (only
   1.08 V was run)
 
-The DAC and reference currents come to 1.9 mA at tt, 0.3 mA above the
-1.6 mA that section 4 (Budgets) of the IKAL architecture carries for the
-bias block.
+The DAC, the reference outputs and the core draw 1.96 mA at tt at every
+code.
