@@ -13,7 +13,7 @@ CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := tone sp noise startup power trim bias_loop
 
-.PHONY: netlists typical check test signoff pending trim-table runs clean
+.PHONY: netlists typical check test signoff pending trim-table runs plots clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -96,6 +96,9 @@ trim-table: build/trim_table.csv
 
 runs: netlists build/trim_table.csv
 	$(PYTHON) tools/runs.py --out doc/runs
+
+plots: typical
+	$(PYTHON) tools/plots.py --out doc/plots
 
 clean:
 	rm -rf build

@@ -82,7 +82,9 @@ reading.
    * - R8
      - Fast HBTs with wcs passives raise gain and lower K against ff_cold.
      - serious
-     - The crossings are run outside CI.
+     - The crossings are run outside CI. At the ss, 125 C, 1.575 V crossing
+       the .sp operating point does not converge, although the power-up
+       transients settle there; that case is listed in signoff/pending.
      - doc/runs/crossings.txt
    * - R9
      - The trim procedure accepted nan, empty fields, 9.91E37 and

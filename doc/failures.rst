@@ -144,3 +144,16 @@ The per-stage bench first used `.ac` with `.meas` lines. At tt its operating
 point stopped with "Too many iterations without convergence", while `op` in
 a .control block of the same circuit converged. The bench runs op and ac
 from .control, as the sp and noise benches do.
+
+11. No operating point at the ss, 125 C, 1.575 V crossing
+----------------------------------------------------------
+
+Run once outside CI (python3 tools/runs.py crossings), the sp bench at ss
+with wcs passives and HBTs, 125 C and 1.575 V stopped before any figure:
+the direct operating point failed and so did the transient power-up. The
+power-up profiles 10 ns over 30 us, 20 ns over 60 us, 5 ns over 20 us and
+10 ns over 40 us with a ramp, and 1, 10 and 50 ns without one, all stop on a
+time step. The startup and power benches at the same crossing, which are
+plain transients, settle at 12.73 mA at code 8, so the amplifier runs there
+and only the operating point of the AC analysis is lost. The case is listed
+in signoff/pending and is not mended yet.

@@ -12,7 +12,7 @@ T {Coupling and bias} -400 -380 0 0 0.25 0.25 {}
 T {CC12 2 pF: 12 ohm at 6.5 GHz into the base} -400 -340 0 0 0.2 0.2 {}
 T {RB2 2 kohm: isolates the mirror from the signal} -400 -315 0 0 0.2 0.2 {}
 T {Gain device} 40 -380 0 0 0.25 0.25 {}
-T {Q2 Nx=4: 0.38 mA per emitter at code 8} 40 -340 0 0 0.2 0.2 {}
+T {Q2 Nx=4: 0.40 mA per emitter at code 8} 40 -340 0 0 0.2 0.2 {}
 T {RE2 33 ohm with CE2 1.23 pF: zero at 3.9 GHz,} 40 -315 0 0 0.2 0.2 {}
 T {so the stage lifts 9 GHz against the stage-1 roll-off.} 40 -295 0 0 0.2 0.2 {}
 T {RL2 55 ohm: centres the code-8 gain, c2 pole above 20 GHz} 40 -270 0 0 0.2 0.2 {}

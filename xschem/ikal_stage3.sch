@@ -13,12 +13,12 @@ T {CC23 418 fF into RB3 287 ohm: high-pass near 9 GHz,} -400 -340 0 0 0.2 0.2 {}
 T {which tilts the band against the stage-1 roll-off.} -400 -320 0 0 0.2 0.2 {}
 T {CR3 2 pF: keeps the RB3 end at AC ground} -400 -295 0 0 0.2 0.2 {}
 T {Gain device} 40 -380 0 0 0.25 0.25 {}
-T {Q3 Nx=8: 0.38 mA per emitter at code 8} 40 -340 0 0 0.2 0.2 {}
+T {Q3 Nx=8: 0.46 mA per emitter at code 8} 40 -340 0 0 0.2 0.2 {}
 T {RE3 19.6 ohm with CE3 2.07 pF: zero at 3.9 GHz} 40 -315 0 0 0.2 0.2 {}
-T {RL3 50 ohm: output match, 0.64 V at 12.8 mA hot} 40 -290 0 0 0.2 0.2 {}
+T {RL3 50 ohm: output match, 0.35 V at 7 mA (code 15, 125 C)} 40 -290 0 0 0.2 0.2 {}
 T {CO 4 pF: 6 ohm at 6.5 GHz into the mixer} 40 -265 0 0 0.2 0.2 {}
 T {Stage-3 mirror} 440 -380 0 0 0.25 0.25 {}
-T {QR3 Nx=1 with RER3 83 ohm: 1:5.2, ref denser than Q3} 440 -340 0 0 0.2 0.2 {}
+T {QR3 Nx=1 with RER3 83 ohm: 1:5.4, ref denser than Q3} 440 -340 0 0 0.2 0.2 {}
 T {ref3 takes iref3 plus itrim3 from the DAC} 440 -315 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -400 220 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -460 0 0 {name=p1 lab=vcc}

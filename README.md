@@ -71,7 +71,9 @@ Two commands set the project up and check it on a fresh chip machine:
 `.ci/run` installs the Python packages and runs `make check`. Other targets:
 `make trim-table` rebuilds data/trim_table.csv at typical, and `make runs`
 writes the recorded runs of doc/runs (trim sweep, mismatch spread, noise
-breakdown, stage gains over temperature, power-up transients, crossings).
+breakdown, stage gains over temperature, power-up transients, crossings), and
+`make plots` draws the typical S-parameter and noise plots of doc/plots (it
+imports matplotlib).
 
 ## Tools
 
