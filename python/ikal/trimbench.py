@@ -80,8 +80,9 @@ def compose_deck(title, header, netlist, fixture):
 # source stepping fail, and it cannot be turned off. At 125 C the self-heating
 # HBTs make the direct point fail for some codes, so the fallback is a real
 # power-up: supplies ramped over 10 us, run to 30 us. It must follow reset.
-# Where that power-up itself stops on a time step, the next profile is tried;
-# each is a full power-up, so any that finishes gives the same circuit state.
+# Where that power-up itself stops on a time step, the circuit is reset and the
+# next profile is tried. The supply window still rejects a power-up that ends
+# with the core off.
 OPTRAN = "optran 1 1 1 10n 30u 10u"
 OPTRAN_RETRIES = ("optran 1 1 1 20n 60u 20u", "optran 1 1 1 5n 20u 5u")
 
@@ -99,8 +100,8 @@ def supply_current_ma(session, low, high, where):
     """Supply current from an operating point, checked against its window."""
     for retry in (None, *OPTRAN_RETRIES):
         if retry:
-            # A failed power-up leaves the circuit state behind it, so the
-            # circuit is reset before the next profile.
+            # A failed power-up leaves its state behind, and a retry from it
+            # once ended with the core off.
             session.reset()
             session.command(retry)
         try:
