@@ -11,7 +11,7 @@ T {==============================================================
 T {MOS junction areas and perimeters come from w and ng
 (kit subcircuits with as=0 and pre_layout=1).} -400 -600 0 0 0.2 0.2 {}
 T {Unit sources MU use the ikal_bias finger (w 8 um, l 1.5 um) on pbias.
-Bit k: 10 x 2^k fingers to itrim2 (25 uA LSB), 16 x 2^k to itrim3 (40 uA LSB).} -400 -540 0 0 0.2 0.2 {}
+Bit k: 15 x 2^k fingers to itrim2 (37.5 uA LSB), 10 x 2^k to itrim3 (25 uA LSB).} -400 -540 0 0 0.2 0.2 {}
 T {The trim pins drive only hv inverters on vcc, so a 1.08 V high still gives
 full-swing gates: MO is on and MX off while trim is high, and the other way round.} -400 -480 0 0 0.2 0.2 {}
 T {Switch bulks sit on vcc. Tied to the tail, an off switch would forward-bias its drain
@@ -50,32 +50,32 @@ C {lab_pin.sym} 270 -150 0 1 {name=l13 lab=trim0_d}
 C {lab_pin.sym} 230 -120 0 0 {name=l14 lab=trim0_n}
 C {lab_pin.sym} 270 -90 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} 270 -120 0 1 {name=l16 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MU2_0 l=1.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MU2_0 l=1.5u w=120u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l17 lab=tail2_0}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 20 70 0 1 {name=l19 lab=vcc}
 C {lab_pin.sym} 20 100 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 100 0 0 {name=MO2_0 l=0.4u w=30u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 100 0 0 {name=MO2_0 l=0.4u w=45u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 130 0 1 {name=l21 lab=itrim2}
 C {lab_pin.sym} 230 100 0 0 {name=l22 lab=trim0_n}
 C {lab_pin.sym} 270 70 0 1 {name=l23 lab=tail2_0}
 C {lab_pin.sym} 270 100 0 1 {name=l24 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MX2_0 l=0.4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MX2_0 l=0.4u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l25 lab=gnd}
 C {lab_pin.sym} 480 100 0 0 {name=l26 lab=trim0_d}
 C {lab_pin.sym} 520 70 0 1 {name=l27 lab=tail2_0}
 C {lab_pin.sym} 520 100 0 1 {name=l28 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MU3_0 l=1.5u w=128u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MU3_0 l=1.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l29 lab=tail3_0}
 C {lab_pin.sym} -20 300 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 20 270 0 1 {name=l31 lab=vcc}
 C {lab_pin.sym} 20 300 0 1 {name=l32 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 300 0 0 {name=MO3_0 l=0.4u w=48u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 300 0 0 {name=MO3_0 l=0.4u w=30u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 330 0 1 {name=l33 lab=itrim3}
 C {lab_pin.sym} 230 300 0 0 {name=l34 lab=trim0_n}
 C {lab_pin.sym} 270 270 0 1 {name=l35 lab=tail3_0}
 C {lab_pin.sym} 270 300 0 1 {name=l36 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MX3_0 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MX3_0 l=0.4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 330 0 1 {name=l37 lab=gnd}
 C {lab_pin.sym} 480 300 0 0 {name=l38 lab=trim0_d}
 C {lab_pin.sym} 520 270 0 1 {name=l39 lab=tail3_0}
@@ -100,32 +100,32 @@ C {lab_pin.sym} 1170 -150 0 1 {name=l53 lab=trim1_d}
 C {lab_pin.sym} 1130 -120 0 0 {name=l54 lab=trim1_n}
 C {lab_pin.sym} 1170 -90 0 1 {name=l55 lab=gnd}
 C {lab_pin.sym} 1170 -120 0 1 {name=l56 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MU2_1 l=1.5u w=160u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MU2_1 l=1.5u w=240u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l57 lab=tail2_1}
 C {lab_pin.sym} 880 100 0 0 {name=l58 lab=pbias}
 C {lab_pin.sym} 920 70 0 1 {name=l59 lab=vcc}
 C {lab_pin.sym} 920 100 0 1 {name=l60 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=MO2_1 l=0.4u w=60u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=MO2_1 l=0.4u w=90u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 130 0 1 {name=l61 lab=itrim2}
 C {lab_pin.sym} 1130 100 0 0 {name=l62 lab=trim1_n}
 C {lab_pin.sym} 1170 70 0 1 {name=l63 lab=tail2_1}
 C {lab_pin.sym} 1170 100 0 1 {name=l64 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MX2_1 l=0.4u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MX2_1 l=0.4u w=30u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 1 {name=l65 lab=gnd}
 C {lab_pin.sym} 1380 100 0 0 {name=l66 lab=trim1_d}
 C {lab_pin.sym} 1420 70 0 1 {name=l67 lab=tail2_1}
 C {lab_pin.sym} 1420 100 0 1 {name=l68 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=MU3_1 l=1.5u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=MU3_1 l=1.5u w=160u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=l69 lab=tail3_1}
 C {lab_pin.sym} 880 300 0 0 {name=l70 lab=pbias}
 C {lab_pin.sym} 920 270 0 1 {name=l71 lab=vcc}
 C {lab_pin.sym} 920 300 0 1 {name=l72 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 300 0 0 {name=MO3_1 l=0.4u w=96u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 300 0 0 {name=MO3_1 l=0.4u w=60u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 330 0 1 {name=l73 lab=itrim3}
 C {lab_pin.sym} 1130 300 0 0 {name=l74 lab=trim1_n}
 C {lab_pin.sym} 1170 270 0 1 {name=l75 lab=tail3_1}
 C {lab_pin.sym} 1170 300 0 1 {name=l76 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MX3_1 l=0.4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MX3_1 l=0.4u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l77 lab=gnd}
 C {lab_pin.sym} 1380 300 0 0 {name=l78 lab=trim1_d}
 C {lab_pin.sym} 1420 270 0 1 {name=l79 lab=tail3_1}
@@ -150,32 +150,32 @@ C {lab_pin.sym} 2070 -150 0 1 {name=l93 lab=trim2_d}
 C {lab_pin.sym} 2030 -120 0 0 {name=l94 lab=trim2_n}
 C {lab_pin.sym} 2070 -90 0 1 {name=l95 lab=gnd}
 C {lab_pin.sym} 2070 -120 0 1 {name=l96 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MU2_2 l=1.5u w=320u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MU2_2 l=1.5u w=480u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l97 lab=tail2_2}
 C {lab_pin.sym} 1780 100 0 0 {name=l98 lab=pbias}
 C {lab_pin.sym} 1820 70 0 1 {name=l99 lab=vcc}
 C {lab_pin.sym} 1820 100 0 1 {name=l100 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2050 100 0 0 {name=MO2_2 l=0.4u w=120u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 100 0 0 {name=MO2_2 l=0.4u w=180u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 130 0 1 {name=l101 lab=itrim2}
 C {lab_pin.sym} 2030 100 0 0 {name=l102 lab=trim2_n}
 C {lab_pin.sym} 2070 70 0 1 {name=l103 lab=tail2_2}
 C {lab_pin.sym} 2070 100 0 1 {name=l104 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=MX2_2 l=0.4u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=MX2_2 l=0.4u w=60u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 130 0 1 {name=l105 lab=gnd}
 C {lab_pin.sym} 2280 100 0 0 {name=l106 lab=trim2_d}
 C {lab_pin.sym} 2320 70 0 1 {name=l107 lab=tail2_2}
 C {lab_pin.sym} 2320 100 0 1 {name=l108 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=MU3_2 l=1.5u w=512u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=MU3_2 l=1.5u w=320u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 1 {name=l109 lab=tail3_2}
 C {lab_pin.sym} 1780 300 0 0 {name=l110 lab=pbias}
 C {lab_pin.sym} 1820 270 0 1 {name=l111 lab=vcc}
 C {lab_pin.sym} 1820 300 0 1 {name=l112 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2050 300 0 0 {name=MO3_2 l=0.4u w=192u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 300 0 0 {name=MO3_2 l=0.4u w=120u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 330 0 1 {name=l113 lab=itrim3}
 C {lab_pin.sym} 2030 300 0 0 {name=l114 lab=trim2_n}
 C {lab_pin.sym} 2070 270 0 1 {name=l115 lab=tail3_2}
 C {lab_pin.sym} 2070 300 0 1 {name=l116 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 300 0 0 {name=MX3_2 l=0.4u w=64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 300 0 0 {name=MX3_2 l=0.4u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 330 0 1 {name=l117 lab=gnd}
 C {lab_pin.sym} 2280 300 0 0 {name=l118 lab=trim2_d}
 C {lab_pin.sym} 2320 270 0 1 {name=l119 lab=tail3_2}
@@ -200,32 +200,32 @@ C {lab_pin.sym} 2970 -150 0 1 {name=l133 lab=trim3_d}
 C {lab_pin.sym} 2930 -120 0 0 {name=l134 lab=trim3_n}
 C {lab_pin.sym} 2970 -90 0 1 {name=l135 lab=gnd}
 C {lab_pin.sym} 2970 -120 0 1 {name=l136 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=MU2_3 l=1.5u w=640u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=MU2_3 l=1.5u w=960u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 130 0 1 {name=l137 lab=tail2_3}
 C {lab_pin.sym} 2680 100 0 0 {name=l138 lab=pbias}
 C {lab_pin.sym} 2720 70 0 1 {name=l139 lab=vcc}
 C {lab_pin.sym} 2720 100 0 1 {name=l140 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2950 100 0 0 {name=MO2_3 l=0.4u w=240u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 100 0 0 {name=MO2_3 l=0.4u w=360u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 130 0 1 {name=l141 lab=itrim2}
 C {lab_pin.sym} 2930 100 0 0 {name=l142 lab=trim3_n}
 C {lab_pin.sym} 2970 70 0 1 {name=l143 lab=tail2_3}
 C {lab_pin.sym} 2970 100 0 1 {name=l144 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 100 0 0 {name=MX2_3 l=0.4u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 100 0 0 {name=MX2_3 l=0.4u w=120u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 130 0 1 {name=l145 lab=gnd}
 C {lab_pin.sym} 3180 100 0 0 {name=l146 lab=trim3_d}
 C {lab_pin.sym} 3220 70 0 1 {name=l147 lab=tail2_3}
 C {lab_pin.sym} 3220 100 0 1 {name=l148 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 300 0 0 {name=MU3_3 l=1.5u w=1024u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 300 0 0 {name=MU3_3 l=1.5u w=640u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 330 0 1 {name=l149 lab=tail3_3}
 C {lab_pin.sym} 2680 300 0 0 {name=l150 lab=pbias}
 C {lab_pin.sym} 2720 270 0 1 {name=l151 lab=vcc}
 C {lab_pin.sym} 2720 300 0 1 {name=l152 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2950 300 0 0 {name=MO3_3 l=0.4u w=384u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 300 0 0 {name=MO3_3 l=0.4u w=240u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 330 0 1 {name=l153 lab=itrim3}
 C {lab_pin.sym} 2930 300 0 0 {name=l154 lab=trim3_n}
 C {lab_pin.sym} 2970 270 0 1 {name=l155 lab=tail3_3}
 C {lab_pin.sym} 2970 300 0 1 {name=l156 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 300 0 0 {name=MX3_3 l=0.4u w=128u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 300 0 0 {name=MX3_3 l=0.4u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 330 0 1 {name=l157 lab=gnd}
 C {lab_pin.sym} 3180 300 0 0 {name=l158 lab=trim3_d}
 C {lab_pin.sym} 3220 270 0 1 {name=l159 lab=tail3_3}

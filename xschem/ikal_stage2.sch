@@ -12,12 +12,12 @@ T {Coupling and bias} -400 -380 0 0 0.25 0.25 {}
 T {CC12 2 pF: 12 ohm at 6.5 GHz into the base} -400 -340 0 0 0.2 0.2 {}
 T {RB2 2 kohm: isolates the mirror from the signal} -400 -315 0 0 0.2 0.2 {}
 T {Gain device} 40 -380 0 0 0.25 0.25 {}
-T {Q2 Nx=4: 0.40 mA per emitter at code 8} 40 -340 0 0 0.2 0.2 {}
-T {RE2 33 ohm with CE2 1.23 pF: zero at 3.9 GHz,} 40 -315 0 0 0.2 0.2 {}
-T {so the stage lifts 9 GHz against the stage-1 roll-off.} 40 -295 0 0 0.2 0.2 {}
-T {RL2 55 ohm: centres the code-8 gain, c2 pole above 20 GHz} 40 -270 0 0 0.2 0.2 {}
+T {Q2 Nx=8: 0.38 mA per emitter at code 8} 40 -340 0 0 0.2 0.2 {}
+T {RE2 64 ohm: I RE2 = 7.4 VT at code 8 for the IIP3 budget} 40 -315 0 0 0.2 0.2 {}
+T {CE2 0.43 pF: zero near 6 GHz lifts 9 GHz against the stage-1 roll-off} 40 -295 0 0 0.2 0.2 {}
+T {RL2 73 ohm: sets the code-8 gain, VBC near 0.1 V at 125 C, code 15} 40 -270 0 0 0.2 0.2 {}
 T {Stage-2 mirror} 440 -380 0 0 0.25 0.25 {}
-T {QR2 Nx=1 with RER2 134 ohm = 4 x RE2: 1:4 mirror} 440 -340 0 0 0.2 0.2 {}
+T {QR2 Nx=1 with RER2 501 ohm = 7.8 x RE2: 1:7.8 mirror} 440 -340 0 0 0.2 0.2 {}
 T {ref2 takes iref2 plus itrim2 from the DAC} 440 -315 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -400 220 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -460 0 0 {name=p1 lab=vcc}
@@ -31,18 +31,18 @@ C {lab_pin.sym} -300 -170 0 0 {name=l2 lab=b2}
 C {sg13g2_pr/rppd.sym} -200 -200 0 0 {name=RB2 w=1e-6 l=7.47e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -230 0 0 {name=l3 lab=ref2}
 C {lab_pin.sym} -200 -170 0 0 {name=l4 lab=b2}
-C {sg13g2_pr/npn13G2.sym} 100 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 100 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 120 -130 0 1 {name=l5 lab=c2}
 C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=b2}
 C {lab_pin.sym} 120 -70 0 1 {name=l7 lab=e2}
 C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RE2 w=10e-6 l=1.016e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RE2 w=5.2e-6 l=1.016e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l9 lab=e2}
 C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 80 -200 0 0 {name=CE2 model=cap_cmim w=28.6e-6 l=28.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -200 0 0 {name=CE2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 80 -230 0 0 {name=l11 lab=e2}
 C {lab_pin.sym} 80 -170 0 0 {name=l12 lab=gnd}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RL2 w=8e-6 l=1.424e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RL2 w=6e-6 l=1.424e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=c2}
 C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 520 -130 0 1 {name=l15 lab=ref2}
 C {lab_pin.sym} 480 -100 0 0 {name=l16 lab=ref2}
 C {lab_pin.sym} 520 -70 0 1 {name=l17 lab=er2}
 C {lab_pin.sym} 520 -100 0 1 {name=l18 lab=gnd}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RER2 w=2e-6 l=0.764e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RER2 w=1e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l19 lab=er2}
 C {lab_pin.sym} 600 -170 0 0 {name=l20 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} -300 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
