@@ -13,7 +13,7 @@ CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := tone sp noise startup power trim bias_loop
 
-.PHONY: netlists typical check test signoff pending trim-table runs plots clean
+.PHONY: netlists typical check test signoff pending trim-table runs plots clean layout layout-plot
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -30,6 +30,14 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# The drawn core for LVS and extraction: the three stages without their wire
+# loads (the XCW cparasitic instances that stand in for layout), and the level
+# above them from spice/ikal_core.spice.
+build/xschem/ikal_core.spice: build/xschem/ikal_stage1.spice build/xschem/ikal_stage2.spice \
+                              build/xschem/ikal_stage3.spice spice/ikal_core.spice
+	grep -hiv '^XCW' $(filter %stage1.spice %stage2.spice %stage3.spice,$^) > $@
+	cat spice/ikal_core.spice >> $@
 
 # ------------------------------------------------------------------------------
 #  Main job: every bench at typical
