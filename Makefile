@@ -110,3 +110,27 @@ plots: typical
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+#  Layout of the drawn core
+# ------------------------------------------------------------------------------
+# devices.py draws each device of the LVS netlist with the kit's KLayout PCells
+# (one process each) and tells ikal_core.tcl their outlines and terminals;
+# Magic places, routes, labels and writes the GDS.
+PYTHON_EXE   ?= python3
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/ikal_core.gds
+
+build/layout/devices/devices.tcl: build/xschem/ikal_core.spice layout/ikal_core/devices.py
+	@rm -rf build/layout/devices
+	$(PYTHON_EXE) layout/ikal_core/devices.py $< build/layout/devices
+
+build/layout/ikal_core.gds: build/layout/devices/devices.tcl layout/ikal_core/ikal_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ikal_core/ikal_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+	@grep "^ikal_core:" build/layout/magic.log

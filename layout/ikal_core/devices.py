@@ -87,7 +87,9 @@ def flatten(subs, top):
 
 
 def um(x):
-    return f"{x * 1e6:.4g}u"
+    """Microns on the kit's 5 nm drawing grid: a PCell drawn at 2.503u puts its
+    heads off the grid (DRC 3.1); 2.505u is 0.1% away, inside LVS's 1%."""
+    return f"{round(x * 1e6 / 0.005) * 0.005:.4g}u"
 
 
 def cellname(model, params):

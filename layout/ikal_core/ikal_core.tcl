@@ -68,6 +68,12 @@ proc stack {a b x1 y1 x2 y2} {
     if {$i > $j} { lassign [list $i $j] j i }
     box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     if {$i == $j} { paint $a }
+    # Magic sets a TopVia1 0.37 um inside its area; TV1.d asks 0.42 of TopMetal1
+    if {$j == 5} {
+        box [snap [expr {$x1 - 0.1}]]um [snap [expr {$y1 - 0.1}]]um [snap [expr {$x2 + 0.1}]]um [snap [expr {$y2 + 0.1}]]um
+        paint m6
+        box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    }
     for {set k $i} {$k < $j} {incr k} { paint [lindex $vias $k] }
 }
 proc shift {b dx dy} {
@@ -85,21 +91,25 @@ proc exit_of {pin bb side part} {
     set w [expr {[lsearch $power $net] >= 0 ? $wpower : $wdrop}]
     if {$layer eq "m6" && $w < $wtop} { set w $wtop }
     if {$side eq "down" || $side eq "up"} {
-        set w [expr {min($w, $tx2 - $tx1)}]
+        # on TopMetal1 the stack is 0.1 inside the plate and its stub as wide as
+        # the TopMetal1 around the TopVia1 (TM1.b: no notch)
+        set in [expr {$layer eq "m6" ? 0.1 : 0.0}]
+        set w [expr {min($w, $tx2 - $tx1 - 2 * $in)}]
         switch $part {
-            left   { set sx1 $tx1 }
-            right  { set sx1 [expr {$tx2 - $w}] }
+            left   { set sx1 [expr {$tx1 + $in}] }
+            right  { set sx1 [expr {$tx2 - $in - $w}] }
             center { set sx1 [expr {($tx1 + $tx2 - $w) / 2}] }
         }
         set sx2 [expr {$sx1 + $w}]
+        set ux1 [expr {$sx1 - $in}]; set ux2 [expr {$sx2 + $in}]
         set h [expr {max($w, $layer eq "m6" ? $wtop : 0)}]
         set into [expr {min(1.0, $ty2 - $ty1)}]
         if {$side eq "down"} {
             set stack [list $sx1 [expr {$by1 - $gap - $h}] $sx2 [expr {$by1 - $gap}]]
-            set stub [list $sx1 [lindex $stack 1] $sx2 [expr {$ty1 + $into}]]
+            set stub [list $ux1 [expr {[lindex $stack 1] - $in}] $ux2 [expr {$ty1 + $into}]]
         } else {
             set stack [list $sx1 [expr {$by2 + $gap}] $sx2 [expr {$by2 + $gap + $h}]]
-            set stub [list $sx1 [expr {$ty2 - $into}] $sx2 [lindex $stack 3]]
+            set stub [list $ux1 [expr {$ty2 - $into}] $ux2 [expr {[lindex $stack 3] + $in}]]
         }
     } else {
         set cy [expr {($ty1 + $ty2) / 2}]
