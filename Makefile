@@ -134,3 +134,9 @@ build/layout/ikal_core.gds: build/layout/devices/devices.tcl layout/ikal_core/ik
 	@grep -i "error" build/layout/magic.log && exit 1 || true
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
 	@grep "^ikal_core:" build/layout/magic.log
+
+# The picture of the drawn core for the datasheet
+layout-plot: doc/plots/ikal_core_layout.png
+
+doc/plots/ikal_core_layout.png: build/layout/ikal_core.gds tools/layout_plot.py
+	$(PYTHON_EXE) tools/layout_plot.py $< $@ --width 1600
