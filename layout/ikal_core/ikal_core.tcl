@@ -173,19 +173,48 @@ foreach r {A B} {
             lassign [lindex $one 3] a b c e2
             set f1 [expr {min($f1,$a)}]; set f2 [expr {min($f2,$b)}]
             set f3 [expr {max($f3,$c)}]; set f4 [expr {max($f4,$e2)}]
-            if {[lsearch $nets [lindex $one 0]] < 0} { lappend nets [lindex $one 0] }
         }
-        lappend items($r) [list $n $d $ex [snap [expr {$x - $f1}]] $f2 $f4]
+        set dx [snap [expr {$x - $f1}]]
+        foreach one $ex {
+            lassign $one net layer stub st
+            if {[lsearch $nets $net] < 0} { lappend nets $net }
+            lappend span($net) [expr {[lindex $st 0] + $dx}] [expr {[lindex $st 2] + $dx}]
+        }
+        lappend items($r) [list $n $d $ex $dx $f2 $f4]
         set x [expr {$x + ($f3 - $f1) + $space}]
     }
     set width($r) [expr {$x - $space}]
 }
 
-# The channel under row A: one Metal3 track for each net, supplies wider
-set y [expr {-$margin}]
+# The channel under row A: each net's Metal3 segment runs from 2 um left of
+# its first drop (room for its label) to its last. Supplies get a wide track
+# each; signal segments share tracks where they do not overlap (left edge first).
 foreach nt $nets {
-    set w [expr {[lsearch $power $nt] >= 0 ? $wptrack : $wtrack}]
-    set track($nt) [list [expr {$y - $w}] $y]
+    set xs [lsort -real $span($nt)]
+    set seg($nt) [list [expr {[lindex $xs 0] - 2.0}] [lindex $xs end]]
+}
+set lanes {}   ;# {width right-end nets}
+foreach nt [lsort -command {apply {{a b} {
+        global seg; expr {[lindex $seg($a) 0] < [lindex $seg($b) 0] ? -1 : 1}}}} $nets] {
+    lassign $seg($nt) l r
+    set k -1
+    if {[lsearch $power $nt] < 0} {
+        for {set i 0} {$i < [llength $lanes]} {incr i} {
+            lassign [lindex $lanes $i] w end members
+            if {$w == $wtrack && $end + $stsp < $l} { set k $i; break }
+        }
+    }
+    if {$k < 0} {
+        lappend lanes [list [expr {[lsearch $power $nt] >= 0 ? $wptrack : $wtrack}] $r [list $nt]]
+    } else {
+        lassign [lindex $lanes $k] w end members
+        lset lanes $k [list $w $r [concat $members $nt]]
+    }
+}
+set y [expr {-$margin}]
+foreach lane $lanes {
+    lassign $lane w end members
+    foreach nt $members { set track($nt) [list [expr {$y - $w}] $y] }
     set y [expr {$y - $w - $stsp}]
 }
 set ytopB [expr {$y + $stsp - $margin}]
@@ -214,14 +243,12 @@ foreach r {A B} {
                 rect m2 $s1 $s4 $s3 $t2
                 stack m2 m3 $s1 $t1 $s3 $t2
             }
-            lappend span($net) $s1 $s3
         }
     }
 }
 foreach nt $nets {
     lassign $track($nt) t1 t2
-    set xs [lsort -real $span($nt)]
-    rect m3 [expr {[lindex $xs 0] - 2.0}] $t1 [lindex $xs end] $t2
+    rect m3 [lindex $seg($nt) 0] $t1 [lindex $seg($nt) 1] $t2
 }
 
 # ------------------------------------------------------------------------------
@@ -231,14 +258,14 @@ set k 0
 foreach p $ports {
     if {![info exists track($p)]} { error "port $p has no track" }
     lassign $track($p) t1 t2
-    set x1 [expr {[lindex [lsort -real $span($p)] 0] - 2.0}]
+    set x1 [lindex $seg($p) 0]
     box [snap $x1]um [snap $t1]um [snap [expr {$x1 + 1.0}]]um [snap $t2]um
     label $p c m3
     port make [incr k]
 }
 
 select top cell
-puts "ikal_core: row A [format %.1f $width(A)] um, row B [format %.1f $width(B)] um, [llength $nets] tracks"
+puts "ikal_core: row A [format %.1f $width(A)] um, row B [format %.1f $width(B)] um, [llength $nets] nets on [llength $lanes] tracks"
 file mkdir build/layout
 gds write build/layout/ikal_core.gds
 quit -noprompt
