@@ -1,10 +1,11 @@
-"""Picture of a GDS for the datasheet, in the kit's layer colours.
+# ==============================================================================
+#  layout_plot.py  --  picture of a GDS in the kit's colours
+# ==============================================================================
 
-    layout_plot.py IN.gds OUT.png [--width 1600]
+# Usage: layout_plot.py IN.gds OUT.png [--width PIXELS]
+# KLayout's own LayoutView draws the kit's layer properties. Marker and
+# implant layers that would hide the metal are left out.
 
-Uses KLayout's own LayoutView (the klayout Python module), the kit's layer
-properties, and hides the marker layers that only cover the picture.
-"""
 import argparse
 import os
 
