@@ -104,14 +104,18 @@ def microns(value):
 
 def pcell_of(model, params):
     if model == "npn13G2":
+        if not 1 <= int(params["nx"]) <= 10:
+            sys.exit(f"npn13G2 Nx={params['nx']}: the kit's PCell draws 1 to 10, so split the device")
         return f"npn13G2_nx{params['nx']}", "npn13G2", [f"Nx={params['nx']}"]
+    if model not in ("rppd", "cap_cmim"):
+        sys.exit(f"no PCell for {model}")
     width, length = microns(number(params["w"])), microns(number(params["l"]))
+    if model == "cap_cmim" and max(number(params["w"]), number(params["l"])) > 75e-6:
+        sys.exit(f"cap_cmim {width} x {length}: at most 75 um a side, so split the cap")
     tag = f"w{width[:-1]}_l{length[:-1]}".replace(".", "p")
     if model == "rppd":
         return f"rppd_{tag}", "rppd", [f"w={width}", f"l={length}", f"b={params.get('b', '0')}"]
-    if model == "cap_cmim":
-        return f"cmim_{tag}", "cmim", [f"w={width}", f"l={length}"]
-    sys.exit(f"no PCell for {model}")
+    return f"cmim_{tag}", "cmim", [f"w={width}", f"l={length}"]
 
 
 def terminals(gds, model, nodes):
