@@ -13,7 +13,7 @@ CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := tone sp noise startup power trim bias_loop
 
-.PHONY: netlists typical check test signoff pending trim-table runs plots clean
+.PHONY: netlists typical check test signoff pending trim-table runs plots clean layout layout-plot
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -30,6 +30,14 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# The drawn core for LVS and extraction: the three stages without their wire
+# loads (the XCW cparasitic instances that stand in for layout), and the level
+# above them from spice/ikal_core.spice.
+build/xschem/ikal_core.spice: build/xschem/ikal_stage1.spice build/xschem/ikal_stage2.spice \
+                              build/xschem/ikal_stage3.spice spice/ikal_core.spice
+	grep -hiv '^XCW' $(filter %stage1.spice %stage2.spice %stage3.spice,$^) > $@
+	cat spice/ikal_core.spice >> $@
 
 # ------------------------------------------------------------------------------
 #  Main job: every bench at typical
@@ -102,3 +110,33 @@ plots: typical
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+#  Layout of the drawn core
+# ------------------------------------------------------------------------------
+# devices.py draws each device of the LVS netlist with the kit's KLayout PCells
+# (one process each) and tells ikal_core.tcl their outlines and terminals;
+# Magic places, routes, labels and writes the GDS.
+PYTHON_EXE   ?= python3
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/ikal_core.gds
+
+build/layout/devices/devices.tcl: build/xschem/ikal_core.spice layout/ikal_core/devices.py
+	@rm -rf build/layout/devices
+	$(PYTHON_EXE) layout/ikal_core/devices.py $< build/layout/devices
+
+build/layout/ikal_core.gds: build/layout/devices/devices.tcl layout/ikal_core/ikal_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ikal_core/ikal_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+	@grep "^ikal_core:" build/layout/magic.log
+
+# The picture of the drawn core for the datasheet
+layout-plot: doc/plots/ikal_core_layout.png
+
+doc/plots/ikal_core_layout.png: build/layout/ikal_core.gds tools/layout_plot.py
+	$(PYTHON_EXE) tools/layout_plot.py $< $@ --width 1600
