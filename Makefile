@@ -11,7 +11,7 @@ CONFIG   := signoff/ikal.toml
 
 CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES  := tone sp noise startup power trim bias_loop
+BENCHES  := tone sp noise startup power trim bias_loop headroom
 
 .PHONY: netlists typical check test signoff pending trim-table runs plots clean
 .DELETE_ON_ERROR:
