@@ -5,7 +5,8 @@
 .param tramp=1u
 .include fixture_tran.inc
 
-vin rfin 0 0
+vin rfsrc 0 0
+rsource rfsrc rfin 50
 rload rfout 0 50
 
 .tran 10n 20u 0 50n
