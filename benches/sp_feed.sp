@@ -38,7 +38,7 @@ let code = v(codeprobe)
 let icc_ma = icc*1e3
 echo icc_ma = $&icc_ma
 let low = icc lt (4.0e-3 + 0.10e-3*code)
-let high = icc gt (16.0e-3 + 0.30e-3*code)
+let high = icc gt (13.0e-3 + 0.80e-3*code)
 let s21_floor = 10 - 0.5*(8 - code)*(code lt 8)
 set bias_low = $&low
 set bias_high = $&high
