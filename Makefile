@@ -8,6 +8,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 CONFIG   := signoff/ikal.toml
+CORE     := signoff/ikal_core.toml
 
 CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -31,19 +32,21 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# The drawn core for LVS and extraction: the three stages without their wire
-# loads (the XCW cparasitic instances that stand in for layout), and the level
-# above them from spice/ikal_core.spice.
+# The drawn core for LVS and extraction: the three stages and the level above
+# them from spice/ikal_core.spice.
 build/xschem/ikal_core.spice: build/xschem/ikal_stage1.spice build/xschem/ikal_stage2.spice \
                               build/xschem/ikal_stage3.spice spice/ikal_core.spice
-	grep -hiv '^XCW' $(filter %stage1.spice %stage2.spice %stage3.spice,$^) > $@
-	cat spice/ikal_core.spice >> $@
+	cat $^ > $@
+
+# The extracted core that the benches simulate
+build/extracted/ikal_core.spice: build/layout/ikal_core.gds build/xschem/ikal_core.spice $(CORE)
+	signoff extract $(CORE) ikal_core
 
 # ------------------------------------------------------------------------------
 #  Main job: every bench at typical
 # ------------------------------------------------------------------------------
 
-typical: netlists
+typical: netlists layout
 	@mkdir -p build
 	@rm -f build/typical.log
 	@for bench in $(BENCHES); do \
@@ -61,8 +64,9 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists build/trim_table.csv
+signoff: netlists layout build/trim_table.csv
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 pending:
 	@echo "signoff/pending:"
@@ -89,12 +93,12 @@ build/trim/header_tt.spice:
 	  echo ".option seed=1 reltol=1e-4 method=gear gminfactor=3"; echo ".temp 27"; \
 	  echo ".param vdd=1.5"; echo ".param vdig=1.2"; } > $@
 
-build/trim/cells.spice: $(NETLISTS)
+build/trim/cells.spice: build/extracted/ikal_core.spice build/xschem/ikal_bias.spice build/xschem/ikal_dac.spice
 	@mkdir -p build/trim
 	cat $^ > $@
 
 build/trim_table.csv: build/trim/.spiceinit build/trim/header_tt.spice build/trim/cells.spice benches/trim_fixture.inc \
-                      benches/fixture_ac.inc spice/ikal_lna.spice spice/ikal_core.spice python/ikal/trimtable.py
+                      benches/fixture_ac.inc spice/ikal_lna.spice python/ikal/trimtable.py
 	SPICE_USERINIT_DIR=$(CURDIR)/build/trim PYTHONPATH=python $(PYTHON) -m ikal.trimtable \
 	  --fixture benches/trim_fixture.inc --header build/trim/header_tt.spice \
 	  --netlist build/trim/cells.spice --out $@ --work build/trim/run
@@ -102,7 +106,7 @@ build/trim_table.csv: build/trim/.spiceinit build/trim/header_tt.spice build/tri
 trim-table: build/trim_table.csv
 	cp build/trim_table.csv data/trim_table.csv
 
-runs: netlists build/trim_table.csv
+runs: netlists layout build/trim_table.csv
 	$(PYTHON) tools/runs.py --out doc/runs
 
 plots: typical

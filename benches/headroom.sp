@@ -17,11 +17,11 @@ meas tran icc avg i(vcc) from=15u to=20u
 meas tran vc1 avg v(xdut.xcore.c1) from=15u to=20u
 meas tran vb1 avg v(xdut.b1) from=15u to=20u
 meas tran vc2 avg v(xdut.xcore.c2) from=15u to=20u
-meas tran vb2 avg v(xdut.xcore.x2.b2) from=15u to=20u
-meas tran ve2 avg v(xdut.xcore.x2.e2) from=15u to=20u
-meas tran vc3 avg v(xdut.xcore.x3.c3) from=15u to=20u
-meas tran vb3 avg v(xdut.xcore.x3.b3) from=15u to=20u
-meas tran ve3 avg v(xdut.xcore.x3.e3) from=15u to=20u
+meas tran vb2 avg v(xdut.xcore.x2_b2) from=15u to=20u
+meas tran ve2 avg v(xdut.xcore.x2_e2) from=15u to=20u
+meas tran vc3 avg v(xdut.xcore.x3_c3) from=15u to=20u
+meas tran vb3 avg v(xdut.xcore.x3_b3) from=15u to=20u
+meas tran ve3 avg v(xdut.xcore.x3_e3) from=15u to=20u
 
 let vce1_v = vc1
 let vbc1_v = vb1 - vc1

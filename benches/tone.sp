@@ -12,9 +12,10 @@ rsource tonesrc rfin 50
 rload rfout 0 50
 
 * Power-up runs in large steps. From just before the tone, vpace sets a
-* breakpoint every 2 ps on a node of its own, so the tone is resolved without
-* a 2 ps step limit over the whole microseconds of start-up.
-vpace pace 0 pulse(0 1 {tone_start-1n} 1p 1p 0 2p)
+* breakpoint every 5 ps on a node of its own, so the tone is resolved without
+* a fine step limit over the whole microseconds of start-up. Its pulse needs a
+* nonzero width, since a pulse of zero width sets no breakpoints.
+vpace pace 0 pulse(0 1 {tone_start-1n} 5p 5p 5p 20p)
 rpace pace 0 1k
 .tran 100n {tstop}
 .meas tran out_pp pp v(rfout) from={tstop-10/6.5e9} to={tstop}

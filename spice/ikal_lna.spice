@@ -2,9 +2,9 @@
 *  ikal_lna.spice  --  IKAL hard macro
 * ==============================================================================
 * The pad and the mixer load are bench fixtures and stay out of this cell.
+* ikal_core comes with the cell netlists, drawn and extracted or schematic.
 
 .include ikal_coil.spice
-.include ikal_core.spice
 
 .subckt ikal_lna rfin rfout vcc gnd trim0 trim1 trim2 trim3
 xcore vcc gnd rfin lad vb1 b1 ref2 ref3 rfout ikal_core

@@ -19,7 +19,6 @@ T {CL1 250 fF: Ct for 50 ohm match, 16 dB at 6.5 GHz} 40 -265 0 0 0.2 0.2 {}
 T {Stage-1 mirror} 440 -380 0 0 0.25 0.25 {}
 T {QR1 Nx=1: 1:10 with Q1, fed by iref1 on vb1} 440 -340 0 0 0.2 0.2 {}
 T {CD1..CD4 4 x 5 pF: vb1 to ground below 3 ohm at 3.1 GHz} 440 -315 0 0 0.2 0.2 {}
-T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -400 220 0 0 0.2 0.2 {}
 T {Every cap_cmim here is under 75 x 75 um.} -400 245 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -460 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -440 0 0 {name=p2 lab=gnd}
@@ -65,18 +64,3 @@ C {lab_pin.sym} 720 -170 0 0 {name=l24 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 780 -200 0 0 {name=CD4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -230 0 0 {name=l25 lab=vb1}
 C {lab_pin.sym} 780 -170 0 0 {name=l26 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -300 70 0 0 {name=l27 lab=rfin}
-C {lab_pin.sym} -300 130 0 0 {name=l28 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -220 100 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -220 70 0 0 {name=l29 lab=lad}
-C {lab_pin.sym} -220 130 0 0 {name=l30 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -140 100 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -140 70 0 0 {name=l31 lab=b1}
-C {lab_pin.sym} -140 130 0 0 {name=l32 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -60 100 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -60 70 0 0 {name=l33 lab=c1}
-C {lab_pin.sym} -60 130 0 0 {name=l34 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 20 100 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l35 lab=vb1}
-C {lab_pin.sym} 20 130 0 0 {name=l36 lab=gnd}

@@ -19,7 +19,6 @@ T {RL2 73 ohm: sets the code-8 gain, VBC near 0.1 V at 125 C, code 15} 40 -270 0
 T {Stage-2 mirror} 440 -380 0 0 0.25 0.25 {}
 T {QR2 Nx=1 with RER2 501 ohm = 7.8 x RE2: 1:7.8 mirror} 440 -340 0 0 0.2 0.2 {}
 T {ref2 takes iref2 plus itrim2 from the DAC} 440 -315 0 0 0.2 0.2 {}
-T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -400 220 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -460 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -440 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -360 -420 0 0 {name=p3 lab=in}
@@ -53,21 +52,3 @@ C {lab_pin.sym} 520 -100 0 1 {name=l18 lab=gnd}
 C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RER2 w=1e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l19 lab=er2}
 C {lab_pin.sym} 600 -170 0 0 {name=l20 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -300 70 0 0 {name=l21 lab=in}
-C {lab_pin.sym} -300 130 0 0 {name=l22 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -220 100 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -220 70 0 0 {name=l23 lab=c2}
-C {lab_pin.sym} -220 130 0 0 {name=l24 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -140 100 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -140 70 0 0 {name=l25 lab=ref2}
-C {lab_pin.sym} -140 130 0 0 {name=l26 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -60 100 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -60 70 0 0 {name=l27 lab=b2}
-C {lab_pin.sym} -60 130 0 0 {name=l28 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 20 100 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l29 lab=e2}
-C {lab_pin.sym} 20 130 0 0 {name=l30 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 100 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 70 0 0 {name=l31 lab=er2}
-C {lab_pin.sym} 100 130 0 0 {name=l32 lab=gnd}

@@ -20,7 +20,6 @@ T {CO 4 pF: 6 ohm at 6.5 GHz into the mixer} 40 -265 0 0 0.2 0.2 {}
 T {Stage-3 mirror} 440 -380 0 0 0.25 0.25 {}
 T {QR3 Nx=1 with RER3 211 ohm: 1:20, one density with Q3} 440 -340 0 0 0.2 0.2 {}
 T {ref3 takes iref3 plus itrim3 from the DAC} 440 -315 0 0 0.2 0.2 {}
-T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -400 220 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -460 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -440 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -360 -420 0 0 {name=p3 lab=in}
@@ -65,24 +64,3 @@ C {lab_pin.sym} 520 -100 0 1 {name=l22 lab=gnd}
 C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RER3 w=1e-6 l=0.54e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l23 lab=er3}
 C {lab_pin.sym} 600 -170 0 0 {name=l24 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -300 70 0 0 {name=l25 lab=in}
-C {lab_pin.sym} -300 130 0 0 {name=l26 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -220 100 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -220 70 0 0 {name=l27 lab=rfout}
-C {lab_pin.sym} -220 130 0 0 {name=l28 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -140 100 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -140 70 0 0 {name=l29 lab=ref3}
-C {lab_pin.sym} -140 130 0 0 {name=l30 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -60 100 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -60 70 0 0 {name=l31 lab=b3}
-C {lab_pin.sym} -60 130 0 0 {name=l32 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 20 100 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l33 lab=e3}
-C {lab_pin.sym} 20 130 0 0 {name=l34 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 100 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 70 0 0 {name=l35 lab=er3}
-C {lab_pin.sym} 100 130 0 0 {name=l36 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 180 100 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 180 70 0 0 {name=l37 lab=c3}
-C {lab_pin.sym} 180 130 0 0 {name=l38 lab=gnd}
