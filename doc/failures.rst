@@ -157,3 +157,82 @@ time step. The startup and power benches at the same crossing, which are
 plain transients, settle at 12.73 mA at code 8, so the amplifier runs there
 and only the operating point of the AC analysis is lost. The case is listed
 in signoff/pending and is not mended yet.
+
+12. IIP3 set by an undegenerated stage 2
+-----------------------------------------
+
+The first cut gave -22 dBm IIP3 at 6.5 GHz (tt, code 8), with IM3 of
+-75 dBc at c1, -41 dBc at c2 and -36 dBc at rfout at -40 dBm per tone in a
+two-tone run with probes on both nodes. CE2 of 1.23 pF bypassed the 33 ohm
+RE2 above 3.9 GHz, so stage 2 ran with a loop gain near 1 in the band.
+Removing CE2 alone gave -17.9 dBm but cost 3.8 dB of gain and left 1.8 dB of
+droop to 9 GHz. Stage 2 now runs 3 mA through 64 ohm with 0.43 pF across it
+(doc/budget.rst).
+
+13. A degenerated chain could not trim slow samples up
+-------------------------------------------------------
+
+The first re-budget (stage 2 at 2.3 mA through 53 ohm, stage 3 at 7.6 mA
+through 19.6 ohm, the DAC split unchanged) gave -15.2 dBm IIP3 but only
++1.0 dB from code 8 to code 15, because each stage moves its gain by
+r_e' / (r_e' + RE) of a dB per dB of current. Slow samples need about
++1.3 dB, since the 27 C process gap is -1.45 dB and the mismatch sigma
+0.45 dB. A scratch Monte Carlo of 16 seeds put the spread in the
+undegenerated stage-1 mirror, and splitting Q1 into five devices narrowed it
+only from 1.34 to 1.16 dB, so the stage-1 cell stays as it was. The DAC was
+weighted toward stage 2, where a dB of trim costs a third of the current it
+costs in stage 3, the stage-3 LSB was cut with a 1:20 mirror, and code 8 was
+placed about 1 dB above the target. The schematic then reached +1.35 dB.
+
+14. Slow hot samples missed the band edge
+------------------------------------------
+
+The second re-budget met every trimmed row at tt, ss_cold and ff_cold, but
+at ss_hot with 20 samples the least band gain was 14.69 dB at 9 GHz, and the
+6.5 GHz gain fell to 16.19 dB (signoff sim signoff/ikal.toml trim --corner
+ss_hot --samples 20). Slow samples trim to codes 12 to 14, and at 125 C and
+1.425 V the stage-3 collector-base junction was forward-biased by 0.23 V at
+code 15, which cost 0.55 dB of stage-3 gain, while the droop to 9 GHz grew
+to 1.6 dB. RE3 was halved to 9.8 ohm (with CE3 raised to 2.65 pF), which
+lowers the base of Q3 by 0.1 V, and stage 2 was given 3 mA and a 0.43 pF CE2,
+which removes 0.4 dB of droop. The least ss_hot band gain became 15.19 dB on
+the schematic.
+
+15. The tone bench set no breakpoints
+--------------------------------------
+
+The pulse that was meant to set a breakpoint every 2 ps before the tone had
+zero width, and a pulse of zero width sets none, so the tone was resolved by
+step control alone (a median step of 3 to 5 ps). The gain figure was not
+affected, but the comment claimed more than the deck did. The pulse now has
+a 5 ps width and period 20 ps, as in the two-tone bench.
+
+16. IM3 not converged with 10 ps breakpoints
+---------------------------------------------
+
+At ss_hot and -45 dBm per tone, breakpoints every 10 ps read IM3 at
+-53.5 dBc against -52.1 dBc with 5 and 2.5 ps, and the IM3 slope came out as
+3.22 dB/dB, which the post script refuses. The two-tone bench sets
+breakpoints every 5 ps. Three smaller faults of its first version were
+mended with it: a measure of `par('-1e3*i(vcc)')` fails once `save` limits
+the vectors, so i(vcc) is measured and scaled in a second measure; batch
+mode ran the .tran line a third time after `reset`, so the control block
+ends with `quit`; and at ten digits the written times repeated at 15 us, so
+numdgt is 15.
+
+17. Probes lost on the extracted core
+--------------------------------------
+
+The headroom bench probed v(xdut.xcore.x2.b2) and its like, which exist only
+in the hierarchical schematic. The extracted core is flat, with x2/b2
+written x2_b2, so every run stopped on a missing vector. The bench probes
+the flat names, since ikal_core is always simulated extracted.
+
+18. ikal_core defined twice
+----------------------------
+
+spice/ikal_lna.spice included spice/ikal_core.spice, which defines ikal_core
+from the stage subcircuits. Beside the extracted core in the cell netlist
+that would have given two definitions of one subcircuit in the trim table
+deck and the trim bench, which build their own decks. ikal_lna now takes
+ikal_core from the cell netlist only.
