@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -43,16 +44,110 @@ RUNS = {
         ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
          ["--corner", "hbt_wcs_passive_bcs_hot_low", "--at", "code=0"]),
     ],
+    "crossings_schematic": [
+        (config, benches, [*extra, "--schematic"]) for config, benches, extra in [
+            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"], ["--corner", corner])
+            for corner in ("ff_bcs_hot_low", "ss_wcs_hot_high")
+        ] + [
+            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
+             ["--corner", "hbt_bcs_passive_wcs_cold_high", "--at", "code=15"]),
+            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
+             ["--corner", "hbt_wcs_passive_bcs_hot_low", "--at", "code=0"]),
+        ]
+    ],
     "supply_feed": [
         ("signoff/ikal.toml", ["sp_feed"], ["--corner", "ff_cold", "--at", "code=0,15"]),
     ],
 }
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+# benches that carry the rows of signoff/ikal.toml
+ROW_BENCHES = ["tone", "trim", "sp", "noise", "startup", "power", "bias_loop", "twotone", "headroom"]
+
 # notes under a run's header
 NOTES = {
+    "iip3_trimmed": ["For each corner the trim bench chooses the code (no mismatch sample), and",
+                     "the two-tone bench runs at that code."],
+    "schematic_extracted": ["Both calls run every row bench over the rows' corners and samples: the",
+                            "first on the drawn core as extracted, the second on its schematic",
+                            "(--schematic). Both use data/trim_table.csv, simulated on the extracted core."],
+    "crossings_schematic": [
+        (config, benches, [*extra, "--schematic"]) for config, benches, extra in [
+            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"], ["--corner", corner])
+            for corner in ("ff_bcs_hot_low", "ss_wcs_hot_high")
+        ] + [
+            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
+             ["--corner", "hbt_bcs_passive_wcs_cold_high", "--at", "code=15"]),
+            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
+             ["--corner", "hbt_wcs_passive_bcs_hot_low", "--at", "code=0"]),
+        ]
+    ],
     "supply_feed": ["sp_feed is the sp bench with 1 nH and 1 ohm in series between the supply",
                     "source and vcc. It has no row, so K and B1 are read from its printed figures."],
 }
+
+
+def simulate(config, benches, extra, lines):
+    """One signoff sim call, recorded in lines; its output and whether it failed."""
+    command = ["signoff", "sim", config, *benches, *extra]
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines += ["$ " + " ".join(command), *result.stdout.rstrip().splitlines()]
+    if result.returncode:
+        lines += [f"(exit {result.returncode})", *result.stderr.rstrip().splitlines()]
+    lines.append("")
+    return result.stdout, result.returncode != 0
+
+
+def trimmed_two_tone(lines):
+    failed = False
+    for corner in CORNERS:
+        output, trim_failed = simulate("signoff/ikal.toml", ["trim"], ["--corner", corner, "--samples", "0"], lines)
+        found = re.search(rf"^trim {corner}: .*\bcode=(\d+)", output, re.MULTILINE)
+        if trim_failed or not found:
+            lines += [f"no trim code at {corner}", ""]
+            failed = True
+            continue
+        _, tone_failed = simulate("signoff/ikal.toml", ["twotone"],
+                                  ["--corner", corner, "--at", f"code={found.group(1)}"], lines)
+        failed = failed or tone_failed
+    return failed
+
+
+def spec_table(folder):
+    """Rows of a spec/table.md as {row: (limit, worst, unit, where, status)}."""
+    table = Path(folder) / "spec" / "table.md"
+    if not table.is_file():
+        raise SystemExit(f"runs.py: no table at {table}")
+    rows = {}
+    for line in table.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"runs.py: {table}: cannot read row {line!r}")
+        row, limit, worst, unit, where, _, _, status = cells
+        rows[row] = (limit, worst, unit, where, status)
+    return rows
+
+
+def schematic_against_extracted(lines):
+    folders = {"extracted": Path("build/runs/extracted"), "schematic": Path("build/runs/schematic")}
+    failed = False
+    for view, folder in folders.items():
+        extra = ["--out", str(folder)] + (["--schematic"] if view == "schematic" else [])
+        _, call_failed = simulate("signoff/ikal.toml", ROW_BENCHES, extra, lines)
+        failed = failed or call_failed
+    extracted, schematic = (spec_table(folders[view]) for view in ("extracted", "schematic"))
+    lines += ["| Row | Limit | Schematic | Where | Extracted core | Where |", "|---|---|---|---|---|---|"]
+    for row, (limit, worst, unit, where, status) in extracted.items():
+        other = schematic.get(row, ("", "", "", "", "not run"))
+        shown = [f"{value} {unit}".strip() if value else state
+                 for value, state in ((other[1], other[4]), (worst, status))]
+        lines.append(f"| {row} | {limit} | {shown[0]} | {other[3]} | {shown[1]} | {where} |")
+    lines.append("")
+    return failed
+
+
+SPECIAL = {"iip3_trimmed": trimmed_two_tone, "schematic_extracted": schematic_against_extracted}
 
 
 def run(name, out):
@@ -60,31 +155,29 @@ def run(name, out):
              "signoff sim judges every row of its benches at the chosen corner, also rows that",
              "the specification holds at tt alone, and exits 1 when one of them misses there.",
              *NOTES.get(name, []), ""]
-    failed = False
-    for config, benches, extra in RUNS[name]:
-        command = ["signoff", "sim", config, *benches, *extra]
-        result = subprocess.run(command, capture_output=True, text=True)
-        lines += ["$ " + " ".join(command), *result.stdout.rstrip().splitlines()]
-        if result.returncode:
-            lines += [f"(exit {result.returncode})", *result.stderr.rstrip().splitlines()]
-            failed = True
-        lines.append("")
+    if name in SPECIAL:
+        failed = SPECIAL[name](lines)
+    else:
+        failed = False
+        for config, benches, extra in RUNS[name]:
+            failed = simulate(config, benches, extra, lines)[1] or failed
     (out / f"{name}.txt").write_text("\n".join(lines))
     return failed
 
 
 def main():
     parser = argparse.ArgumentParser(description="Recorded runs of IKAL outside CI.")
-    parser.add_argument("names", nargs="*", help=f"runs to make, from {', '.join(RUNS)}; all by default")
+    names = [*RUNS, *SPECIAL]
+    parser.add_argument("names", nargs="*", help=f"runs to make, from {', '.join(names)}; all by default")
     parser.add_argument("--out", default="doc/runs")
     arguments = parser.parse_args()
 
-    unknown = [name for name in arguments.names if name not in RUNS]
+    unknown = [name for name in arguments.names if name not in names]
     if unknown:
         parser.error(f"unknown run {', '.join(unknown)}")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    failed = [name for name in arguments.names or RUNS if run(name, out)]
+    failed = [name for name in arguments.names or names if run(name, out)]
     if failed:
         print(f"runs.py: a call failed in {', '.join(failed)}; see {out}", file=sys.stderr)
     return 1 if failed else 0
