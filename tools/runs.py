@@ -12,6 +12,17 @@ from pathlib import Path
 CODES = ",".join(str(code) for code in range(16))
 TRIM_POINT = ["--at", "temp=27", "--at", "vdd=1.5", "--at", "vdig=1.2"]
 
+# each block's shortest benches at the four crossings
+CROSSINGS = [
+    ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"], ["--corner", corner])
+    for corner in ("ff_bcs_hot_low", "ss_wcs_hot_high")
+] + [
+    ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
+     ["--corner", "hbt_bcs_passive_wcs_cold_high", "--at", "code=15"]),
+    ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
+     ["--corner", "hbt_wcs_passive_bcs_hot_low", "--at", "code=0"]),
+]
+
 # name, (config, benches, extra arguments) for each signoff sim call
 RUNS = {
     "trim_sweep": [
@@ -35,26 +46,8 @@ RUNS = {
         ("signoff/ikal.toml", ["bias_startup", "dac_codes", "bias_loop"], ["--corner", corner])
         for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")
     ],
-    "crossings": [
-        ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"], ["--corner", corner])
-        for corner in ("ff_bcs_hot_low", "ss_wcs_hot_high")
-    ] + [
-        ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
-         ["--corner", "hbt_bcs_passive_wcs_cold_high", "--at", "code=15"]),
-        ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
-         ["--corner", "hbt_wcs_passive_bcs_hot_low", "--at", "code=0"]),
-    ],
-    "crossings_schematic": [
-        (config, benches, [*extra, "--schematic"]) for config, benches, extra in [
-            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"], ["--corner", corner])
-            for corner in ("ff_bcs_hot_low", "ss_wcs_hot_high")
-        ] + [
-            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
-             ["--corner", "hbt_bcs_passive_wcs_cold_high", "--at", "code=15"]),
-            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
-             ["--corner", "hbt_wcs_passive_bcs_hot_low", "--at", "code=0"]),
-        ]
-    ],
+    "crossings": CROSSINGS,
+    "crossings_schematic": [(config, benches, [*extra, "--schematic"]) for config, benches, extra in CROSSINGS],
     "supply_feed": [
         ("signoff/ikal.toml", ["sp_feed"], ["--corner", "ff_cold", "--at", "code=0,15"]),
     ],
@@ -72,17 +65,7 @@ NOTES = {
     "schematic_extracted": ["Both calls run every row bench over the rows' corners and samples: the",
                             "first on the drawn core as extracted, the second on its schematic",
                             "(--schematic). Both use data/trim_table.csv, simulated on the extracted core."],
-    "crossings_schematic": [
-        (config, benches, [*extra, "--schematic"]) for config, benches, extra in [
-            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"], ["--corner", corner])
-            for corner in ("ff_bcs_hot_low", "ss_wcs_hot_high")
-        ] + [
-            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
-             ["--corner", "hbt_bcs_passive_wcs_cold_high", "--at", "code=15"]),
-            ("tools/crossings.toml", ["sp", "bias_startup", "dac_codes"],
-             ["--corner", "hbt_wcs_passive_bcs_hot_low", "--at", "code=0"]),
-        ]
-    ],
+    "crossings_schematic": [(config, benches, [*extra, "--schematic"]) for config, benches, extra in CROSSINGS],
     "supply_feed": ["sp_feed is the sp bench with 1 nH and 1 ohm in series between the supply",
                     "source and vcc. It has no row, so K and B1 are read from its printed figures."],
 }
