@@ -3,36 +3,53 @@
 # ==============================================================================
 
 # Devices, sizes and terminals come from devices.py, which reads the LVS netlist.
-# Row A stands above the channel and drops on Metal4, row B hangs below it and
-# rises on Metal2, and each net runs on a Metal3 track in the channel. A device
-# missing from the rows goes to the end of row A, or of row B for a cap wider
-# than 40 um. A name in the rows that the netlist lacks is skipped.
+# The rows stand one above the other with a Metal3 channel between each pair.
+# A row whose side is down drops on Metal4 into the channel below it, and a row
+# whose side is up rises on Metal2 into the channel above it. A "|" in rows A
+# and B starts the next stage in both at the same x, so each stage keeps its
+# nets local. A net that reaches more than one channel, and every supply, gets
+# a Metal4 vertical at the edge that joins its tracks. A device missing from
+# the rows goes to the end of row A, or of row B for a cap wider than 40 um.
+# A name in the rows that the netlist lacks is skipped.
 source build/layout/devices/devices.tcl
 
 # ------------------------------------------------------------------------------
 #  Floorplan
 # ------------------------------------------------------------------------------
 
+set stack {V channel A channel B channel D}
+
+set rows(V) {x1_xcd1 x1_xcd2 x1_xcd3 x1_xcd4}
 set rows(A) {
-    tap x1_xqr1 x1_xq1 x1_xcf x1_xrl1 x1_xcl1 x1_xc1
-    x2_xcc12 x2_xrb2 tap x2_xrer2 x2_xqr2 x2_xq2 x2_xre2 x2_xce2 x2_xrl2
-    x3_xcc23 x3_xrb3 x3_xcr3 tap x3_xrer3 x3_xqr3 x3_xq3 x3_xre3 x3_xce3 x3_xrl3 x3_xco
+    tap x1_xqr1 x1_xq1 x1_xcf x1_xrl1 x1_xcl1 x1_xc1 |
+    x2_xrb2 tap x2_xrer2 x2_xqr2 x2_xq2 x2_xrl2 x3_xcc23 |
+    x3_xrb3 tap x3_xrer3 x3_xqr3 x3_xq3a x3_xq3b x3_xrl3
 }
 set rows(B) {
-    x1_xcb x1_xcd1 x1_xcd2 x1_xcd3 x1_xcd4 xcd1 xcd2 xcd3 xcd4
+    x1_xcb x2_xcc12 |
+    x2_xre2 x2_xce2 x3_xcr3 |
+    x3_xre3 x3_xce3 x3_xco
 }
+set rows(D) {xcd1 xcd2 xcd3 xcd4}
 
-# Exits in terminal order: side, and for up or down the part of the terminal
-set exits(npn13G2,A)  {{right -} {down left} {left -}}
-set exits(npn13G2,B)  {{up right} {right -} {left -}}
-set exits(rppd,A)     {{down center} {right -}}
-set exits(rppd,B)     {{right -} {up center}}
-set exits(cap_cmim,A) {{down right} {down left}}
-set exits(cap_cmim,B) {{up right} {up left}}
-set exits(ptap1,A)    {{down center}}
-set exits(ptap1,B)    {{up center}}
-set drop_layer(A) m4
-set drop_layer(B) m2
+set side(V) down
+set side(A) down
+set side(B) up
+set side(D) up
+
+# Exits in terminal order: side, and for up or down the part of the terminal.
+# A cap's top plate leaves on the left, since every coupling cap takes its
+# signal on the top plate from the stage to its left.
+set exits(npn13G2,down)  {{right -} {down left} {left -}}
+set exits(npn13G2,up)    {{up right} {right -} {left -}}
+set exits(rppd,down)     {{down center} {right -}}
+set exits(rppd,up)       {{right -} {up center}}
+set exits(cap_cmim,down) {{down left} {down right}}
+set exits(cap_cmim,up)   {{up left} {up right}}
+set exits(ptap1,down)    {{down center}}
+set exits(ptap1,up)      {{up center}}
+set drop_layer(down) m4
+set drop_layer(up)   m2
 
 # ------------------------------------------------------------------------------
 #  Dimensions (um)
@@ -44,9 +61,10 @@ set supply_width  2.0
 set top_width     2.0
 set clearance     1.0
 set device_space  2.0
+set cap_space     5.0
 set track_width   0.8
 set supply_track  3.0
-set track_space   1.0
+set track_space   2.0
 set channel_edge  1.5
 set label_room    2.0
 
@@ -149,15 +167,27 @@ erase *
 #  Rows
 # ------------------------------------------------------------------------------
 
+set row_names {}
+set channels 0
+foreach level $stack {
+    if {$level eq "channel"} {
+        incr channels
+    } else {
+        lappend row_names $level
+        set channel($level) [expr {$side($level) eq "down" ? $channels : $channels - 1}]
+    }
+}
+
+# Stages of each row, as lists of names
 set planned {}
-foreach row {A B} {
-    set members($row) {}
+foreach row $row_names {
+    set stages($row) {{}}
     foreach name $rows($row) {
-        if {$name eq "tap"} {
-            lappend members($row) tap
-        } elseif {[dict exists $dev $name]} {
-            lappend members($row) $name
-            lappend planned $name
+        if {$name eq "|"} {
+            lappend stages($row) {}
+        } elseif {$name eq "tap" || [dict exists $dev $name]} {
+            lset stages($row) end [concat [lindex $stages($row) end] $name]
+            if {$name ne "tap"} { lappend planned $name }
         } else {
             puts "not in the netlist, skipped: $name"
         }
@@ -169,91 +199,177 @@ foreach name [dict keys $dev] {
     set wide [expr {[dict get $device model] eq "cap_cmim" && [lindex [dict get $device bbox] 2] > 40}]
     set row [expr {$wide ? "B" : "A"}]
     puts "not in the rows, added to row $row: $name"
-    lappend members($row) $name
+    lset stages($row) end [concat [lindex $stages($row) end] $name]
 }
 
-# Footprints, exits and the x span of each net
-set nets {}
-foreach row {A B} {
-    set x 0.0
+# Footprints and exits, each stage starting where the longest row left off.
+# Two plates side by side couple about 40 aF per um of edge at the device
+# space, so neighbouring caps stand further apart.
+proc gap {before after} {
+    global device_space cap_space
+    if {$before eq ""} { return 0.0 }
+    return [expr {$before eq "cap_cmim" && $after eq "cap_cmim" ? $cap_space : $device_space}]
+}
+foreach row $row_names {
+    set x($row) 0.0
+    set previous($row) ""
     set items($row) {}
-    foreach name $members($row) {
-        set device [expr {$name eq "tap" ? $tap : [dict get $dev $name]}]
-        set model [dict get $device model]
-        set outline [dict get $device bbox]
-        if {![info exists exits($model,$row)]} { error "no exits for $model in row $row" }
-        set device_exits {}
-        lassign $outline f1 f2 f3 f4
-        foreach pin [dict get $device pins] way $exits($model,$row) {
-            set one [exit_of $pin $outline {*}$way]
-            lappend device_exits $one
-            lassign [lindex $one 3] a b c d
-            set f1 [expr {min($f1, $a)}]
-            set f2 [expr {min($f2, $b)}]
-            set f3 [expr {max($f3, $c)}]
-            set f4 [expr {max($f4, $d)}]
+    set height($row) 0.0
+}
+set stage_count 0
+foreach row $row_names { set stage_count [expr {max($stage_count, [llength $stages($row)])}] }
+for {set k 0} {$k < $stage_count} {incr k} {
+    set start 0.0
+    foreach row $row_names {
+        if {$k < [llength $stages($row)]} { set start [expr {max($start, $x($row))}] }
+    }
+    foreach row $row_names {
+        if {$k >= [llength $stages($row)]} continue
+        set x($row) $start
+        foreach name [lindex $stages($row) $k] {
+            set device [expr {$name eq "tap" ? $tap : [dict get $dev $name]}]
+            set model [dict get $device model]
+            set outline [dict get $device bbox]
+            if {![info exists exits($model,$side($row))]} { error "no exits for $model in row $row" }
+            set device_exits {}
+            lassign $outline f1 f2 f3 f4
+            foreach pin [dict get $device pins] way $exits($model,$side($row)) {
+                set one [exit_of $pin $outline {*}$way]
+                lappend device_exits $one
+                lassign [lindex $one 3] a b c d
+                set f1 [expr {min($f1, $a)}]
+                set f2 [expr {min($f2, $b)}]
+                set f3 [expr {max($f3, $c)}]
+                set f4 [expr {max($f4, $d)}]
+            }
+            set x($row) [expr {$x($row) + [gap $previous($row) $model]}]
+            set dx [snap [expr {$x($row) - $f1}]]
+            lappend items($row) [list $name $device $device_exits $dx $f2 $f4]
+            set height($row) [expr {max($height($row), $f4 - $f2)}]
+            set x($row) [expr {$x($row) + ($f3 - $f1)}]
+            set previous($row) $model
         }
-        set dx [snap [expr {$x - $f1}]]
+    }
+}
+set width 0.0
+foreach row $row_names { set width [expr {max($width, $x($row))}] }
+
+# ------------------------------------------------------------------------------
+#  Channels
+# ------------------------------------------------------------------------------
+
+# x span of each net in each channel
+set nets {}
+foreach row $row_names {
+    set c $channel($row)
+    foreach item $items($row) {
+        lassign $item name device device_exits dx
         foreach one $device_exits {
             lassign $one net layer stub via_stack
             if {[lsearch $nets $net] < 0} { lappend nets $net }
-            lappend span($net) [expr {[lindex $via_stack 0] + $dx}] [expr {[lindex $via_stack 2] + $dx}]
+            if {![info exists span($c,$net)]} { lappend in_channels($net) $c }
+            lappend span($c,$net) [expr {[lindex $via_stack 0] + $dx}] [expr {[lindex $via_stack 2] + $dx}]
         }
-        lappend items($row) [list $name $device $device_exits $dx $f2 $f4]
-        set x [expr {$x + ($f3 - $f1) + $device_space}]
     }
-    set row_width($row) [expr {$x - $device_space}]
 }
 
-# ------------------------------------------------------------------------------
-#  Channel
-# ------------------------------------------------------------------------------
-
-# Each supply gets a wide track of its own. Signal segments share tracks where
-# they do not overlap, taken from the left.
+# Edge verticals on the left for every supply and any other net that reaches
+# more than one channel
+set edge_left  [expr {-$label_room - $track_space}]
 foreach net $nets {
-    set xs [lsort -real $span($net)]
-    set segment($net) [list [expr {[lindex $xs 0] - $label_room}] [lindex $xs end]]
+    set supply [expr {[lsearch $supplies $net] >= 0}]
+    set net_width($net) [expr {$supply ? $supply_track : $track_width}]
+    if {$supply || [llength $in_channels($net)] > 1} {
+        set vertical($net) [list [expr {$edge_left - $net_width($net)}] $edge_left]
+        set edge_left [expr {$edge_left - $net_width($net) - $track_space}]
+    }
 }
+
+# Segments, with room for a port label on the side nearer the edge
+foreach key [array names span] {
+    lassign [split $key ,] c net
+    set xs [lsort -real $span($key)]
+    set left [lindex $xs 0]
+    set right [lindex $xs end]
+    if {[lsearch $ports $net] >= 0} {
+        if {$left + $right < $width} {
+            set left [expr {$left - $label_room}]
+        } else {
+            set right [expr {$right + $label_room}]
+        }
+    }
+    if {[info exists vertical($net)]} { set left [lindex $vertical($net) 0] }
+    set segment($key) [list $left $right]
+}
+
+# Each supply gets a wide track of its own, below the signal tracks so that
+# the drops from row A stay short. Signal segments share tracks where they do
+# not overlap, taken from the left.
 proc by_left {a b} {
-    global segment
+    global segment supplies
+    set supply_a [expr {[lsearch $supplies [lindex [split $a ,] 1]] >= 0}]
+    set supply_b [expr {[lsearch $supplies [lindex [split $b ,] 1]] >= 0}]
+    if {$supply_a != $supply_b} { return [expr {$supply_a - $supply_b}] }
     return [expr {[lindex $segment($a) 0] < [lindex $segment($b) 0] ? -1 : 1}]
 }
-set lanes {}
-foreach net [lsort -command by_left $nets] {
-    lassign $segment($net) left right
-    set supply [expr {[lsearch $supplies $net] >= 0}]
-    set found -1
-    if {!$supply} {
-        for {set i 0} {$i < [llength $lanes]} {incr i} {
-            lassign [lindex $lanes $i] width end
-            if {$width == $track_width && $end + $track_space < $left} { set found $i; break }
+for {set c 0} {$c < $channels} {incr c} {
+    set lanes($c) {}
+    foreach key [lsort -command by_left [array names segment $c,*]] {
+        set net [lindex [split $key ,] 1]
+        lassign $segment($key) left right
+        set supply [expr {[lsearch $supplies $net] >= 0}]
+        set found -1
+        if {!$supply} {
+            for {set i 0} {$i < [llength $lanes($c)]} {incr i} {
+                lassign [lindex $lanes($c) $i] lane_width end
+                if {$lane_width == $track_width && $end + $track_space < $left} { set found $i; break }
+            }
+        }
+        if {$found < 0} {
+            lappend lanes($c) [list $net_width($net) $right [list $net]]
+        } else {
+            lassign [lindex $lanes($c) $found] lane_width end lane_nets
+            lset lanes($c) $found [list $lane_width $right [concat $lane_nets $net]]
         }
     }
-    if {$found < 0} {
-        lappend lanes [list [expr {$supply ? $supply_track : $track_width}] $right [list $net]]
+}
+
+# ------------------------------------------------------------------------------
+#  Heights
+# ------------------------------------------------------------------------------
+
+set y 0.0
+set c 0
+foreach level $stack {
+    if {$level eq "channel"} {
+        set y [expr {$y - $channel_edge}]
+        foreach lane $lanes($c) {
+            lassign $lane lane_width end lane_nets
+            foreach net $lane_nets { set track($c,$net) [list [expr {$y - $lane_width}] $y] }
+            set y [expr {$y - $lane_width - $track_space}]
+        }
+        set y [expr {$y + $track_space - $channel_edge}]
+        incr c
+    } elseif {$side($level) eq "down"} {
+        set y [expr {$y - $height($level)}]
+        set base($level) $y
     } else {
-        lassign [lindex $lanes $found] width end lane_nets
-        lset lanes $found [list $width $right [concat $lane_nets $net]]
+        set base($level) $y
+        set y [expr {$y - $height($level)}]
     }
 }
-set y [expr {-$channel_edge}]
-foreach lane $lanes {
-    lassign $lane width end lane_nets
-    foreach net $lane_nets { set track($net) [list [expr {$y - $width}] $y] }
-    set y [expr {$y - $width - $track_space}]
-}
-set row_b_top [expr {$y + $track_space - $channel_edge}]
+set bottom $y
 
 # ------------------------------------------------------------------------------
 #  Placement and drops
 # ------------------------------------------------------------------------------
 
 set taps 0
-foreach row {A B} {
+foreach row $row_names {
+    set c $channel($row)
     foreach item $items($row) {
         lassign $item name device device_exits dx f2 f4
-        set dy [snap [expr {$row eq "A" ? -$f2 : $row_b_top - $f4}]]
+        set dy [snap [expr {$side($row) eq "down" ? $base($row) - $f2 : $base($row) - $f4}]]
         box 0 0 0 0
         getcell [dict get $device cell] child 0 0 parent ${dx}um ${dy}um
         identify [expr {$name eq "tap" ? "tap[incr taps]" : $name}]
@@ -261,9 +377,9 @@ foreach row {A B} {
             lassign $one net layer stub via_stack
             rect $layer {*}[shift $stub $dx $dy]
             lassign [shift $via_stack $dx $dy] s1 s2 s3 s4
-            stack $layer $drop_layer($row) $s1 $s2 $s3 $s4
-            lassign $track($net) t1 t2
-            if {$row eq "A"} {
+            stack $layer $drop_layer($side($row)) $s1 $s2 $s3 $s4
+            lassign $track($c,$net) t1 t2
+            if {$side($row) eq "down"} {
                 rect m4 $s1 $t1 $s3 $s2
                 stack m3 m4 $s1 $t1 $s3 $t2
             } else {
@@ -273,9 +389,22 @@ foreach row {A B} {
         }
     }
 }
-foreach net $nets {
-    lassign $track($net) t1 t2
-    rect m3 [lindex $segment($net) 0] $t1 [lindex $segment($net) 1] $t2
+foreach key [array names segment] {
+    lassign $track($key) t1 t2
+    rect m3 [lindex $segment($key) 0] $t1 [lindex $segment($key) 1] $t2
+}
+
+# Edge verticals from the first track of the net to its last
+foreach net [array names vertical] {
+    set ys {}
+    foreach c $in_channels($net) { lappend ys {*}$track($c,$net) }
+    set ys [lsort -real $ys]
+    lassign $vertical($net) v1 v2
+    rect m4 $v1 [lindex $ys 0] $v2 [lindex $ys end]
+    foreach c $in_channels($net) {
+        lassign $track($c,$net) t1 t2
+        stack m3 m4 $v1 $t1 $v2 $t2
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -284,11 +413,25 @@ foreach net $nets {
 
 set index 0
 foreach port $ports {
-    if {![info exists track($port)]} { error "port $port has no track" }
-    lassign $track($port) t1 t2
-    set x1 [lindex $segment($port) 0]
-    put_box $x1 $t1 [expr {$x1 + 1.0}] $t2
-    label $port c m3
+    if {[info exists vertical($port)]} {
+        lassign $vertical($port) v1 v2
+        set c [lindex $in_channels($port) 0]
+        lassign $track($c,$port) t1 t2
+        put_box $v1 $t1 $v2 $t2
+        label $port c m4
+    } elseif {[info exists in_channels($port)]} {
+        set key [lindex $in_channels($port) 0],$port
+        lassign $segment($key) x1 x2
+        lassign $track($key) t1 t2
+        if {$x1 + $x2 < $width} {
+            put_box $x1 $t1 [expr {$x1 + 1.0}] $t2
+        } else {
+            put_box [expr {$x2 - 1.0}] $t1 $x2 $t2
+        }
+        label $port c m3
+    } else {
+        error "port $port has no track"
+    }
     port make [incr index]
 }
 
@@ -297,8 +440,10 @@ foreach port $ports {
 # ------------------------------------------------------------------------------
 
 select top cell
-puts [format "ikal_core: row A %.1f um, row B %.1f um, %d nets on %d tracks" \
-          $row_width(A) $row_width(B) [llength $nets] [llength $lanes]]
+set lane_count 0
+for {set c 0} {$c < $channels} {incr c} { incr lane_count [llength $lanes($c)] }
+puts [format "ikal_core: %.1f x %.1f um of rows, %d nets on %d tracks in %d channels" \
+          $width [expr {-$bottom}] [llength $nets] $lane_count $channels]
 file mkdir build/layout
 gds write build/layout/ikal_core.gds
 quit -noprompt
