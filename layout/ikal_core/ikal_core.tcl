@@ -3,14 +3,15 @@
 # ==============================================================================
 
 # Devices, sizes and terminals come from devices.py, which reads the LVS netlist.
-# The rows stand one above the other with a Metal3 channel between each pair.
-# A row whose side is down drops on Metal4 into the channel below it, and a row
-# whose side is up rises on Metal2 into the channel above it. A "|" in rows A
-# and B starts the next stage in both at the same x, so each stage keeps its
-# nets local. A net that reaches more than one channel, and every supply, gets
-# a Metal4 vertical at the edge that joins its tracks. A device missing from
-# the rows goes to the end of row A, or of row B for a cap wider than 40 um.
-# A name in the rows that the netlist lacks is skipped.
+# Rows and Metal3 channels alternate down the cell. A row whose side is down
+# drops on Metal4 into the channel below it, and a row whose side is up rises
+# on Metal2 into the channel above it. A "|" in rows A and B starts the next
+# stage in both at the same x, so each stage keeps its nets local. Every supply,
+# and any net that reaches more than one channel, gets a Metal4 vertical at the
+# left edge that joins its tracks. A device missing from the rows goes to the
+# end of the row that holds a device of the same model on the same nets, or
+# else of row A, or of row B for a cap wider than 40 um. A name in the rows
+# that the netlist lacks is skipped.
 source build/layout/devices/devices.tcl
 
 # ------------------------------------------------------------------------------
@@ -62,7 +63,7 @@ set top_width     2.0
 set clearance     1.0
 set device_space  2.0
 set cap_space     5.0
-set track_width   0.8
+set track_width   0.6
 set supply_track  3.0
 set track_space   2.0
 set channel_edge  1.5
@@ -179,6 +180,11 @@ foreach level $stack {
 }
 
 # Stages of each row, as lists of names
+proc signature {device} {
+    set nets {}
+    foreach pin [dict get $device pins] { lappend nets [lindex $pin 0] }
+    return "[dict get $device model] $nets"
+}
 set planned {}
 foreach row $row_names {
     set stages($row) {{}}
@@ -187,7 +193,10 @@ foreach row $row_names {
             lappend stages($row) {}
         } elseif {$name eq "tap" || [dict exists $dev $name]} {
             lset stages($row) end [concat [lindex $stages($row) end] $name]
-            if {$name ne "tap"} { lappend planned $name }
+            if {$name ne "tap"} {
+                lappend planned $name
+                set row_of([signature [dict get $dev $name]]) $row
+            }
         } else {
             puts "not in the netlist, skipped: $name"
         }
@@ -198,6 +207,7 @@ foreach name [dict keys $dev] {
     set device [dict get $dev $name]
     set wide [expr {[dict get $device model] eq "cap_cmim" && [lindex [dict get $device bbox] 2] > 40}]
     set row [expr {$wide ? "B" : "A"}]
+    if {[info exists row_of([signature $device])]} { set row $row_of([signature $device]) }
     puts "not in the rows, added to row $row: $name"
     lset stages($row) end [concat [lindex $stages($row) end] $name]
 }
