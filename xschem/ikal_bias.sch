@@ -30,7 +30,7 @@ T {MSENSE mirrors the core into sense against MSINK (about 1 uA).
 While sense is low, kick is high and MKICK pulls pbias down. Once the core runs,
 sense sits at vcc, MKICK is off and only the MSINK current flows.} 0 400 0 0 0.2 0.2 {}
 T {Reference outputs} 0 800 0 0 0.25 0.25 {}
-T {iref1 134, iref2 42, iref3 53 unit fingers: 335, 105 and 132 uA at tt} 0 840 0 0 0.2 0.2 {}
+T {iref1 134, iref2 18, iref3 53 unit fingers: 335, 45 and 132 uA at tt} 0 840 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
 C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -680 0 0 {name=p2 lab=gnd}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 20 960 0 1 {name=l115 lab=iref1}
 C {lab_pin.sym} -20 930 0 0 {name=l116 lab=pbias}
 C {lab_pin.sym} 20 900 0 1 {name=l117 lab=vcc}
 C {lab_pin.sym} 20 930 0 1 {name=l118 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 930 0 0 {name=MREF2 l=1.5u w=336u ng=42 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 930 0 0 {name=MREF2 l=1.5u w=144u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 960 0 1 {name=l119 lab=iref2}
 C {lab_pin.sym} 180 930 0 0 {name=l120 lab=pbias}
 C {lab_pin.sym} 220 900 0 1 {name=l121 lab=vcc}

@@ -11,7 +11,7 @@ T {==============================================================
 T {MOS junction areas and perimeters come from w and ng
 (kit subcircuits with as=0 and pre_layout=1).} -400 -600 0 0 0.2 0.2 {}
 T {Unit sources MU use the ikal_bias finger (w 8 um, l 1.5 um) on pbias.
-Bit k: 15 x 2^k fingers to itrim2 (37.5 uA LSB), 10 x 2^k to itrim3 (25 uA LSB).} -400 -540 0 0 0.2 0.2 {}
+Bit k: 18 x 2^k fingers to itrim2 (45 uA LSB), 10 x 2^k to itrim3 (25 uA LSB).} -400 -540 0 0 0.2 0.2 {}
 T {The trim pins drive only hv inverters on vcc, so a 1.08 V high still gives
 full-swing gates: MO is on and MX off while trim is high, and the other way round.} -400 -480 0 0 0.2 0.2 {}
 T {Switch bulks sit on vcc. Tied to the tail, an off switch would forward-bias its drain
@@ -50,17 +50,17 @@ C {lab_pin.sym} 270 -150 0 1 {name=l13 lab=trim0_d}
 C {lab_pin.sym} 230 -120 0 0 {name=l14 lab=trim0_n}
 C {lab_pin.sym} 270 -90 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} 270 -120 0 1 {name=l16 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MU2_0 l=1.5u w=120u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MU2_0 l=1.5u w=144u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l17 lab=tail2_0}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 20 70 0 1 {name=l19 lab=vcc}
 C {lab_pin.sym} 20 100 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 100 0 0 {name=MO2_0 l=0.4u w=45u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 100 0 0 {name=MO2_0 l=0.4u w=54u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 130 0 1 {name=l21 lab=itrim2}
 C {lab_pin.sym} 230 100 0 0 {name=l22 lab=trim0_n}
 C {lab_pin.sym} 270 70 0 1 {name=l23 lab=tail2_0}
 C {lab_pin.sym} 270 100 0 1 {name=l24 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MX2_0 l=0.4u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MX2_0 l=0.4u w=18u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l25 lab=gnd}
 C {lab_pin.sym} 480 100 0 0 {name=l26 lab=trim0_d}
 C {lab_pin.sym} 520 70 0 1 {name=l27 lab=tail2_0}
@@ -100,17 +100,17 @@ C {lab_pin.sym} 1170 -150 0 1 {name=l53 lab=trim1_d}
 C {lab_pin.sym} 1130 -120 0 0 {name=l54 lab=trim1_n}
 C {lab_pin.sym} 1170 -90 0 1 {name=l55 lab=gnd}
 C {lab_pin.sym} 1170 -120 0 1 {name=l56 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MU2_1 l=1.5u w=240u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MU2_1 l=1.5u w=288u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l57 lab=tail2_1}
 C {lab_pin.sym} 880 100 0 0 {name=l58 lab=pbias}
 C {lab_pin.sym} 920 70 0 1 {name=l59 lab=vcc}
 C {lab_pin.sym} 920 100 0 1 {name=l60 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=MO2_1 l=0.4u w=90u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=MO2_1 l=0.4u w=108u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 130 0 1 {name=l61 lab=itrim2}
 C {lab_pin.sym} 1130 100 0 0 {name=l62 lab=trim1_n}
 C {lab_pin.sym} 1170 70 0 1 {name=l63 lab=tail2_1}
 C {lab_pin.sym} 1170 100 0 1 {name=l64 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MX2_1 l=0.4u w=30u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MX2_1 l=0.4u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 1 {name=l65 lab=gnd}
 C {lab_pin.sym} 1380 100 0 0 {name=l66 lab=trim1_d}
 C {lab_pin.sym} 1420 70 0 1 {name=l67 lab=tail2_1}
@@ -150,17 +150,17 @@ C {lab_pin.sym} 2070 -150 0 1 {name=l93 lab=trim2_d}
 C {lab_pin.sym} 2030 -120 0 0 {name=l94 lab=trim2_n}
 C {lab_pin.sym} 2070 -90 0 1 {name=l95 lab=gnd}
 C {lab_pin.sym} 2070 -120 0 1 {name=l96 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MU2_2 l=1.5u w=480u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MU2_2 l=1.5u w=576u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l97 lab=tail2_2}
 C {lab_pin.sym} 1780 100 0 0 {name=l98 lab=pbias}
 C {lab_pin.sym} 1820 70 0 1 {name=l99 lab=vcc}
 C {lab_pin.sym} 1820 100 0 1 {name=l100 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2050 100 0 0 {name=MO2_2 l=0.4u w=180u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 100 0 0 {name=MO2_2 l=0.4u w=216u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 130 0 1 {name=l101 lab=itrim2}
 C {lab_pin.sym} 2030 100 0 0 {name=l102 lab=trim2_n}
 C {lab_pin.sym} 2070 70 0 1 {name=l103 lab=tail2_2}
 C {lab_pin.sym} 2070 100 0 1 {name=l104 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=MX2_2 l=0.4u w=60u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=MX2_2 l=0.4u w=72u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 130 0 1 {name=l105 lab=gnd}
 C {lab_pin.sym} 2280 100 0 0 {name=l106 lab=trim2_d}
 C {lab_pin.sym} 2320 70 0 1 {name=l107 lab=tail2_2}
@@ -200,17 +200,17 @@ C {lab_pin.sym} 2970 -150 0 1 {name=l133 lab=trim3_d}
 C {lab_pin.sym} 2930 -120 0 0 {name=l134 lab=trim3_n}
 C {lab_pin.sym} 2970 -90 0 1 {name=l135 lab=gnd}
 C {lab_pin.sym} 2970 -120 0 1 {name=l136 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=MU2_3 l=1.5u w=960u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=MU2_3 l=1.5u w=1152u ng=144 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 130 0 1 {name=l137 lab=tail2_3}
 C {lab_pin.sym} 2680 100 0 0 {name=l138 lab=pbias}
 C {lab_pin.sym} 2720 70 0 1 {name=l139 lab=vcc}
 C {lab_pin.sym} 2720 100 0 1 {name=l140 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2950 100 0 0 {name=MO2_3 l=0.4u w=360u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 100 0 0 {name=MO2_3 l=0.4u w=432u ng=144 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 130 0 1 {name=l141 lab=itrim2}
 C {lab_pin.sym} 2930 100 0 0 {name=l142 lab=trim3_n}
 C {lab_pin.sym} 2970 70 0 1 {name=l143 lab=tail2_3}
 C {lab_pin.sym} 2970 100 0 1 {name=l144 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 100 0 0 {name=MX2_3 l=0.4u w=120u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 100 0 0 {name=MX2_3 l=0.4u w=144u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 130 0 1 {name=l145 lab=gnd}
 C {lab_pin.sym} 3180 100 0 0 {name=l146 lab=trim3_d}
 C {lab_pin.sym} 3220 70 0 1 {name=l147 lab=tail2_3}

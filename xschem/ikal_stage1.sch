@@ -41,7 +41,7 @@ C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CF model=cap_cmim w=5.12e-6 l=5.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l9 lab=c1}
 C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=b1}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RL1 w=4e-6 l=2.503e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RL1 w=4e-6 l=2.04e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -230 0 0 {name=l11 lab=vcc}
 C {lab_pin.sym} 200 -170 0 0 {name=l12 lab=c1}
 C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CL1 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
