@@ -155,5 +155,57 @@ power-up profiles 10 ns over 30 us, 20 ns over 60 us, 5 ns over 20 us and
 10 ns over 40 us with a ramp, and 1, 10 and 50 ns without one, all stop on a
 time step. The startup and power benches at the same crossing, which are
 plain transients, settle at 12.73 mA at code 8, so the amplifier runs there
-and only the operating point of the AC analysis is lost. The case is listed
-in signoff/pending and is not mended yet.
+and only the operating point of the AC analysis is lost.
+
+The cause was traced with runs of the sp bench circuit that do `op` alone,
+outside signoff, with `set ngdebug`. Newton starts every HBT from ngspice's
+junction guess, and with self-heating on that start drives the thermal nodes
+to NaN in the first iteration. This happens at every locked corner and at
+codes 0, 8 and 15, and even for one npn13G2 with all terminals at 0 V and
+27 C, so the direct point never converges. What follows it decides the run:
+
+* Dynamic gmin stepping converges at tt and ss_hot. At the crossing it
+  follows a branch on which the PTAT core stays off (base at 83 mV) while the
+  start-up kick holds pbias 0.70 V below vcc, because the gmin shunts on the
+  internal nodes of the 18 core HBTs absorb the 8.5 uA of MA. That branch
+  ends at a gmin of 1.15 uS, and the stepping stops there.
+* Source stepping fails at its first step, the solve with every source at
+  zero.
+* The ramped transient fallback also begins with a solve at zero sources
+  from the junction guess. Above about 75 C that solve ends in NaN (zero
+  supply runs at 27, 50, 75 and 125 C), and the transient carries the NaN on
+  and stops on a time step in Q1. Without a ramp the transient starts from the
+  NaN that the failed steps left.
+
+The circuit has its point there. A DC sweep of vcc from 0 to 1.575 V at the
+crossing runs to 12.726 mA at code 8 without a failed step, and a transient
+from rest with the same 10 us ramp (`tran 10n 30u uic`) settles at the same
+current. Three attempts did not mend the operating point:
+
+1. Options on the present fallback: gminfactor 1.5 and 10, gminsteps 0 and
+   20, noopiter, itl1 = 500, delmin = 1e-18, and the fallback behind one DC
+   method only. Convergence at the crossing then varies from code to code
+   without a pattern. With gminfactor 1.5 codes 1, 3, 7, 8 and 11 converge
+   and the other eleven fail, and ss_hot codes 5, 7, 9 to 11 and 13 to 15
+   move onto the fallback.
+2. Nodesets on the 24 HBT thermal nodes, on the thermal and substrate nodes
+   together, and on the running point of the bias core. Thermal nodesets
+   remove the NaN of the first iteration, but the direct point still fails.
+   The crossing then fails at 11 of 16 codes with the thermal nodesets, at
+   code 8 (the only code run) with thermal and substrate nodesets, and at 10
+   of 16 codes with the bias core nodesets.
+3. A fallback that skips the three DC methods and powers the circuit up from
+   rest with a supply step (`optran 0 0 0 2n 10u 0`). It converges at the
+   four locked corners and at the crossing at codes 0, 8 and 15, with supply
+   currents within 1e-5 of the present operating points. It was dropped
+   because the S-parameters after a transient operating point depend on the
+   time step of that transient. At tt and code 0 every node voltage agrees
+   within 0.1 % with the DC point, yet S21 at 6.5 GHz reads 13.34 dB from the
+   DC point and 13.32, 13.30, 9.05 and 13.18 dB after power-ups with 10, 5, 2
+   and 1 ns steps. With 5 or 10 ns steps the start from rest fails at the crossing.
+
+Note that the AC decks at ss_cold and ff_cold, and at ss_hot codes 1 to 4,
+take their operating point from the present fallback (10 ns steps), so their
+figures carry the same dependence. At tt and code 0 the same power-up run
+alone reads 13.33 dB against 13.34 dB from the DC point. The crossing stays listed in
+signoff/pending.
