@@ -14,12 +14,13 @@ rs vsrc rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
 .control
-* ngspice 45 falls back to a transient operating point whenever Newton, gmin
-* and source stepping fail, and no setting turns that off. At 125 C the
-* self-heating HBTs make the direct operating point fail for some codes, so
-* the fallback is set to a real power-up: supplies ramped over 10 us and the
+* ngspice 45 falls back to a transient operating point whenever Newton and
+* source stepping fail, and no setting turns that off. Gmin stepping is
+* skipped: where it failed, the S-parameters after the fallback read up to
+* 2 dB low at -40 C, and at 125 C and 1.575 V it stalled with the bias core
+* off. The fallback is a real power-up: supplies ramped over 10 us and the
 * circuit run to 30 us, long after the bias core has started.
-optran 1 1 1 10n 30u 10u
+optran 1 0 1 10n 30u 10u
 op
 let icc = -i(vcc)
 let code = v(codeprobe)

@@ -31,7 +31,7 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 * The operating-point fallback is a real power-up, as in sp.sp.
-optran 1 1 1 10n 30u 10u
+optran 1 0 1 10n 30u 10u
 op
 let icc = -i(vcc)
 let code = v(codeprobe)

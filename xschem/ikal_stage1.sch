@@ -14,7 +14,7 @@ T {C1 88 fF: first shunt of low-pass half} -400 -315 0 0 0.2 0.2 {}
 T {Gain device} 40 -380 0 0 0.25 0.25 {}
 T {Q1 Nx=10: low rb for noise, 0.34 mA per emitter} 40 -340 0 0 0.2 0.2 {}
 T {CF 40 fF: Miller shunt, real part gm CF/Ct} 40 -315 0 0 0.2 0.2 {}
-T {RL1 180 ohm: 0.8 V at 4.5 mA hot, VCE above 0.6 V} 40 -290 0 0 0.2 0.2 {}
+T {RL1 150 ohm: 0.6 V at 4 mA hot, Q1 out of saturation under mismatch} 40 -290 0 0 0.2 0.2 {}
 T {CL1 250 fF: Ct for 50 ohm match, 16 dB at 6.5 GHz} 40 -265 0 0 0.2 0.2 {}
 T {Stage-1 mirror} 440 -380 0 0 0.25 0.25 {}
 T {QR1 Nx=1: 1:10 with Q1, fed by iref1 on vb1} 440 -340 0 0 0.2 0.2 {}

@@ -76,15 +76,16 @@ def compose_deck(title, header, netlist, fixture):
 #  Measurements
 # ------------------------------------------------------------------------------
 
-# ngspice falls back to a transient operating point when Newton, gmin and
-# source stepping fail, and it cannot be turned off. At 125 C the self-heating
-# HBTs make the direct point fail for some codes, so the fallback is a real
-# power-up: supplies ramped over 10 us, run to 30 us. It must follow reset.
+# ngspice falls back to a transient operating point when Newton and source
+# stepping fail, and it cannot be turned off. Gmin stepping is skipped, since
+# after a failed gmin stepping the S-parameters read up to 2 dB low. The
+# fallback is a real power-up: supplies ramped over 10 us, run to 30 us. It
+# must follow reset.
 # Where that power-up itself stops on a time step, the circuit is reset and the
 # next profile is tried. The supply window still rejects a power-up that ends
 # with the core off.
-OPTRAN = "optran 1 1 1 10n 30u 10u"
-OPTRAN_RETRIES = ("optran 1 1 1 20n 60u 20u", "optran 1 1 1 5n 20u 5u")
+OPTRAN = "optran 1 0 1 10n 30u 10u"
+OPTRAN_RETRIES = ("optran 1 0 1 20n 60u 20u", "optran 1 0 1 5n 20u 5u")
 
 
 def set_point(session, temperature, vdd, vdig, code):
