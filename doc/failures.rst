@@ -295,3 +295,17 @@ from the stage subcircuits. Beside the extracted core in the cell netlist
 that would have given two definitions of one subcircuit in the trim table
 deck and the trim bench, which build their own decks. ikal_lna now takes
 ikal_core from the cell netlist only.
+
+19. A failed gmin stepping spoiled the S-parameters
+----------------------------------------------------
+
+The trim bench at ss_cold gave 15.35 dB at 6.5 GHz and code 7, where the sp
+bench and the tone transient gave 17.2 dB, with the same supply current and
+node voltages within 0.5 mV. Every small-signal analysis computes its own
+operating point, and where true gmin stepping failed before the transient
+fallback, the figures after it depended on the deck (the trim deck and the
+sp deck differ by one probe source). With gmin stepping skipped
+(`optran 1 0 1 10n 30u 10u`) both decks gave 17.225 dB, and the operating
+point also converged at the ss, 125 C, 1.575 V crossing of entry 11, where
+gmin stepping had stalled with the bias core off. Every AC deck and the trim
+bench skip gmin stepping, and the crossing is kept as three own rows.
