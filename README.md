@@ -27,37 +27,39 @@ stage 1.
 
 ## Results
 
-The table below was made by `signoff run signoff/ikal.toml` on the schematic
-netlists (xschem, wire loads, no layout extracted) at the four locked corners
-(tt 1.5 V 27 C; ss 1.425 V -40 C and 125 C with wcs passives and HBTs; ff
-1.575 V -40 C with bcs), with 20 fixed-seed mismatch samples per corner for
-the trimmed-gain rows. The range covers every corner, code and
-sample of the row, and the last column names where the value nearest a limit
-was found.
+The table below was made by `signoff run signoff/ikal.toml` with ikal_core
+drawn and extracted (capacitance only) and ikal_bias and ikal_dac simulated
+from their schematics, at the four locked corners with 20 fixed-seed mismatch
+samples per corner for the trimmed-gain rows. `signoff run
+signoff/ikal_core.toml` passes DRC, LVS, extraction and core_gain_6g5 on the
+drawn core (331 x 238 um, doc/plots/ikal_core_layout.png). Open rows stand in
+signoff/pending, which `make check` prints.
 
-| Row | Limit | Range over corners, codes and samples | Worst at |
-|---|---|---|---|
-| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 dB | 18.064 dB | tt code=8 |
-| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 dB | 15.884 to 19.634 dB | ff_cold code=8 |
-| gain at 6.5 GHz after trim | at least 16, at most 19 dB | 17.178 to 17.612 dB | ss_cold |
-| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 dB | 16.974 to 18.082 dB | ff_cold sample 15 |
-| least gain from 3.1 to 9 GHz after trim | at least 15 dB | 16.025 to 16.897 dB | ss_cold |
-| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 dB | 15.726 to 17.386 dB | ss_hot sample 19 |
-| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 dB | -17.547 to -13.078 dB | ss_cold code=8 |
-| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 dB | 2.4012 to 4.6181 dB | ss_hot code=8 |
-| greatest noise figure from 3.1 to 9 GHz at typical, from .noise (stretch) | at most 4.5 dB | 3.2616 dB | tt code=8 |
-| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 304.5 to 1255.7 | ff_cold code=15 |
-| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0881 to 0.1531 | ff_cold code=0 |
-| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 mA | 5.3068 to 9.8903 mA | ss_cold code=0 |
-| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 % | 5.2794e-12 to 3.914e-09 % | tt code=0 |
-| supply power at the highest code (15), from a transient | at most 32 mW | 18.849 mW | tt code=15 |
-| model against transistors, magnitude of the gain difference at 6.5 GHz | at most 0.5 dB | not built |  |
-| IIP3 at 6.5 GHz on the model (stretch) | at least -16 dBm | not built |  |
-| phase margin of the bias core's loop with its real loads | at least 45 deg | 82.325 to 91.434 deg | ff_cold |
-| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 % | 5.3843e-09 to 1.6492e-08 % | ff_cold code=0 |
-
-The Verilog-A model rows are not built yet, and no layout is drawn; both
-stand in signoff/pending, which `make check` prints.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 | 18.902 | dB | tt code=8 | 18.902 | 18.902 | met on the schematic |
+| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 | 20.248 | dB | ff_cold code=8 | 17.246 | 20.248 | met on the schematic |
+| gain at 6.5 GHz after trim | at least 16, at most 19 | 16.895 | dB | ss_hot | 16.895 | 17.677 | met on the schematic |
+| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 | 15.795 | dB | ss_cold sample 1 | 15.795 | 18.5 | missed on the schematic |
+| least gain from 3.1 to 9 GHz after trim | at least 15 | 15.871 | dB | ss_hot | 15.871 | 16.812 | met on the schematic |
+| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 | 15.127 | dB | ss_cold sample 1 | 15.127 | 17.654 | met on the schematic |
+| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 | -13.511 | dB | ss_cold code=8 | -17.273 | -13.511 | met on the schematic |
+| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 | 4.6864 | dB | ss_hot code=8 | 2.5663 | 4.6864 | met on the schematic |
+| greatest noise figure from 3.1 to 9 GHz at typical, from .noise | at most 4.5 | 3.4611 | dB | tt code=8 | 3.4611 | 3.4611 | met on the schematic (stretch) |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 69.356 |  | ff_cold code=15 | 69.356 | 624.17 | met on the schematic |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0873 |  | ff_cold code=0 | 0.0873 | 0.1494 | met on the schematic |
+| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 | 5.0782 | mA | ss_cold code=0 | 5.0782 | 9.3986 | met on the schematic |
+| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 | 3.1941e-09 | % | ff_cold code=0 | 1.4429e-09 | 3.1941e-09 | met on the schematic |
+| supply power at the highest code (15), from a transient | at most 32 | 30.055 | mW | tt code=15 | 30.055 | 30.055 | met on the schematic |
+| model against transistors, magnitude of the gain difference at 6.5 GHz | at most 0.5 |  | dB |  |  |  | not measured |
+| IIP3 at 6.5 GHz on the model | at least -16 |  | dBm |  |  |  | not measured (stretch) |
+| phase margin of the bias core's loop with its real loads | at least 45 | 87.059 | deg | ff_cold | 87.059 | 95.998 | met on the schematic |
+| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 | 1.7686e-08 | % | ss_cold code=0 | 4.7526e-09 | 1.7686e-08 | met on the schematic |
+| IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors | at least -16 | -14.468 | dBm | tt code=8 | -14.468 | -14.468 | met on the schematic |
+| greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes | at most 0.3 | 0.23767 | V | ss_hot code=15 | -0.28648 | 0.23767 | met on the schematic |
+| greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V | at most -7 | -15.649 | dB | ss_hot code=8 vdd=1.575 vdig=1.32 | -15.649 | -15.649 | met on the schematic |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 1 | 84.778 |  | ss_hot code=15 vdd=1.575 vdig=1.32 | 84.778 | 613.11 | met on the schematic |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 0 | 0.1494 |  | ss_hot code=0 vdd=1.575 vdig=1.32 | 0.1494 | 0.1496 | met on the schematic |
 
 ## Use
 
