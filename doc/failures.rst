@@ -207,8 +207,7 @@ current. Three attempts did not mend the operating point:
 Note that the AC decks at ss_cold and ff_cold, and at ss_hot codes 1 to 4,
 take their operating point from the present fallback (10 ns steps), so their
 figures carry the same dependence. At tt and code 0 the same power-up run
-alone reads 13.33 dB against 13.34 dB from the DC point. The crossing stays listed in
-signoff/pending.
+alone reads 13.33 dB against 13.34 dB from the DC point. Entry 19 gives the mend that followed.
 
 The present profile was cross-checked on the extracted core at ss_cold and
 code 8, in a deck outside the project's benches: it and a power-up of 20 ns

@@ -13,14 +13,14 @@ coil L1 set the lower band edge. The pad, C1, the series coil L2 and the
 Miller capacitance at the base of Q1 set the upper edge, and the real part of
 the input comes from CF working into the complex stage-1 load. Stage 2 is
 degenerated with emitter peaking, and stage 3 has the 50 ohm rppd output load
-and a high-pass coupling that tilts the band against the 1/f roll-off of
-stage 1.
+and a light emitter resistor. CE2 tilts the band against the 1/f roll-off
+of stage 1.
 
 ```
  rfin ──CB──┬──[L2]──┬── Q1 CE, CF c-b, RL1, CL1 ──CC12── Q2 CE, RE2||CE2, RL2 ──CC23── Q3 CE, RE3||CE3, RL3 = 50 ──CO── rfout
  (pad)      C1       [L1]                                  │ RB2                     │ RB3
             │         │ vb1 (20 pF to ground)              ref2                      ref3
-           gnd   QR1 1:10 <── iref1 ──┐                    QR2 1:4                   QR3 1:5
+           gnd   QR1 1:10 <── iref1 ──┐                    QR2 1:7.8                 QR3 1:20
                                       ├── ikal_bias  PTAT core (2:16 units), start-up, pbias
  trim[3:0] ──> ikal_dac ──────────────┴──> itrim2 into ref2, itrim3 into ref3
 ```
