@@ -90,7 +90,7 @@ build/trim/header_tt.spice:
 	{ echo ".lib $(MODELS)/cornerMOSlv.lib mos_tt"; echo ".lib $(MODELS)/cornerMOShv.lib mos_tt"; \
 	  echo ".lib $(MODELS)/cornerRES.lib res_typ"; echo ".lib $(MODELS)/cornerCAP.lib cap_typ"; \
 	  echo ".lib $(MODELS)/cornerHBT.lib hbt_typ"; echo ".lib $(MODELS)/cornerDIO.lib dio_tt"; \
-	  echo ".option seed=1 reltol=1e-4 method=gear gminfactor=3"; echo ".temp 27"; \
+	  echo ".option seed=1 reltol=1e-4 method=gear gminfactor=3 rshunt=1e12"; echo ".temp 27"; \
 	  echo ".param vdd=1.5"; echo ".param vdig=1.2"; } > $@
 
 build/trim/cells.spice: build/extracted/ikal_core.spice build/xschem/ikal_bias.spice build/xschem/ikal_dac.spice

@@ -15,12 +15,16 @@ rload rfout 0 50 noisy=0
 
 .control
 * ngspice 45 falls back to a transient operating point whenever Newton and
-* source stepping fail, and no setting turns that off. Gmin stepping is
-* skipped: where it failed, the S-parameters after the fallback read up to
-* 2 dB low at -40 C, and at 125 C and 1.575 V it stalled with the bias core
-* off. The fallback is a real power-up: supplies ramped over 10 us and the
-* circuit run to 30 us, long after the bias core has started.
-optran 1 0 1 10n 30u 10u
+* source stepping fail, as they do at 85 C and above (self-heated HBTs), and
+* no setting turns that off. The small-signal analysis then takes the matrix
+* of the last time step, capacitors included as C/h: 10 ns steps read up to
+* 2 dB low, steps of 1 us and more agree with a source-stepped point within
+* 0.001 dB. Gmin stepping is skipped; where it failed it stalled with the
+* bias core off. The fallback is a real power-up: supplies ramped over 10 us,
+* run to 100 us in steps of at most 1 us.
+* Each analysis starts from a reset: after a fallback, the next analysis
+* once took a Newton point in the bias core's zero-current state.
+optran 1 0 1 1u 100u 10u
 op
 let icc = -i(vcc)
 let code = v(codeprobe)
@@ -34,6 +38,8 @@ set bias_high = $&high
 set s21_floor = $&s21_floor
 
 * transfer from the source voltage
+reset
+optran 1 0 1 1u 100u 10u
 ac lin 60 3.1e9 9e9
 let h = v(rfout)/v(vsrc)
 let s21db = db(2*h)
@@ -42,15 +48,23 @@ set acplot = $curplot
 set s21_6g5 = $&s21_6g5_db
 
 * spectrum
+reset
+optran 1 0 1 1u 100u 10u
 noise v(rfout) vs lin 60 3.1e9 9e9
 setplot noise1
 let h = {$acplot}.h
 
 * device shares at three points
+reset
+optran 1 0 1 1u 100u 10u
 noise v(rfout) vs lin 1 3.1e9 3.1e9 1
 print all > share_3g1.txt
+reset
+optran 1 0 1 1u 100u 10u
 noise v(rfout) vs lin 1 6.5e9 6.5e9 1
 print all > share_6g5.txt
+reset
+optran 1 0 1 1u 100u 10u
 noise v(rfout) vs lin 1 9e9 9e9 1
 print all > share_9g.txt
 

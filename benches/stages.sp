@@ -10,13 +10,19 @@ rload rfout 0 50
 
 .control
 * ngspice 45 falls back to a transient operating point whenever Newton and
-* source stepping fail, and no setting turns that off. Gmin stepping is
-* skipped: where it failed, the S-parameters after the fallback read up to
-* 2 dB low at -40 C, and at 125 C and 1.575 V it stalled with the bias core
-* off. The fallback is a real power-up: supplies ramped over 10 us and the
-* circuit run to 30 us, long after the bias core has started.
-optran 1 0 1 10n 30u 10u
+* source stepping fail, as they do at 85 C and above (self-heated HBTs), and
+* no setting turns that off. The small-signal analysis then takes the matrix
+* of the last time step, capacitors included as C/h: 10 ns steps read up to
+* 2 dB low, steps of 1 us and more agree with a source-stepped point within
+* 0.001 dB. Gmin stepping is skipped; where it failed it stalled with the
+* bias core off. The fallback is a real power-up: supplies ramped over 10 us,
+* run to 100 us in steps of at most 1 us.
+* Each analysis starts from a reset: after a fallback, the next analysis
+* once took a Newton point in the bias core's zero-current state.
+optran 1 0 1 1u 100u 10u
 op
+reset
+optran 1 0 1 1u 100u 10u
 ac lin 60 3.1e9 9e9
 
 * stage 1 from the source's available voltage, stages 2 and 3 node to node

@@ -308,3 +308,32 @@ sp deck differ by one probe source). With gmin stepping skipped
 point also converged at the ss, 125 C, 1.575 V crossing of entry 11, where
 gmin stepping had stalled with the bias core off. Every AC deck and the trim
 bench skip gmin stepping, and the crossing is kept as three own rows.
+
+20. The fallback's last time step in the S-parameters
+------------------------------------------------------
+
+Entry 19 did not hold: after a full signoff run one ss_cold mismatch sample
+(seed 1, code 7) still read 15.79 dB flat across the band. The same deck
+gave 15.79, 17.44 and 17.56 dB with three power-up profiles, at one supply
+current to nine digits; a Newton point started from nodesets of that
+solution gave 17.57 dB. After ngspice's transient fallback, the small-signal
+analysis takes the matrix of the last time step, with every capacitor as
+its companion conductance C/h. At ss_hot, code 8, S21 at 6.5 GHz read
+16.69 dB with 2 ns steps, 17.10 dB with 10 ns, 17.284 dB with 100 ns and
+17.2867 dB with 1 us to 3 us, against 17.2869 dB from a source-stepped
+point and 17.25 dB from the tone transient (which reads 0.05 dB to 0.07 dB
+below S21 at the other corners).
+
+Two further findings: a single npn13g2 at 85 C and above, even at 7 uA,
+hands NaN to ngspice's temperature limiter on the first Newton step, so
+Newton, gmin and source stepping all fail and every operating point at
+ss_hot comes from the fallback; and at -40 C source stepping completes once
+every node has 1 Tohm to ground.
+
+Fix: every AC deck and the trim bench run the fallback with steps of at
+most 1 us (`optran 1 0 1 1u 100u 10u`), and the [spice] options add
+rshunt=1e12, the size of the default gmin. The cold corners then take a
+source-stepped point; at tt the figures move by less than 1e-4 dB. The
+ss_cold sample now reads 17.57 dB, as the Newton point above, and the 20
+samples span 17.09 dB to 17.67 dB
+(`signoff sim signoff/ikal.toml trim --corner ss_cold --samples 20`).

@@ -65,7 +65,8 @@ NOTES = {
     "schematic_extracted": ["Both calls run every row bench over the rows' corners and samples: the",
                             "first on the drawn core as extracted, the second on its schematic",
                             "(--schematic). Both use data/trim_table.csv, simulated on the extracted core."],
-    "crossings_schematic": [(config, benches, [*extra, "--schematic"]) for config, benches, extra in CROSSINGS],
+    "crossings_schematic": ["The four crossings of the crossings run, with ikal_core simulated from its",
+                            "schematic (--schematic) instead of its extracted netlist."],
     "supply_feed": ["sp_feed is the sp bench with 1 nH and 1 ohm in series between the supply",
                     "source and vcc. It has no row, so K and B1 are read from its printed figures."],
 }

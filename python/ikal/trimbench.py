@@ -25,6 +25,9 @@ GAIN_POINTS = (
     ("gain_9g_db",  9.0e9),
 )
 SUPPLY      = "vcc"
+# A core that is on gives at least 6 dB at code 0 and every corner; one left
+# in the bias core's zero-current state gives about -75 dB.
+GAIN_FLOOR_DB = 0.0
 DECK        = "trimbench.sp"
 LOG         = "run.log"
 
@@ -77,15 +80,20 @@ def compose_deck(title, header, netlist, fixture):
 # ------------------------------------------------------------------------------
 
 # ngspice falls back to a transient operating point when Newton and source
-# stepping fail, and it cannot be turned off. Gmin stepping is skipped, since
-# after a failed gmin stepping the S-parameters read up to 2 dB low. The
-# fallback is a real power-up: supplies ramped over 10 us, run to 30 us. It
-# must follow reset.
+# stepping fail, as they do at 85 C and above, and it cannot be turned off.
+# The small-signal analysis then takes the matrix of the last time step, with
+# each capacitor as C/h: 10 ns steps read up to 2 dB low, steps of 1 us and
+# more agree with a source-stepped point within 0.001 dB. Gmin stepping is
+# skipped. The fallback is a real power-up: supplies ramped over 10 us, run
+# to 100 us in steps of at most 1 us. It must follow reset.
+# Each analysis starts from its own reset: after a fallback, the next
+# analysis once took a Newton point at once in the bias core's zero-current
+# state (S21 -75 dB at ff_cold).
 # Where that power-up itself stops on a time step, the circuit is reset and the
 # next profile is tried. The supply window still rejects a power-up that ends
 # with the core off.
-OPTRAN = "optran 1 0 1 10n 30u 10u"
-OPTRAN_RETRIES = ("optran 1 0 1 20n 60u 20u", "optran 1 0 1 5n 20u 5u")
+OPTRAN = "optran 1 0 1 1u 100u 10u"
+OPTRAN_RETRIES = ("optran 1 0 1 2u 200u 20u", "optran 1 0 1 500n 100u 5u")
 
 
 def set_point(session, temperature, vdd, vdig, code):
@@ -93,24 +101,26 @@ def set_point(session, temperature, vdd, vdig, code):
     session.alter_parameter("vdd", vdd)
     session.alter_parameter("vdig", vdig)
     session.alter_parameter("code", code)
-    session.reset()
-    session.command(OPTRAN)
+
+
+def run_from_reset(session, command):
+    """One analysis after a reset, with the next power-up profile on a failure."""
+    for profile in (OPTRAN, *OPTRAN_RETRIES):
+        # A failed power-up leaves its state behind, and a retry from it once
+        # ended with the core off, so every try starts from a reset.
+        session.reset()
+        session.command(profile)
+        try:
+            session.run(command)
+            return
+        except AnalysisError as error:
+            if "Transient op failed" not in str(error) or profile == OPTRAN_RETRIES[-1]:
+                raise
 
 
 def supply_current_ma(session, low, high, where):
     """Supply current from an operating point, checked against its window."""
-    for retry in (None, *OPTRAN_RETRIES):
-        if retry:
-            # A failed power-up leaves its state behind, and a retry from it
-            # once ended with the core off.
-            session.reset()
-            session.command(retry)
-        try:
-            session.run("op")
-            break
-        except AnalysisError as error:
-            if "Transient op failed" not in str(error) or retry == OPTRAN_RETRIES[-1]:
-                raise
+    run_from_reset(session, "op")
     branch = session.vector(f"{SUPPLY}#branch", real=True)
     if branch.size != 1:
         raise BenchError(f"{where}: {SUPPLY}#branch has {branch.size} values, expected 1")
@@ -126,7 +136,7 @@ def supply_current_ma(session, low, high, where):
 
 def gain_curve(session, where):
     """Frequency and |S21| in dB from one sweep."""
-    session.run(SWEEP)
+    run_from_reset(session, SWEEP)
     frequency = session.vector("frequency", real=True)
     s21 = session.vector("S_2_1")
     if s21.shape != frequency.shape:
@@ -135,7 +145,12 @@ def gain_curve(session, where):
     for point in (TRIM_POINT, *BAND):
         if np.min(np.abs(frequency - point)) > GRID_RTOL * point:
             raise BenchError(f"{where}: the sweep has no point at {point / 1e9:g} GHz")
-    return frequency, rf.db20(s21)
+    gain = rf.db20(s21)
+    at_trim_point = rf.value_at(frequency, gain, TRIM_POINT)
+    if at_trim_point < GAIN_FLOOR_DB:
+        raise BenchError(f"{where}: S21 is {at_trim_point:.2f} dB at 6.5 GHz, below "
+                         f"{GAIN_FLOOR_DB:g} dB: the core is off in the small-signal analysis")
+    return frequency, gain
 
 
 # ------------------------------------------------------------------------------
