@@ -31,14 +31,15 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 * The operating-point fallback is a real power-up, as in sp.sp.
-optran 1 0 1 1u 100u 10u
+optran 1 0 1 700n 100u 10u
 op
 let icc = -i(vcc)
 let code = v(codeprobe)
 let icc_ma = icc*1e3
 echo icc_ma = $&icc_ma
 let low = icc lt (4.0e-3 + 0.10e-3*code)
-let high = icc gt (13.0e-3 + 0.80e-3*code)
+* window top: ff at 125 C draws 13.0 mA at code 0 and 23.4 mA at code 8
+let high = icc gt (16.0e-3 + 1.30e-3*code)
 let s21_floor = 10 - 0.5*(8 - code)*(code lt 8)
 set bias_low = $&low
 set bias_high = $&high
@@ -46,7 +47,7 @@ set s21_floor = $&s21_floor
 * Ten times the points of sp.sp, so the feed resonance near 1.1 GHz falls
 * on the sweep.
 reset
-optran 1 0 1 1u 100u 10u
+optran 1 0 1 700n 100u 10u
 sp lin 3991 0.1e9 40e9
 let s21db = db(S_2_1)
 meas sp s21_6g5_db find s21db at=6.5e9

@@ -7,7 +7,10 @@ requirements and the plan, and again later from the plan and the
 specification alone. Each finding below names its failing case, its
 severity, the fix taken in the design or the reason for none, and the bench,
 test or recorded run that covers it. Findings R13 to R15 come from the second
-reading.
+reading, R16 to R20 from a review of the first cut's landing (operating points
+at the four corners and a two-tone at tt), and R21 to R26 from one reviewer,
+who had no part in the design, reading doc/budget.rst against the
+specification after stages 2 and 3 were re-budgeted for linearity.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +26,12 @@ reading.
        current, so codes 8 to 15 gave 0.7 to 1.35 dB instead of 1.75 dB, and
        buying the range with current cost 34.7 mW.
      - serious
-     - The trim is budgeted from the slope S (dB per neper of stage-2/3
-       current) against the measured spread. Stages 2 and 3 run at 1.6 and
-       3.65 mA with RE only about twice 1/gm, so S is about 6.5 dB/Np at
-       6.5 GHz, and the DAC spans about 0.49 to 1.42 times the code-8
-       current, which covers every sample of the signoff run (codes 2 to 14)
-       at 18.8 mW at code 15.
+     - The trim is budgeted from the measured gain of each code against the
+       measured spread (doc/budget.rst, section 4). Stages 2 and 3 run at
+       3.01 and 6.41 mA at code 8, and the DAC spans 0.12 to 1.75 times the
+       code-8 current of stage 2 and 0.39 to 1.52 times that of stage 3.
+       The samples of the signoff run trim to codes 3 to 12, at 30.06 mW at
+       code 15.
      - trim sweep of codes 0 to 15 at tt, ss and ff (doc/runs/trim_sweep.txt);
        power row at code 15
    * - R2
@@ -77,15 +80,16 @@ reading.
      - Every AC bench checks the supply current window and the gain at
        6.5 GHz in the same run and writes no data outside them. The start-up
        circuit acts at DC. The transient fallback could not be turned off
-       (doc/failures.rst, entry 3).
+       (doc/failures.rst, entry 3). The trim bench checks the supply window
+       and rejects S21 below 0 dB at 6.5 GHz.
      - sp and noise guards; startup and startup_settled at every corner
    * - R8
      - Fast HBTs with wcs passives raise gain and lower K against ff_cold.
      - serious
-     - The crossings are run outside CI. At the ss, 125 C, 1.575 V crossing
-       the .sp operating point does not converge, although the power-up
-       transients settle there; that case is listed in signoff/pending.
-     - doc/runs/crossings.txt
+     - The four crossings are run outside CI on the extracted core and on
+       the schematic. The ss, 125 C, 1.575 V crossing is also held by three
+       own rows (R18).
+     - doc/runs/crossings.txt, doc/runs/crossings_schematic.txt
    * - R9
      - The trim procedure accepted nan, empty fields, 9.91E37 and
        unreachable targets.
@@ -108,9 +112,9 @@ reading.
      - Three 10:1 mirrors need 1.6 mA of references; the vb1 bypass needs
        13 to 26 pF.
      - minor
-     - Mirrors run at 1:10 (stage 1), 1:4 and 1:5.4. The reference outputs
-       (335, 212 and 350 uA), the DAC (0.98 mA) and the core draw 1.96 mA at
-       tt. The vb1 bypass is four 5 pF devices of 57.7 um.
+     - Mirrors run at 1:10 (stage 1), 1:7.8 and 1:20, with references of
+       0.33, 0.40 and 0.32 mA at tt and code 8. The vb1 bypass is four 5 pF
+       devices of 57.7 um.
      - power row
    * - R13
      - Stage-1 gain falls as 1/f above its collector pole, so a part trimmed
@@ -132,9 +136,105 @@ reading.
      - A current-linear DAC cannot give 0.35 dB steps over +-2.5 dB, and a
        low code can fall below a fixed 10 dB gain guard.
      - serious
-     - Steps are budgeted for a current-linear DAC: about half of the
-       code-8 current is fixed, so the typical range is -4.9 to +1.9 dB with
-       steps from 0.22 dB (code 14 to 15) to 0.94 dB (code 0 to 1). The trimmed gain
-       lands within 16.97 to 18.08 dB over all samples. The guard floor is
-       10 dB from code 8 up and 0.5 dB lower for each code below.
+     - Steps are budgeted for a current-linear DAC from the code table. At
+       tt the range is -10.2 to +1.4 dB from code 8, with steps from 0.13 dB
+       (code 14 to 15) to 4.08 dB (code 0 to 1). The trimmed gain lands
+       within 16.52 to 18.50 dB over all samples. The guard floor is 10 dB
+       from code 8 up and 0.5 dB lower for each code below, and the lowest
+       code reads 6.11 dB at ss_cold against a 6 dB floor.
      - trim sweep; sp guard at codes 0 and 15
+   * - R16
+     - IIP3 at 6.5 GHz was about -22 dBm at tt, code 8 (stretch -16 dBm).
+       Stage 2 set it, because CE2 removed its degeneration in the band.
+     - serious
+     - Stages 2 and 3 re-budgeted for linearity (doc/budget.rst). The
+       two-tone bench drives 6.5 and 6.6 GHz through the 50 ohm source into
+       the mixer load after power-up, and python/ikal/im3.py reads IM3 and
+       IIP3 from a level where IM3 rises 3 dB per dB. The extracted core
+       gives -14.47 dBm at tt, code 8.
+     - row iip3_tt; tests/test_im3.py; doc/runs/iip3_trimmed.txt
+   * - R17
+     - At ss_hot, code 8, the collector-base junction of Q1 was
+       forward-biased by 0.13 V, with c1 swinging about 0.3 V at the input
+       level of the IIP3 target.
+     - serious
+     - RL1 cut to 150 ohm. A headroom bench reads VCE and VBC of Q1, Q2 and
+       Q3 after power-up at codes 0 and 15. The worst is now Q2 at ss_hot,
+       code 15, at 0.24 V, with Q1 at 0.001 V.
+     - row headroom_vbc
+   * - R18
+     - The .sp operating point at the ss, wcs, 125 C, 1.575 V crossing did
+       not converge, and every AC operating point came from ngspice's
+       transient fallback.
+     - serious
+     - The cause was the fallback itself (doc/failures.rst, entries 19 and
+       20). Every AC deck and the trim bench run it with steps of at most
+       1 us and start each analysis from a reset, and rshunt lets source
+       stepping complete at -40 C. At 125 C no homotopy converges with the
+       self-heated HBT model, so the fallback stays in use there. The
+       crossing reads S11 -15.63 dB, K 84.5 and B1 0.150.
+     - rows s11_crossing_hot_high, stability_k_crossing_hot_high and
+       stability_b1_crossing_hot_high; doc/runs/crossings.txt
+   * - R19
+     - benches/startup.sp tied rfin to ground through a 0 V source, not
+       the 50 ohm source.
+     - minor
+     - startup.sp and power.sp drive rfin through 50 ohm.
+     - rows startup, startup_settled and startup_ripple
+   * - R20
+     - No run showed stability with an impedance in the supply feed.
+     - serious
+     - sp_feed.sp is the sp deck with 1 nH and 1 ohm in series with the
+       supply of ikal_lna. At ff_cold it gives K of at least SUPPLY_K and B1
+       of at least SUPPLY_B1 from 0.1 to 40 GHz at codes 0 and 15.
+     - doc/runs/supply_feed.txt
+   * - R21
+     - The budget held IIP3 at code 8, which the trim seldom chooses. A
+       typical part trims to code 5 and a fast one to codes 3 or 4, where
+       stages 2 and 3 run at less current. The reviewer read -16.6 dBm at tt,
+       code 5, and -20.8 dBm at ff_cold at its trimmed code.
+     - serious
+     - Not mended. Row iip3_tt holds code 8 at tt only, and the model row
+       iip3_model, which holds IIP3 at every corner, waits for the model.
+       The IIP3 at each corner's trimmed code is recorded, and
+       doc/budget.rst (section 2) says that it is lower than at code 8.
+     - doc/runs/iip3_trimmed.txt
+   * - R22
+     - Every small-signal analysis recomputes its operating point, so a
+       deck's `op` does not show the point its S-parameters came from.
+     - serious
+     - The trim bench found a sample 2 dB low for this reason (R18). Each
+       analysis now starts from a reset, and the trim bench rejects S21
+       below 0 dB.
+     - doc/failures.rst, entries 19 and 20
+   * - R23
+     - The budget understated the trim steps. It gave 0.2 dB near code 8
+       where the table has 0.33 dB, and up to 1.8 dB at the lowest codes
+       where fast parts see 0.8 to 1.1 dB at codes 1 to 3.
+     - minor
+     - doc/budget.rst (section 4) gives the steps of data/trim_table.csv,
+       from 4.08 dB (code 0 to 1) to 0.13 dB (code 14 to 15).
+     - data/trim_table.csv; doc/runs/trim_sweep.txt
+   * - R24
+     - The budget took a mismatch sigma of 0.45 dB, where 40 seeds gave
+       0.56 dB.
+     - minor
+     - doc/budget.rst gives the sigma of the signoff run's 20 samples at the
+       trim point (0.52 dB at tt) and the trimmed spread over 80 samples.
+     - gain_6g5_mismatch
+   * - R25
+     - The droop from 6.5 GHz to the band edge grows at low codes, up to
+       1.33 dB at ss_hot and code 4, and the budget gave it at code 8 only.
+     - serious
+     - doc/budget.rst (section 3) gives the largest droop after trim at
+       each corner over its samples (1.16 dB at ss_hot, code 5). The least
+       band gain after trim is 15.36 dB against 15 dB.
+     - gain_band_mismatch
+   * - R26
+     - The budget cited the first drawing's IIP3 as current, and named the
+       19 dB ceiling of the tone row where the trimmed-gain rows were meant.
+     - minor
+     - doc/budget.rst rewritten from the present runs. The tone row holds
+       the untrimmed gain at code 8, and gain_6g5 and gain_6g5_mismatch hold
+       the trimmed gain.
+     - doc/budget.rst

@@ -331,9 +331,25 @@ ss_hot comes from the fallback; and at -40 C source stepping completes once
 every node has 1 Tohm to ground.
 
 Fix: every AC deck and the trim bench run the fallback with steps of at
-most 1 us (`optran 1 0 1 1u 100u 10u`), and the [spice] options add
+most 0.7 us (`optran 1 0 1 700n 100u 10u`), which read 17.2866 dB there and
+ran through every corner and crossing tried, where 0.3 us and 1 us steps
+each stopped on a time step in one case. The [spice] options add
 rshunt=1e12, the size of the default gmin. The cold corners then take a
 source-stepped point; at tt the figures move by less than 1e-4 dB. The
 ss_cold sample now reads 17.57 dB, as the Newton point above, and the 20
 samples span 17.09 dB to 17.67 dB
 (`signoff sim signoff/ikal.toml trim --corner ss_cold --samples 20`).
+
+21. A guard window too narrow for the fast hot crossing
+--------------------------------------------------------
+
+After the re-budget the AC decks kept a supply window whose top (13 mA plus
+0.8 mA per code) had been set from ss_hot. At the ff, bcs, 125 C, 1.425 V
+crossing the core draws 23.4 mA at code 8, because the bcs PTAT resistor
+raises every bias current, so the sp deck wrote no S-parameters there
+(`make runs`, crossings). The top of the window is now 16 mA plus 1.3 mA
+per code, above the 13.0 mA (code 0) and 23.6 mA (code 8) that ff draws at
+125 C and 1.575 V. The bottom of the window and the gain floor, which catch
+a dead core, are unchanged. At that crossing with 1.575 V and code 15 the
+power-up with 1 us steps stopped on a time step, and the deck then failed
+with no figure.
