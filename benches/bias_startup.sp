@@ -40,9 +40,9 @@ xcd2 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcd3 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcd4 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
-xrer2 er2 0 0 rppd w=2e-6 l=0.764e-6 m=1 b=0
+xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
 xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
-xrer3 er3 0 0 rppd w=4e-6 l=1.0e-6 m=1 b=0
+xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 
 .options method=gear reltol=1e-4
 .tran 0.1u 400u 0 0.2u

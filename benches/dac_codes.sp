@@ -29,9 +29,9 @@ vitrim2 itrim2 ref2 0
 vitrim3 itrim3 ref3 0
 xqr1 ref1 ref1 0 0 npn13G2 Nx=1
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
-xrer2 er2 0 0 rppd w=2e-6 l=0.764e-6 m=1 b=0
+xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
 xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
-xrer3 er3 0 0 rppd w=4e-6 l=1.0e-6 m=1 b=0
+xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 
 * second pair with every output on vhold, swept from 0.75 V to 1.15 V from 40 to 80 us
 xbiashold vcc 0 pbiashold hold1 hold2 hold3 ikal_bias

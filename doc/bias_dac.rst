@@ -55,8 +55,8 @@ less than 3 pA into pbias.
 
 Every PMOS on pbias is built from one unit finger, sg13_hv_pmos with 8 um
 per finger and l = 1.5 um, which carries 2.5 uA at tt. A ratio is changed by
-editing ng and w together (w = 8 um times ng). The outputs have 134, 85 and
-140 fingers for 335, 212 and 350 uA. The density was chosen at ss and 125 C,
+editing ng and w together (w = 8 um times ng). The outputs have 134, 18 and
+53 fingers for 335, 45 and 132.5 uA. The density was chosen at ss and 125 C,
 the corner with the least headroom for a 1.15 V output on a 1.425 V supply:
 with 0.275 V across the source it loses 1.1 % of its current against a
 0.675 V drop, where l = 1 um loses 1.4 % and a half-width finger 2.3 %.
@@ -64,11 +64,11 @@ with 0.275 V across the source it loses 1.1 % of its current against a
 1.4 Trim DAC
 ~~~~~~~~~~~~
 
-ikal_dac steers binary-weighted groups of unit fingers. Bit k has 10 x 2^k
-fingers for itrim2 (a 25 uA LSB at tt) and 16 x 2^k for itrim3 (40 uA). Each
+ikal_dac steers binary-weighted groups of unit fingers. Bit k has 18 x 2^k
+fingers for itrim2 (a 45 uA LSB at tt) and 10 x 2^k for itrim3 (25 uA). Each
 group MU feeds a tail, from which MO (3 um of l = 0.4 um per finger) passes
 the current to the output and MX (4 um per finger) dumps it to ground, so
-the DAC draws 0.98 mA at tt at every code. The trim pins drive only two hv
+the DAC draws 1.05 mA at tt at every code. The trim pins drive only two hv
 inverters per bit on vcc, so the pins draw no static current and the switch
 gates swing from rail to rail. A 1.08 V high leaves the first inverter's
 PMOS with 0.35 to 0.5 V of gate drive, so its output stays within a few mV of
@@ -108,10 +108,10 @@ The bias core has the following ports.
      - 335 uA at tt into the stage-1 reference diode
    * - iref2
      - output
-     - 212 uA at tt into the stage-2 reference
+     - 45 uA at tt into the stage-2 reference
    * - iref3
      - output
-     - 350 uA at tt into the stage-3 reference
+     - 132.5 uA at tt into the stage-3 reference
 
 The trim DAC has the following ports.
 
@@ -136,10 +136,10 @@ The trim DAC has the following ports.
      - static code from 1.2 V logic (high 1.08 to 1.32 V), a higher code adds current
    * - itrim2
      - output
-     - 25 uA per LSB at tt, joined to iref2
+     - 45 uA per LSB at tt, joined to iref2
    * - itrim3
      - output
-     - 40 uA per LSB at tt, joined to iref3
+     - 25 uA per LSB at tt, joined to iref3
 
 3. Device sizes
 ---------------
@@ -192,10 +192,10 @@ terminals during power-up.
      - hv NMOS, w 1 um, l 2 um
      - start-up kick
    * - MREF1, MREF2, MREF3
-     - 134, 85 and 140 unit fingers
+     - 134, 18 and 53 unit fingers
      - reference outputs
    * - MU2_k, MU3_k
-     - 10 x 2^k and 16 x 2^k unit fingers
+     - 18 x 2^k and 10 x 2^k unit fingers
      - DAC sources of bit k
    * - MO2_k, MO3_k
      - l 0.4 um, 3 um per unit finger
@@ -216,7 +216,7 @@ pre_layout default of the kit subcircuits).
 
 Each bench loads the outputs with the stage reference devices as drawn in
 ikal_stage1 to ikal_stage3 (QR1 with its four 57.7 um cap_cmim bypasses,
-QR2 on RER2 of 134 ohm, QR3 on RER3 of 82 ohm) and drives the trim pins from
+QR2 on RER2 of 501 ohm, QR3 on RER3 of 211 ohm) and drives the trim pins from
 vdig through 1 kohm. The benches print the following figures.
 
 .. list-table::
@@ -277,5 +277,6 @@ The following were not run:
 - the crossing at ss, 125 C and 1.575 V with a 1.32 V trim-pin high (only
   1.08 V was run)
 
-The DAC, the reference outputs and the core draw 1.96 mA at tt at every
-code.
+The DAC, the reference outputs and the core draw 1.64 mA at tt at every
+code (supply current less the collector currents of Q1, Q2 and Q3, from an
+operating point of the sp deck on the extracted core at codes 0 and 8).

@@ -19,12 +19,25 @@ the coil L2 and the Miller capacitance of CF at the base of Q1 form its
 low-pass half and set the upper edge. The real part of the input admittance,
 about gm CF / Ct, comes from CF working into the stage-1 collector load, so
 the input needs no resistor. Above its collector pole stage 1 falls as 1/f,
-so stages 2 and 3 carry emitter peaking and a high-pass coupling that tilt
-the band the other way.
+so stages 2 and 3 carry emitter peaking that tilts the band the other way.
+Stage 2 is degenerated for linearity and stage 3 runs at the highest current,
+because its output current swing sets the output intercept.
 
-Every figure in this datasheet comes from the schematic (xschem netlists with
-estimated wire loads, no layout extracted). No figure comes from the
-Verilog-A model or from an extracted layout yet.
+The signal path and the bias are shown below.
+
+::
+
+   rfin --CB--+--[L2]--+-- Q1 (CF c-b, RL1, CL1) --CC12-- Q2 (RE2 || CE2, RL2) --CC23-- Q3 (RE3 || CE3, RL3 = 50) --CO-- rfout
+   (pad)      C1       [L1]                              | RB2                         | RB3
+              |         | vb1 (20 pF)                    ref2                          ref3
+             gnd   QR1 1:10 <-- iref1 --+                QR2 1:7.8                     QR3 1:20
+                                        +-- ikal_bias (PTAT core, start-up, pbias)
+   trim[3:0] --> ikal_dac --------------+--> itrim2 into ref2, itrim3 into ref3
+
+Each figure below says whether it comes from the drawn core as extracted
+(capacitance only, with ikal_bias and ikal_dac from their schematics) or from
+the schematic, and names the run that made it. No figure comes from the
+Verilog-A model yet.
 
 2. Ports
 --------
@@ -54,144 +67,267 @@ The hard macro has the following ports.
      - input
      - static trim code from 1.2 V logic (high 1.08 to 1.32 V); gain rises with the code
 
-3. Characteristics
-------------------
+3. Operating conditions
+-----------------------
 
-The figures below span the four corners of section 6.1 and, for the trimmed
-rows, 20 mismatch samples at each corner. They come from `signoff run
-signoff/ikal.toml` on the schematic.
+The macro is specified over the following conditions.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 18 18 20
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+   * - Supply vcc
+     - 1.425 V
+     - 1.5 V
+     - 1.575 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Trim pin high level
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Source impedance
+     -
+     - 50 ohm
+     -
+   * - Load (mixer input)
+     -
+     - 50 ohm with 100 fF
+     -
+   * - Supply current, code 0 to 15 (tt)
+     - 7.92 mA
+     - 14.46 mA (code 8)
+     - 20.04 mA
+
+The supply currents come from the operating points of the trim sweep
+(doc/runs/trim_sweep.txt) on the extracted core.
+
+4. Characteristics
+------------------
+
+The figures below span the four corners of section 8.1 and, for the trimmed
+rows, 20 mismatch samples at each corner. The extracted-core column comes from
+`signoff sim` of every row bench on the drawn core as extracted, the schematic
+column from the same call with `--schematic`, both recorded in
+doc/runs/schematic_extracted.txt. `signoff run signoff/ikal.toml` judges the
+same extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 18 14 16
 
    * - Parameter
      - Limit
-     - Range
-     - Nearest a limit at
+     - Extracted core
+     - Worst at
+     - Schematic, worst
    * - 6.5 GHz tone gain from power-up, mid code (8), typical
      - at least 16, at most 19 dB
-     - 18.064 dB
+     - 18.902 dB
      - tt code=8
+     - 20.178 dB
    * - 6.5 GHz tone gain from power-up, mid code (8), untrimmed
      - at least 13, at most 22 dB
-     - 15.884 to 19.634 dB
+     - 17.244 to 20.248 dB
      - ff_cold code=8
+     - 21.588 dB
    * - gain at 6.5 GHz after trim
      - at least 16, at most 19 dB
-     - 17.178 to 17.612 dB
-     - ss_cold
+     - 16.917 to 17.677 dB
+     - ss_hot
+     - 17.896 dB
    * - gain at 6.5 GHz after trim, mismatch samples
      - at least 16, at most 19 dB
-     - 16.974 to 18.082 dB
-     - ff_cold sample 15
+     - 16.515 to 18.5 dB
+     - ff_cold sample 3
+     - 18.676 dB
    * - least gain from 3.1 to 9 GHz after trim
      - at least 15 dB
-     - 16.025 to 16.897 dB
-     - ss_cold
+     - 15.889 to 16.812 dB
+     - ss_hot
+     - 16.14 dB
    * - least gain from 3.1 to 9 GHz after trim, mismatch samples
      - at least 15 dB
-     - 15.726 to 17.386 dB
-     - ss_hot sample 19
+     - 15.36 to 17.654 dB
+     - ss_hot sample 3
+     - 15.332 dB
    * - greatest S11 from 3.1 to 9 GHz, mid code
      - at most -7 dB
-     - -17.547 to -13.078 dB
+     - -17.273 to -13.511 dB
      - ss_cold code=8
+     - -16.233 dB
    * - greatest noise figure from 3.1 to 9 GHz, from .noise, mid code
      - at most 6 dB
-     - 2.4012 to 4.6181 dB
+     - 2.5663 to 4.6795 dB
      - ss_hot code=8
+     - 4.6112 dB
    * - greatest noise figure from 3.1 to 9 GHz at typical, from .noise (stretch)
      - at most 4.5 dB
-     - 3.2616 dB
+     - 3.4611 dB
      - tt code=8
+     - 3.4121 dB
    * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes
      - at least 1
-     - 304.5 to 1255.7
+     - 69.356 to 619.91
      - ff_cold code=15
+     - 48.281
    * - least B1 from 0.1 to 40 GHz, lowest and highest codes
      - at least 0
-     - 0.0881 to 0.1531
+     - 0.0873 to 0.1507
      - ff_cold code=0
+     - 0.0871
    * - supply current 10 us after a 50 us supply ramp, lowest code
      - at least 5 mA
-     - 5.3068 to 9.8903 mA
+     - 5.0783 to 9.3987 mA
      - ss_cold code=0
+     - 5.0787 mA
    * - supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference
      - at most 2 %
-     - 5.2794e-12 to 3.914e-09 %
-     - tt code=0
+     - 9.7319e-09 to 2.8936e-08 %
+     - ss_cold code=0
+     - 6.3106e-09 %
    * - supply power at the highest code (15), from a transient
      - at most 32 mW
-     - 18.849 mW
+     - 30.055 mW
      - tt code=15
-   * - model against transistors, magnitude of the gain difference at 6.5 GHz
-     - at most 0.5 dB
-     - not built
-     - 
-   * - IIP3 at 6.5 GHz on the model (stretch)
-     - at least -16 dBm
-     - not built
-     - 
+     - 30.056 mW
    * - phase margin of the bias core's loop with its real loads
      - at least 45 deg
-     - 82.325 to 91.434 deg
+     - 86.709 to 95.592 deg
      - ff_cold
+     - 86.709 deg
    * - peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code
      - at most 1 %
-     - 5.3843e-09 to 1.6492e-08 %
+     - 4.4844e-09 to 2.5927e-08 %
      - ff_cold code=0
+     - 1.9871e-08 %
+   * - IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors
+     - at least -16 dBm
+     - -14.467 dBm
+     - tt code=8
+     - -15.239 dBm
+   * - greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes
+     - at most 0.3 V
+     - -0.28647 to 0.23767 V
+     - ss_hot code=15
+     - not measured (a)
+   * - greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V
+     - at most -7 dB
+     - -15.625 dB
+     - ss_hot code=8 vdd=1.575 vdig=1.32
+     - -19.285 dB
+   * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
+     - at least 1
+     - 84.503 to 611.45
+     - ss_hot code=15 vdd=1.575 vdig=1.32
+     - 64.33
+   * - least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
+     - at least 0
+     - 0.15 to 0.1506
+     - ss_hot code=0 vdd=1.575 vdig=1.32
+     - 0.1498
+
+(a) The headroom bench probes the flat node names of the extracted core,
+which the hierarchical schematic does not have. The schematic column is the
+stage netlists without wire loads, with the trim table of the extracted core,
+so its tone gain at code 8 lies above the ceiling that the extracted core
+meets.
 
 The S-parameters and the noise figure at tt, 1.5 V, 27 C and code 8 (before
 trim) are plotted below. Both plots were drawn by `make plots` from the sp and
-noise runs of `make typical`.
+noise runs of `make typical` on the extracted core.
 
 .. image:: plots/sparameters_tt.png
 
 .. image:: plots/noise_tt.png
 
-At tt, 1.5 V, 27 C and code 8 the stage currents are 3.36, 1.61 and 3.65 mA
-and the supply current is 10.6 mA (15.9 mW), from an operating point of the
-ac fixture.
+The table below gives IIP3 at 6.5 GHz at each corner at the code its trim
+chooses, from the two-tone bench on the extracted core
+(doc/runs/iip3_trimmed.txt), and for code 8 at tt from the same bench in
+doc/runs/schematic_extracted.txt. Only
+code 8 at tt is held by a row (iip3_tt).
 
-4. Circuit
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Trimmed code
+     - Gain at -45 dBm
+     - IM3 at -45 dBm
+     - IIP3
+   * - tt
+     - 5
+     - 17.57 dB
+     - -56.5 dBc
+     - -16.7 dBm
+   * - ss_cold
+     - 7
+     - 17.14 dB
+     - -54.3 dBc
+     - -17.9 dBm
+   * - ss_hot
+     - 7
+     - 16.86 dB
+     - -64.5 dBc
+     - -12.7 dBm
+   * - ff_cold
+     - 3
+     - 17.54 dB
+     - -47.6 dBc
+     - -21.2 dBm
+   * - tt (row iip3_tt)
+     - 8
+     - 18.89 dB
+     - -61.1 dBc
+     - -14.5 dBm
+
+5. Circuit
 ----------
 
-4.1 Stage 1
+5.1 Stage 1
 ~~~~~~~~~~~
 
-Q1 is one npn13G2 with Nx = 10 at 3.36 mA, biased 1:10 from the Nx = 1
+Q1 is one npn13G2 with Nx = 10 at 3.40 mA, biased 1:10 from the Nx = 1
 diode QR1, whose node vb1 is bypassed by four 5 pF capacitors and returns L1.
 Its emitter is grounded, because any emitter resistor would add its noise at
 the input. CF (40 fF) sets the input conductance with CL1 (250 fF) and the
-collector capacitance of Q1 and stage 2. RL1 is 180 ohm, so Q1 keeps
-0.5 V of VCE at 125 C and 1.425 V. Stage 1 gives about 16 dB at 6.5 GHz from
-the source's available voltage to its collector.
+collector capacitance of Q1 and stage 2. RL1 is 150 ohm, so that Q1 stays out
+of saturation under mismatch at 125 C and 1.425 V. Stage 1 gives about 16 dB
+at 6.5 GHz from the source's available voltage to its collector.
 
-4.2 Stages 2 and 3
+5.2 Stages 2 and 3
 ~~~~~~~~~~~~~~~~~~
 
-Q2 (Nx = 4, 1.6 mA) has RE2 of 33 ohm bypassed by CE2 (1.23 pF) and a 55 ohm
-load. Q3 (Nx = 8, 3.65 mA) has RE3 of 19.6 ohm bypassed by CE3 (2.07 pF) and
-the 50 ohm rppd load that is the output match. CC23 (0.42 pF) into RB3
-(287 ohm) forms a high-pass near 9 GHz. Each stage is biased from a Nx = 1
-diode with an rppd emitter resistor in ratio with RE2 or RE3, so the mirrors
-stay within a few percent under the kit's 10 % area mismatch, and the ref2
-and ref3 nodes take the fixed reference currents and the DAC outputs.
+Q2 (Nx = 8, 3.01 mA at code 8) has RE2 of 64 ohm bypassed by CE2 (0.43 pF)
+and a 77 ohm load. Q3 is two Nx = 9 devices (6.41 mA at code 8) on RE3 of
+9.8 ohm bypassed by CE3 (2.65 pF), with the 50 ohm rppd load that is the
+output match. Each stage is biased from a Nx = 1 diode with an rppd emitter
+resistor in ratio with RE2 or RE3 (501 and 211 ohm), so the mirrors stay
+within a few percent under the kit's 10 % area mismatch, and the ref2 and
+ref3 nodes take the fixed reference currents and the DAC outputs. The
+linearity, power and trim budget is given in doc/budget.rst.
 
-4.3 Bias core and trim DAC
+5.3 Bias core and trim DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bias core is a delta-VBE pair of 2 against 16 unit HBTs whose loop
 closes through an NMOS gain device, so no PMOS diode stacks on a VBE. Its
 resistor is 70 % rppd and 30 % rhigh, so the current rises slightly faster
 than PTAT and cancels the gain loss of the HBTs at 125 C. The start-up
-circuit acts at DC. The DAC steers binary groups of the same unit PMOS
-between the ref2 and ref3 nodes and a dump, so its supply current does not
-move with the code. The design, sizes and block benches are described in
-the bias and DAC notes (doc/bias_dac.rst).
+circuit acts at DC. The references are 335, 45 and 132.5 uA at tt. The DAC
+steers binary groups of the same unit PMOS (a 45 uA LSB into ref2 and a
+25 uA LSB into ref3) between the references and a dump, so its supply current
+does not move with the code. The bias and DAC notes (doc/bias_dac.rst) give
+the sizes and block benches.
 
-5. Trim
+6. Trim
 -------
 
 The trim procedure (python/ikal/trim.py) takes the gain measured at 6.5 GHz,
@@ -200,10 +336,10 @@ between each code and code 8, and returns the code whose predicted gain is
 nearest 17.5 dB, the lower code on a tie. It refuses a non-finite or invalid
 reading (such as 9.91E37), a garbled table, and a target that the end code
 misses by more than half a step. The table data/trim_table.csv is simulated
-at typical by `make trim-table` and held equal to a fresh build in CI.
+at typical on the extracted core by `make trim-table` and held equal to a
+fresh build in CI.
 
-The typical table gives the following gains at 6.5 GHz (from
-data/trim_table.csv).
+The typical table gives the following gains at 6.5 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -218,14 +354,14 @@ data/trim_table.csv).
      - 6
      - 7
    * - Gain (dB)
-     - 13.34
-     - 14.28
-     - 15.08
-     - 15.77
-     - 16.38
-     - 16.92
-     - 17.40
-     - 17.83
+     - 8.73
+     - 12.81
+     - 14.82
+     - 16.08
+     - 16.97
+     - 17.64
+     - 18.17
+     - 18.60
 
 .. list-table::
    :header-rows: 1
@@ -240,24 +376,38 @@ data/trim_table.csv).
      - 14
      - 15
    * - Gain (dB)
-     - 18.22
-     - 18.57
-     - 18.90
-     - 19.19
-     - 19.46
-     - 19.72
-     - 19.95
-     - 20.16
+     - 18.95
+     - 19.25
+     - 19.51
+     - 19.73
+     - 19.92
+     - 20.09
+     - 20.23
+     - 20.36
 
-About half of the code-8 current of stages 2 and 3 is fixed, so the steps are
-0.22 dB at the top of the range and 0.94 dB from code 0 to 1. In the signoff
-run the tt samples trimmed to codes 4 to 8, the ss samples to codes 8 to 14 and the ff
-samples to codes 2 to 4.
+The steps shrink from 4.08 dB (code 0 to 1) to 0.13 dB (code 14 to 15). In
+the signoff run the tt samples trimmed to codes 4 to 7, the ss samples to
+codes 5 to 12 and the ff samples to codes 3 and 4.
 
-6. Verification
+7. Layout
+---------
+
+ikal_core is 331 x 238 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
+with the kit's KLayout PCells for the HBTs, resistors and capacitors. The
+stages run left to right between the vcc and gnd rails, with the four vb1
+bypass capacitors above and the four vcc decoupling capacitors below. Each
+mirror's reference and output devices sit side by side in one orientation,
+and CF sits beside Q1. Every port is labelled on metal in the top cell.
+`signoff run signoff/ikal_core.toml` passes KLayout DRC, netgen LVS,
+extraction and core_gain_6g5 at the four corners. The coils, the pad,
+ikal_bias and ikal_dac are outside the drawn core.
+
+.. image:: plots/ikal_core_layout.png
+
+8. Verification
 ---------------
 
-6.1 Corners
+8.1 Corners
 ~~~~~~~~~~~
 
 The locked corners are listed below.
@@ -297,10 +447,10 @@ The locked corners are listed below.
      - bcs
      - 1.32
 
-6.2 Benches
+8.2 Benches
 ~~~~~~~~~~~
 
-Each row of section 3 has a bench in benches/, listed below. The trim pins are
+Each row of section 4 has a bench in benches/, listed below. The trim pins are
 driven from the corner's logic high through 1 kohm, the source is a 50 ohm
 port and the load is 50 ohm in parallel with 100 fF.
 
@@ -312,47 +462,75 @@ port and the load is 50 ohm in parallel with 100 fF.
      - Measures
    * - tone
      - 6.5 GHz tone at -40 dBm, 15 us after a 1 us supply ramp
+   * - twotone
+     - tones at 6.5 and 6.6 GHz at -45 and -40 dBm each after power-up, IM3 and IIP3 (python/ikal/im3.py)
    * - trim
      - trim point at 27 C and 1.5 V, the trim procedure, then .sp at the corner in the same ngspice session
    * - sp
-     - .sp from 0.1 to 40 GHz; S11 in band, Rollett K and B1 (python/ikal/post.py)
+     - .sp from 0.1 to 40 GHz, S11 in band, Rollett K and B1 (python/ikal/post.py)
    * - noise
      - .noise from 3.1 to 9 GHz with noiseless source and load, NF against 290 K, and each device's share at 3.1, 6.5 and 9 GHz
    * - startup
      - supply current 10 us and 300 us after a 50 us ramp, and its ripple
    * - power
      - supply power from a settled transient at code 15
+   * - headroom
+     - VCE and VBC of Q1, Q2 and Q3 after power-up at codes 0 and 15
    * - bias_loop
      - loop gain and phase margin of the bias core with its real loads
-   * - stages, bias_startup, dac_codes
-     - per-stage gains, bias start-up and DAC codes, used by the recorded runs
+   * - sp_feed, stages, bias_startup, dac_codes
+     - supply-feed stability, per-stage gains, bias start-up and DAC codes, used by the recorded runs
 
 Every AC bench checks in the same run that the supply current lies in its
 window and that the gain at 6.5 GHz is above a floor that follows the code,
 and writes no data otherwise, because a dead core is passive and would pass
-K and B1. ngspice falls back to a transient operating point when the direct
-one fails, and this cannot be turned off. The AC benches set that fallback to
-a power-up (supplies ramped over 10 us, run to 30 us), which the ss_hot runs
-need (doc/failures.rst, entry 5).
+K and B1. ngspice falls back to a transient operating point when Newton and
+source stepping fail, as they do at 125 C, and this cannot be turned off.
+Every small-signal analysis therefore starts from a reset, and the fallback
+runs as a power-up with steps of at most 0.7 us, because the analysis takes
+the matrix of the fallback's last time step (doc/failures.rst, entries 19
+and 20).
 
-6.3 Recorded runs
+8.3 Recorded runs
 ~~~~~~~~~~~~~~~~~
 
 `make runs` writes the runs below into doc/runs, each file headed by the
-signoff sim commands that made it: the trim sweep of codes 0 to 15 at tt,
-ss and ff at 27 C and 1.5 V (trim_sweep.txt), the untrimmed spread of 20
-mismatch samples at tt (mismatch_spread.txt), the noise breakdown at tt and
-ss_hot (noise_breakdown.txt), the stage gains at -40, 27 and 125 C
-(stage_temperature.txt), the power-up benches at tt, ss_cold and ff_cold
-(transients.txt), the bias and DAC benches at the four corners
-(bias_dac.txt), and the four crossings of process and passives
-(crossings.txt).
+signoff sim commands that made it.
 
-7. Open items
--------------
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
 
-The Verilog-A model and its agreement row, the drawn and extracted core, the
-planted faults and the plots of this datasheet are not built yet. At the
-crossing of ss with wcs passives and HBTs, 125 C and 1.575 V the sp bench
-reaches no operating point, although the power-up transients settle there
-(doc/failures.rst, entry 11). All of these stand in signoff/pending.
+   * - File
+     - Holds
+   * - trim_sweep.txt
+     - codes 0 to 15 at tt, ss and ff at 27 C and 1.5 V
+   * - mismatch_spread.txt
+     - the untrimmed spread of 20 mismatch samples at tt
+   * - noise_breakdown.txt
+     - the noise shares at tt and ss_hot
+   * - stage_temperature.txt
+     - the stage gains at -40, 27 and 125 C
+   * - transients.txt
+     - the power-up benches at tt, ss_cold and ff_cold
+   * - bias_dac.txt
+     - the bias and DAC benches at the four corners
+   * - crossings.txt, crossings_schematic.txt
+     - the four crossings of process and passives, on the extracted core and on the schematic
+   * - supply_feed.txt
+     - K and B1 at ff_cold, codes 0 and 15, with 1 nH and 1 ohm in the supply feed
+   * - iip3_trimmed.txt
+     - the two-tone at each corner at the code its trim chooses
+   * - schematic_extracted.txt
+     - every row's worst value on the schematic and on the extracted core
+
+9. Limits of the design
+-----------------------
+
+The Verilog-A model and its agreement row, the two circuit faults and the
+trim spread report are not built yet, and stand in signoff/pending. The IIP3
+at the trimmed codes is below the -16 dBm stretch at tt (code 5), ss_cold and
+ff_cold (section 4). The droop from 6.5 GHz to the band edge after trim
+reaches 1.16 dB at ss_hot against the plan's 0.8 dB budget, which the band
+row (15 dB) still meets with 0.36 dB to spare. The tone gain at tt and code 8
+is 18.90 dB against its 19 dB ceiling.

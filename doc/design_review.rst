@@ -185,8 +185,9 @@ specification after stages 2 and 3 were re-budgeted for linearity.
      - No run showed stability with an impedance in the supply feed.
      - serious
      - sp_feed.sp is the sp deck with 1 nH and 1 ohm in series with the
-       supply of ikal_lna. At ff_cold it gives K of at least SUPPLY_K and B1
-       of at least SUPPLY_B1 from 0.1 to 40 GHz at codes 0 and 15.
+       supply of ikal_lna. At ff_cold, codes 0 and 15, it gives K of at
+       least 16.3 (code 15, at 1.22 GHz) and B1 of at least 0.089 from 0.1
+       to 40 GHz, against 69 and 0.087 without the feed impedance.
      - doc/runs/supply_feed.txt
    * - R21
      - The budget held IIP3 at code 8, which the trim seldom chooses. A
@@ -196,8 +197,9 @@ specification after stages 2 and 3 were re-budgeted for linearity.
      - serious
      - Not mended. Row iip3_tt holds code 8 at tt only, and the model row
        iip3_model, which holds IIP3 at every corner, waits for the model.
-       The IIP3 at each corner's trimmed code is recorded, and
-       doc/budget.rst (section 2) says that it is lower than at code 8.
+       At each corner's trimmed code the two-tone reads -16.7 dBm (tt,
+       code 5), -17.9 dBm (ss_cold, code 7), -12.7 dBm (ss_hot, code 7) and
+       -21.2 dBm (ff_cold, code 3), and doc/budget.rst (section 2) says so.
      - doc/runs/iip3_trimmed.txt
    * - R22
      - Every small-signal analysis recomputes its operating point, so a

@@ -353,3 +353,13 @@ per code, above the 13.0 mA (code 0) and 23.6 mA (code 8) that ff draws at
 a dead core, are unchanged. At that crossing with 1.575 V and code 15 the
 power-up with 1 us steps stopped on a time step, and the deck then failed
 with no figure.
+
+22. Block benches loaded with the old mirror resistors
+-------------------------------------------------------
+
+bias_loop.sp, bias_startup.sp and dac_codes.sp load the reference outputs
+with copies of the stage reference devices. After the re-budget they still
+carried RER2 of 134 ohm and RER3 of 82 ohm, where the stages have 501 and
+211 ohm, so the bias_loop_pm row judged the core with lighter loads than the
+drawn ones. The copies now match the stage schematics. The phase margin at
+ff_cold moved from 87.06 to 86.71 degrees.

@@ -13,8 +13,8 @@ coil L1 set the lower band edge. The pad, C1, the series coil L2 and the
 Miller capacitance at the base of Q1 set the upper edge, and the real part of
 the input comes from CF working into the complex stage-1 load. Stage 2 is
 degenerated with emitter peaking, and stage 3 has the 50 ohm rppd output load
-and a light emitter resistor. CE2 tilts the band against the 1/f roll-off
-of stage 1.
+and a light emitter resistor. CE2 and CE3 tilt the band against the 1/f
+roll-off of stage 1.
 
 ```
  rfin ──CB──┬──[L2]──┬── Q1 CE, CF c-b, RL1, CL1 ──CC12── Q2 CE, RE2||CE2, RL2 ──CC23── Q3 CE, RE3||CE3, RL3 = 50 ──CO── rfout
@@ -27,39 +27,44 @@ of stage 1.
 
 ## Results
 
-The table below was made by `signoff run signoff/ikal.toml` with ikal_core
-drawn and extracted (capacitance only) and ikal_bias and ikal_dac simulated
-from their schematics, at the four locked corners with 20 fixed-seed mismatch
-samples per corner for the trimmed-gain rows. `signoff run
-signoff/ikal_core.toml` passes DRC, LVS, extraction and core_gain_6g5 on the
-drawn core (331 x 238 um, doc/plots/ikal_core_layout.png). Open rows stand in
-signoff/pending, which `make check` prints.
+The table below gives every row's worst value on the drawn core as extracted
+(capacitance only) with ikal_bias and ikal_dac from their schematics, at the
+four locked corners, with 20 fixed-seed mismatch samples per corner for the
+trimmed-gain rows, and beside it the worst value with the core simulated
+from its schematic. Both columns come from doc/runs/schematic_extracted.txt
+(`make runs`); `signoff run signoff/ikal.toml` judges the same extracted core.
+The status words are signoff's, and "met" means met on the transistors. The
+schematic has none of the drawn parasitics, so its tone gain at code 8 lies
+above the 19 dB ceiling that the extracted core meets. The headroom bench probes the extracted core's flat node names, so it has no
+schematic figure. `signoff run signoff/ikal_core.toml` passes DRC, LVS,
+extraction and core_gain_6g5 on the drawn core (331 x 238 um,
+doc/plots/ikal_core_layout.png). Open rows stand in signoff/pending, which
+`make check` prints. doc/datasheet.rst gives the ranges, the IIP3 at the
+trimmed codes and the trim table.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 | 18.902 | dB | tt code=8 | 18.902 | 18.902 | met on the schematic |
-| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 | 20.248 | dB | ff_cold code=8 | 17.246 | 20.248 | met on the schematic |
-| gain at 6.5 GHz after trim | at least 16, at most 19 | 16.895 | dB | ss_hot | 16.895 | 17.677 | met on the schematic |
-| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 | 15.795 | dB | ss_cold sample 1 | 15.795 | 18.5 | missed on the schematic |
-| least gain from 3.1 to 9 GHz after trim | at least 15 | 15.871 | dB | ss_hot | 15.871 | 16.812 | met on the schematic |
-| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 | 15.127 | dB | ss_cold sample 1 | 15.127 | 17.654 | met on the schematic |
-| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 | -13.511 | dB | ss_cold code=8 | -17.273 | -13.511 | met on the schematic |
-| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 | 4.6864 | dB | ss_hot code=8 | 2.5663 | 4.6864 | met on the schematic |
-| greatest noise figure from 3.1 to 9 GHz at typical, from .noise | at most 4.5 | 3.4611 | dB | tt code=8 | 3.4611 | 3.4611 | met on the schematic (stretch) |
-| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 69.356 |  | ff_cold code=15 | 69.356 | 624.17 | met on the schematic |
-| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0873 |  | ff_cold code=0 | 0.0873 | 0.1494 | met on the schematic |
-| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 | 5.0782 | mA | ss_cold code=0 | 5.0782 | 9.3986 | met on the schematic |
-| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 | 3.1941e-09 | % | ff_cold code=0 | 1.4429e-09 | 3.1941e-09 | met on the schematic |
-| supply power at the highest code (15), from a transient | at most 32 | 30.055 | mW | tt code=15 | 30.055 | 30.055 | met on the schematic |
-| model against transistors, magnitude of the gain difference at 6.5 GHz | at most 0.5 |  | dB |  |  |  | not measured |
-| IIP3 at 6.5 GHz on the model | at least -16 |  | dBm |  |  |  | not measured (stretch) |
-| phase margin of the bias core's loop with its real loads | at least 45 | 87.059 | deg | ff_cold | 87.059 | 95.998 | met on the schematic |
-| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 | 1.7686e-08 | % | ss_cold code=0 | 4.7526e-09 | 1.7686e-08 | met on the schematic |
-| IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors | at least -16 | -14.468 | dBm | tt code=8 | -14.468 | -14.468 | met on the schematic |
-| greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes | at most 0.3 | 0.23767 | V | ss_hot code=15 | -0.28648 | 0.23767 | met on the schematic |
-| greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V | at most -7 | -15.649 | dB | ss_hot code=8 vdd=1.575 vdig=1.32 | -15.649 | -15.649 | met on the schematic |
-| least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 1 | 84.778 |  | ss_hot code=15 vdd=1.575 vdig=1.32 | 84.778 | 613.11 | met on the schematic |
-| least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 0 | 0.1494 |  | ss_hot code=0 vdd=1.575 vdig=1.32 | 0.1494 | 0.1496 | met on the schematic |
+| Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
+|---|---|---|---|---|---|
+| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 dB | 18.902 dB | tt code=8 | met | 20.178 dB |
+| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 dB | 20.248 dB | ff_cold code=8 | met | 21.588 dB |
+| gain at 6.5 GHz after trim | at least 16, at most 19 dB | 16.917 dB | ss_hot | met | 17.896 dB |
+| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 dB | 18.5 dB | ff_cold sample 3 | met | 18.676 dB |
+| least gain from 3.1 to 9 GHz after trim | at least 15 dB | 15.889 dB | ss_hot | met | 16.14 dB |
+| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 dB | 15.36 dB | ss_hot sample 3 | met | 15.332 dB |
+| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 dB | -13.511 dB | ss_cold code=8 | met | -16.233 dB |
+| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 dB | 4.6795 dB | ss_hot code=8 | met | 4.6112 dB |
+| greatest noise figure from 3.1 to 9 GHz at typical, from .noise | at most 4.5 dB | 3.4611 dB | tt code=8 | met (stretch) | 3.4121 dB |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 69.356 | ff_cold code=15 | met | 48.281 |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0873 | ff_cold code=0 | met | 0.0871 |
+| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 mA | 5.0783 mA | ss_cold code=0 | met | 5.0787 mA |
+| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 % | 2.8936e-08 % | ss_cold code=0 | met | 6.3106e-09 % |
+| supply power at the highest code (15), from a transient | at most 32 mW | 30.055 mW | tt code=15 | met | 30.056 mW |
+| phase margin of the bias core's loop with its real loads | at least 45 deg | 86.709 deg | ff_cold | met | 86.709 deg |
+| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 % | 2.5927e-08 % | ff_cold code=0 | met | 1.9871e-08 % |
+| IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors | at least -16 dBm | -14.467 dBm | tt code=8 | met | -15.239 dBm |
+| greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes | at most 0.3 V | 0.23767 V | ss_hot code=15 | met | not measured |
+| greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V | at most -7 dB | -15.625 dB | ss_hot code=8 vdd=1.575 vdig=1.32 | met | -19.285 dB |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 1 | 84.503 | ss_hot code=15 vdd=1.575 vdig=1.32 | met | 64.33 |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 0 | 0.15 | ss_hot code=0 vdd=1.575 vdig=1.32 | met | 0.1498 |
 
 ## Use
 
