@@ -12,9 +12,9 @@ CORE     := signoff/ikal_core.toml
 
 CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES  := tone sp noise startup power trim bias_loop headroom
+BENCHES  := tone sp noise startup power trim bias_loop headroom model
 
-.PHONY: netlists typical check test signoff pending trim-table runs plots clean layout layout-plot
+.PHONY: netlists typical check test signoff pending trim-table runs plots clean layout layout-plot model
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -46,7 +46,7 @@ build/extracted/ikal_core.spice: build/layout/ikal_core.gds build/xschem/ikal_co
 #  Main job: every bench at typical
 # ------------------------------------------------------------------------------
 
-typical: netlists layout
+typical: netlists layout model
 	@mkdir -p build
 	@rm -f build/typical.log
 	@for bench in $(BENCHES); do \
@@ -64,13 +64,23 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout build/trim_table.csv
+signoff: netlists layout model build/trim_table.csv
 	signoff run $(CONFIG)
 	signoff run $(CORE)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+#  Stage model
+# ------------------------------------------------------------------------------
+
+model: build/model/ikal_stage.osdi
+
+build/model/ikal_stage.osdi: model/ikal_stage.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 #  Generated data and recorded runs
@@ -106,7 +116,7 @@ build/trim_table.csv: build/trim/.spiceinit build/trim/header_tt.spice build/tri
 trim-table: build/trim_table.csv
 	cp build/trim_table.csv data/trim_table.csv
 
-runs: netlists layout build/trim_table.csv
+runs: netlists layout model build/trim_table.csv
 	$(PYTHON) tools/runs.py --out doc/runs
 
 plots: typical
