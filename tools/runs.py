@@ -55,6 +55,9 @@ RUNS = {
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
+# points of the model comparison table, on the model bench's 0.1 GHz grid
+COMPARE_GHZ = (3.1, 4.0, 5.0, 6.5, 8.0, 9.0)
+
 # benches that carry the rows of signoff/ikal.toml
 ROW_BENCHES = ["tone", "trim", "sp", "noise", "startup", "power", "bias_loop", "twotone", "headroom"]
 
@@ -69,6 +72,9 @@ NOTES = {
                             "schematic (--schematic) instead of its extracted netlist."],
     "supply_feed": ["sp_feed is the sp bench with 1 nH and 1 ohm in series between the supply",
                     "source and vcc. It has no row, so K and B1 are read from its printed figures."],
+    "model_compare": ["The model bench fits the stage models at tt and runs them between the same",
+                      "coils, pad, ladder capacitors and load; the twotone bench runs two tones of",
+                      "-45 and -40 dBm on the transistors."],
 }
 
 
@@ -131,7 +137,39 @@ def schematic_against_extracted(lines):
     return failed
 
 
-SPECIAL = {"iip3_trimmed": trimmed_two_tone, "schematic_extracted": schematic_against_extracted}
+def model_against_transistors(lines):
+    folders = {"model": Path("build/runs/model_compare"), "twotone": Path("build/runs/model_compare_twotone")}
+    output, failed = {}, False
+    for bench, folder in folders.items():
+        output[bench], call_failed = simulate("signoff/ikal.toml", [bench],
+                                              ["--corner", "tt", "--out", str(folder)], lines)
+        failed = failed or call_failed
+
+    curves = folders["model"] / "spec" / "model" / "tt" / "model_curves.csv"
+    if not curves.is_file():
+        lines += [f"no curves at {curves}", ""]
+        return True
+    rows = [line.split(",") for line in curves.read_text().splitlines()[1:]]
+    lines += ["S21 and noise figure at tt, code 8, from the model bench (its model_curves.csv):", "",
+              "| Frequency (GHz) | S21 transistors (dB) | S21 model (dB) | NF transistors (dB) | NF model (dB) |",
+              "|---|---|---|---|---|"]
+    lines += [f"| {' | '.join(row)} |" for row in rows if float(row[0]) in COMPARE_GHZ]
+    difference = [abs(float(row[2]) - float(row[1])) for row in rows]
+    lines += ["", f"Greatest S21 difference from 3.1 to 9 GHz: {max(difference):.3f} dB", ""]
+
+    intercepts = {}
+    for bench, text in output.items():
+        found = re.search(r"\biip3_dbm=(-?[\d.]+)", text)
+        intercepts[bench] = found.group(1) if found else "none"
+    lines += ["IIP3 at 6.5 GHz, tt, code 8:", "",
+              "| Source | IIP3 (dBm) |", "|---|---|",
+              f"| model bench, two tones on the model | {intercepts['model']} |",
+              f"| twotone bench, two tones on the transistors | {intercepts['twotone']} |", ""]
+    return failed
+
+
+SPECIAL = {"iip3_trimmed": trimmed_two_tone, "schematic_extracted": schematic_against_extracted,
+           "model_compare": model_against_transistors}
 
 
 def run(name, out):
