@@ -363,3 +363,23 @@ carried RER2 of 134 ohm and RER3 of 82 ohm, where the stages have 501 and
 211 ohm, so the bias_loop_pm row judged the core with lighter loads than the
 drawn ones. The copies now match the stage schematics. The phase margin at
 ff_cold moved from 87.06 to 86.71 degrees.
+
+23. A .dc sweep after the transient operating point read zero
+--------------------------------------------------------------
+
+The model bench fits a3 to a .dc sweep of each stage's base. After the
+transient operating point, every point of the sweep after the first read
+zero (tt and ss_hot). The sweeps run with ngspice's default operating-point
+steps (`optran 1 1 1 100n 10u 0`) and the three bases held, which converge
+at every corner, and a sweep whose centre lies more than 1 mV from the
+power-up operating point is refused.
+
+24. The model ladder without the extracted cross capacitors
+------------------------------------------------------------
+
+The model's gain read 0.17 dB high and its S11 0.4 dB off, because the
+model deck left out the extracted capacitors from the input ladder to c1
+(about 2.4 fF in all), which feed stage 1's output back into the ladder.
+The model deck keeps them and the stage-1 input admittance is corrected for
+them, and the gain error fell to 0.035 dB at tt (`signoff sim
+signoff/ikal.toml model --corner tt`).
