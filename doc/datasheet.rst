@@ -36,8 +36,8 @@ The signal path and the bias are shown below.
 
 Each figure below says whether it comes from the drawn core as extracted
 (capacitance only, with ikal_bias and ikal_dac from their schematics) or from
-the schematic, and names the run that made it. No figure comes from the
-Verilog-A model yet.
+the schematic, and names the run that made it. The figures of the Verilog-A
+stage model are marked as such (section 7).
 
 2. Ports
 --------
@@ -111,7 +111,7 @@ The supply currents come from the operating points of the trim sweep
 4. Characteristics
 ------------------
 
-The figures below span the four corners of section 8.1 and, for the trimmed
+The figures below span the four corners of section 9.1 and, for the trimmed
 rows, 20 mismatch samples at each corner. The extracted-core column comes from
 `signoff sim` of every row bench on the drawn core as extracted, the schematic
 column from the same call with `--schematic`, both recorded in
@@ -197,6 +197,16 @@ same extracted core.
      - 30.055 mW
      - tt code=15
      - 30.056 mW
+   * - model against transistors, magnitude of the gain difference at 6.5 GHz (model against extracted core)
+     - at most 0.5 dB
+     - 0.033 to 0.036 dB
+     - ff_cold
+     - not run (b)
+   * - IIP3 at 6.5 GHz on the model (model, stretch)
+     - at least -16 dBm
+     - -13.9 to -8.3 dBm
+     - ff_cold
+     - not run (b)
    * - phase margin of the bias core's loop with its real loads
      - at least 45 deg
      - 86.709 to 95.592 deg
@@ -238,6 +248,10 @@ which the hierarchical schematic does not have. The schematic column is the
 stage netlists without wire loads, with the trim table of the extracted core,
 so its tone gain at code 8 lies above the ceiling that the extracted core
 meets.
+
+(b) The model bench fits the stage models to the extracted core and refuses
+a schematic core. Its figures come from the model bench at each corner
+(section 7).
 
 The S-parameters and the noise figure at tt, 1.5 V, 27 C and code 8 (before
 trim) are plotted below. Both plots were drawn by `make plots` from the sp and
@@ -389,7 +403,68 @@ The steps shrink from 4.08 dB (code 0 to 1) to 0.13 dB (code 14 to 15). In
 the signoff run the tt samples trimmed to codes 4 to 7, the ss samples to
 codes 5 to 12 and the ff samples to codes 3 and 4.
 
-7. Layout
+7. Model
+--------
+
+model/ikal_stage.va describes one gain stage for OpenVAF by its port
+admittances, its forward transadmittance, an input noise current and a
+third-order coefficient:
+
+    i_in  = Y11 v_in + i_n
+    i_out = Y22 v_out + Y21 (v_in + a3 v_in^3)
+
+Each admittance is a conductance and a capacitance (B / omega), exact at
+6.5 GHz. The model bench (python/ikal/model.py) fits the three stages at the
+corner and code 8 from block runs on the extracted core: one AC point with
+current injected at b1, c1, c2 and rfout gives each stage's admittances
+loaded by its next stage, a one-point .noise gives each stage's share of the
+output noise referred to its input, and a .dc sweep of each base over
++-10 mV gives a3 by a fit (python/ikal/model_fit.py). The three model stages
+then run between the same coils, pad, CB, C1, ladder capacitors and load,
+and the bench prints the gain difference from the transistors at 6.5 GHz and
+the IIP3 of a two-tone on the model. The table below gives the model rows at
+the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - S21, transistors
+     - S21, model
+     - Gain difference
+     - IIP3, model
+   * - tt
+     - 18.95 dB
+     - 18.92 dB
+     - 0.035 dB
+     - -11.2 dBm
+   * - ss_cold
+     - 17.64 dB
+     - 17.60 dB
+     - 0.035 dB
+     - -12.5 dBm
+   * - ss_hot
+     - 17.29 dB
+     - 17.25 dB
+     - 0.033 dB
+     - -8.3 dBm
+   * - ff_cold
+     - 20.31 dB
+     - 20.28 dB
+     - 0.036 dB
+     - -13.9 dBm
+
+The agreement at 6.5 GHz is close because the model is fitted from the same
+circuit at that frequency. Over the band the fixed admittances part from the
+transistors, by up to 1.34 dB in S21 at 3.1 GHz and 0.16 dB in NF at tt
+(doc/runs/model_compare.txt). The model's IIP3 reads 3.3 dB above the
+transistor two-tone at tt (-11.2 against -14.5 dBm), because a3 is fitted to
+.dc curves, where CE2 is open so stage 2 keeps its whole degeneration and
+self-heating acts. The model's IIP3 is therefore an upper bound, and the
+transistor figures of section 4 are the ones to design with.
+
+8. Layout
 ---------
 
 ikal_core is 331 x 238 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
@@ -404,10 +479,10 @@ ikal_bias and ikal_dac are outside the drawn core.
 
 .. image:: plots/ikal_core_layout.png
 
-8. Verification
+9. Verification
 ---------------
 
-8.1 Corners
+9.1 Corners
 ~~~~~~~~~~~
 
 The locked corners are listed below.
@@ -447,7 +522,7 @@ The locked corners are listed below.
      - bcs
      - 1.32
 
-8.2 Benches
+9.2 Benches
 ~~~~~~~~~~~
 
 Each row of section 4 has a bench in benches/, listed below. The trim pins are
@@ -491,7 +566,7 @@ runs as a power-up with steps of at most 0.7 us, because the analysis takes
 the matrix of the fallback's last time step (doc/failures.rst, entries 19
 and 20).
 
-8.3 Recorded runs
+9.3 Recorded runs
 ~~~~~~~~~~~~~~~~~
 
 `make runs` writes the runs below into doc/runs, each file headed by the
@@ -524,8 +599,8 @@ signoff sim commands that made it.
    * - schematic_extracted.txt
      - every row's worst value on the schematic and on the extracted core
 
-9. Limits of the design
------------------------
+10. Limits of the design
+------------------------
 
 The Verilog-A model and its agreement row, the two circuit faults and the
 trim spread report are not built yet, and stand in signoff/pending. The IIP3
