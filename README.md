@@ -94,9 +94,8 @@ matplotlib).
 ## Tools
 
 The chip machine provides ngspice 45 with libngspice, xschem, Magic, KLayout,
-OpenVAF, the IHP SG13G2
-kit under `$PDK_ROOT`, GNU make, Python 3.11 and the sign-off command
-`signoff`. The Python packages are numpy, scipy, scikit-rf and pytest from
+OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 and the
+sign-off command `signoff`. The Python packages are numpy, scipy, scikit-rf and pytest from
 PyPI. `signoff` is the project's sign-off: its last line decides, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 stands in signoff/pending.
