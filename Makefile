@@ -14,7 +14,7 @@ CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := tone sp noise startup power trim bias_loop headroom
 
-.PHONY: netlists typical check test signoff pending trim-table runs plots clean layout layout-plot
+.PHONY: netlists typical check test signoff spread pending trim-table runs plots clean layout layout-plot
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -59,7 +59,7 @@ typical: netlists layout
 #  Checks
 # ------------------------------------------------------------------------------
 
-check: test signoff pending
+check: test signoff spread pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -67,6 +67,11 @@ test:
 signoff: netlists layout build/trim_table.csv
 	signoff run $(CONFIG)
 	signoff run $(CORE)
+
+# Gain at 6.5 GHz before and after trim over the corners and samples of the
+# last signoff run, which must hold every trim run that its configuration asks for
+spread:
+	PYTHONPATH=python $(PYTHON) -m ikal.spread build/signoff/ikal/spec/trim --config $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
