@@ -403,6 +403,54 @@ The steps shrink from 4.08 dB (code 0 to 1) to 0.13 dB (code 14 to 15). In
 the signoff run the tt samples trimmed to codes 4 to 7, the ss samples to
 codes 5 to 12 and the ff samples to codes 3 and 4.
 
+`make spread` (python/ikal/spread.py) prints the gain spread at 6.5 GHz
+before and after trim from the trim runs of the last signoff run, and `make
+check` prints it after `signoff run`. The table below gives it for the clean
+copy of `signoff run signoff/ikal.toml --only faults` (the nominal run and 20
+mismatch samples per corner). The untrimmed gain is read at the trim point
+(27 C, 1.5 V), so ss_cold and ss_hot share it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Runs
+     - Untrimmed range
+     - Untrimmed spread
+     - Trimmed range
+     - Trimmed spread
+   * - tt
+     - 21
+     - 17.90 to 19.78 dB
+     - 1.88 dB
+     - 17.30 to 17.81 dB
+     - 0.51 dB
+   * - ss_cold
+     - 21
+     - 16.56 to 18.59 dB
+     - 2.03 dB
+     - 17.09 to 17.67 dB
+     - 0.58 dB
+   * - ss_hot
+     - 21
+     - 16.56 to 18.59 dB
+     - 2.03 dB
+     - 16.52 to 17.34 dB
+     - 0.83 dB
+   * - ff_cold
+     - 21
+     - 19.24 to 20.93 dB
+     - 1.69 dB
+     - 17.43 to 18.50 dB
+     - 1.07 dB
+   * - all
+     - 84
+     - 16.56 to 20.93 dB
+     - 4.38 dB
+     - 16.52 to 18.50 dB
+     - 1.99 dB
+
 7. Model
 --------
 
@@ -566,7 +614,37 @@ runs as a power-up with steps of at most 0.7 us, because the analysis takes
 the matrix of the fallback's last time step (doc/failures.rst, entries 19
 and 20).
 
-9.3 Recorded runs
+9.3 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+Three planted faults are held by the faults check of signoff. Each is a
+patch under tests/faults, applied to a copy of the project, and the table
+below gives the item that must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 46 28
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ikal_core_drop_via
+     - a via left out where Metal4 drops meet their Metal3 tracks in the layout script
+     - lvs of ikal_core
+   * - ikal_bias_kick_drain
+     - drain of the start-up device MKICK on collector in place of pbias, so the core rests at zero current
+     - startup (4.1e-5 mA at ff_cold, below 5 mA at every corner)
+   * - ikal_stage2_re2_length
+     - RE2 drawn 10.16 um long in place of 1.016 um (520 for 64 ohm) in schematic and layout, so DRC and LVS pass
+     - function_typical (14.31 dB at tt)
+
+The second and third figures come from `signoff run signoff/ikal.toml --only
+faults`. The RE2 slip also moves the stage-2 gain that the model bench fits
+(1.88 dB clean, -2.61 dB with the slip, at 6.5 GHz and tt, from the stages
+bench), and the trim cannot make it up, so the trim bench stops with the
+target out of reach.
+
+9.4 Recorded runs
 ~~~~~~~~~~~~~~~~~
 
 `make runs` writes the runs below into doc/runs, each file headed by the
@@ -602,10 +680,14 @@ signoff sim commands that made it.
 10. Limits of the design
 ------------------------
 
-The Verilog-A model and its agreement row, the two circuit faults and the
-trim spread report are not built yet, and stand in signoff/pending. The IIP3
-at the trimmed codes is below the -16 dBm stretch at tt (code 5), ss_cold and
-ff_cold (section 4). The droop from 6.5 GHz to the band edge after trim
-reaches 1.16 dB at ss_hot against the plan's 0.8 dB budget, which the band
-row (15 dB) still meets with 0.36 dB to spare. The tone gain at tt and code 8
-is 18.90 dB against its 19 dB ceiling.
+The IIP3 at the trimmed codes is below the -16 dBm stretch at tt (code 5),
+ss_cold and ff_cold (section 4), and the model's IIP3 reads about 3 dB above
+the transistors' (section 7). The droop from 6.5 GHz to the band edge after
+trim reaches 1.16 dB at ss_hot against the plan's 0.8 dB budget, which the
+band row (15 dB) still meets with 0.36 dB to spare. The trimmed spread under
+mismatch is 0.51 dB at tt and up to 1.07 dB at ff_cold, against the plan's
+0.2 dB for mismatch after trim, because the steps of the low codes that fast
+parts use are coarse (section 6). The tone gain at tt and code 8 is 18.90 dB
+against its 19 dB ceiling. Above 85 C no operating point of the HBT model
+converges by Newton or source stepping in ngspice 45, so every small-signal
+figure there comes from the transient fallback (section 9.2).

@@ -383,3 +383,13 @@ model deck left out the extracted capacitors from the input ladder to c1
 The model deck keeps them and the stage-1 input admittance is corrected for
 them, and the gain error fell to 0.035 dB at tt (`signoff sim
 signoff/ikal.toml model --corner tt`).
+
+25. A stage slip that the trim cannot make up
+----------------------------------------------
+
+The planted RE2 slip (520 for 64 ohm) takes 4.6 dB off the typical gain at
+code 8, far beyond the 1.4 dB that codes 9 to 15 add, so the trim bench
+stops with the target out of reach instead of printing a gain, and signoff
+counts a crash as no catch. function_corners misses only at ss, by about
+0.5 dB. The fault is therefore aimed at function_typical, which it misses by
+1.7 dB in one tone run (14.31 dB at tt).

@@ -77,7 +77,7 @@ Two commands set the project up and check it on a fresh chip machine:
 | Command | Does |
 |---|---|
 | `make typical` | netlists every schematic, then runs every bench at the typical corner and prints the table of results (build/typical_table.md) |
-| `make check` | the tests (`python3 -m pytest -q tests`), then `signoff run signoff/ikal.toml` whole, then signoff/pending |
+| `make check` | the tests (`python3 -m pytest -q tests`), then `signoff run` whole on signoff/ikal.toml and signoff/ikal_core.toml, then the gain spread at 6.5 GHz before and after trim (`make spread`), then signoff/pending |
 
 `.ci/run` installs the Python packages and runs `make check`. Other targets:
 `make trim-table` rebuilds data/trim_table.csv at typical, and `make runs`
