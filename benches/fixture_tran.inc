@@ -2,13 +2,18 @@
 *  fixture_tran.inc  --  supply ramp, trim edges, pad and mixer load
 * ==============================================================================
 * The trim pins rise 100 ps after the supply ramp ends, as the 1.2 V logic
-* comes up with it.
+* comes up with it, and stay high through a dip of vcc.
 
 .include ../spice/ikal_lna.spice
 .include ../spice/ikal_pad.spice
 
-* supply ramp from 0 V
-vcc vcc 0 pwl(0 0 {tramp} {vdd})
+* supply ramp from 0 V, with an optional dip to 0 V
+* A deck that uses the dip sets these parameters after this include, because
+* the last .param of a name wins. By default the dip lies 1 s out, beyond
+* every run.
+.param dip=0 dip_start=1 dip_fall=1u dip_length=20u
+vcc vcc 0 pwl(0 0 {tramp} {vdd} {dip_start} {vdd} {dip_start+dip_fall} {vdd*(1-dip)}
++ {dip_start+dip_fall+dip_length} {vdd*(1-dip)} {dip_start+dip_fall+dip_length+tramp} {vdd})
 
 * trim code through 1 kohm with 100 ps edges
 vtrim0 trimsrc0 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdig*(floor(code/1) - 2*floor(code/2))})

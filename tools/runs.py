@@ -51,6 +51,11 @@ RUNS = {
     "supply_feed": [
         ("signoff/ikal.toml", ["sp_feed"], ["--corner", "ff_cold", "--at", "code=0,15"]),
     ],
+    "powerup": [
+        ("signoff/ikal.toml", ["powerup"], ["--corner", corner, *extra, "-j", "2"])
+        for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")
+        for extra in (["--at", "tramp=10u,1m,10m"], ["--at", "dip=1"])
+    ],
 }
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -69,6 +74,14 @@ NOTES = {
                             "schematic (--schematic) instead of its extracted netlist."],
     "supply_feed": ["sp_feed is the sp bench with 1 nH and 1 ohm in series between the supply",
                     "source and vcc. It has no row, so K and B1 are read from its printed figures."],
+    "powerup": ["The powerup bench has no row. It ramps vcc from 0 V in tramp at code 0 and holds",
+                "it 100 us. With dip=1 the 10 us ramp is followed by a fall to 0 V in 1 us, 20 us at",
+                "0 V and the same ramp back. started = 1 when the supply current over the last",
+                "20 us lies in the AC decks' bias window and within 2 % of its mean. settle_us runs",
+                "from the end of the last ramp (99 % of vcc) until the current stays within 2 % of",
+                "its final value, and is negative where it settles while vcc still rises.",
+                "vcc_start_v is the supply at which the current reaches half its final value,",
+                "vcc_settle_v the supply where it settles, held_ma the current before the dip."],
 }
 
 
