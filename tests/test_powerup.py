@@ -45,6 +45,15 @@ def test_ramp_known(run_module):
     }
 
 
+def test_settles_from_below(run_module):
+    # The current rises from 0 at 10 us to 8 mA at 20 us and enters the 2 %
+    # band at 7.84 mA, 19.8 us, which is 9.9 us after the ramp ends.
+    values = figures(run_module("ikal.powerup", CASES / "powerup_from_below.txt"))
+    assert values["started"] == 1
+    assert values["settle_us"] == pytest.approx(9.9, abs=1e-4)
+    assert values["vcc_start_v"] == pytest.approx(1.5, abs=1e-4)
+
+
 def test_dip_judges_last_rise(run_module):
     # The supply is back at 1.485 V at 140.9 us. The current passes 8 mA at
     # 144.46 us and falls from 20 mA at 150 us to 16 mA at 160 us, leaving the

@@ -10,7 +10,7 @@ import numpy as np
 
 from ikal import rf
 
-# supply current window of the AC decks' bias guard, mA
+# supply current window in mA, equal to the bias guard of benches/sp.sp
 WINDOW_LOW_MA       = 4.0
 WINDOW_LOW_PER_CODE = 0.10
 WINDOW_TOP_MA       = 16.0
