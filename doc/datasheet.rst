@@ -108,6 +108,45 @@ The macro is specified over the following conditions.
 The supply currents come from the operating points of the trim sweep
 (doc/runs/trim_sweep.txt) on the extracted core.
 
+The bias core starts at every locked corner from supply ramps of 10 us,
+1 ms and 10 ms and after a 20 us dip to 0 V, as the table below gives
+(`python3 tools/runs.py powerup`, doc/runs/powerup.txt, extracted core,
+code 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 26 20
+
+   * - Corner
+     - Final current
+     - Settled after a 10 us ramp
+     - Half current and settled, 1 ms and 10 ms ramps
+     - Settled after the dip
+   * - tt
+     - 7.92 mA
+     - 1.12 us
+     - 0.88 V and 1.22 V
+     - 0.54 us
+   * - ss_cold
+     - 5.08 mA
+     - 3.22 us
+     - 0.92 V and 1.11 V
+     - 1.93 us
+   * - ss_hot
+     - 9.40 mA
+     - 2.58 us
+     - 0.90 V and 1.20 V
+     - 2.05 us
+   * - ff_cold
+     - 7.05 mA
+     - before the ramp ends
+     - 0.89 V and 1.34 V
+     - before the ramp ends
+
+Settling times run from the end of the last ramp. With the slow ramps the
+core comes up between 0.88 and 0.92 V of supply and settles before the
+supply reaches 1.425 V.
+
 4. Characteristics
 ------------------
 
@@ -601,6 +640,10 @@ port and the load is 50 ohm in parallel with 100 fF.
      - VCE and VBC of Q1, Q2 and Q3 after power-up at codes 0 and 15
    * - bias_loop
      - loop gain and phase margin of the bias core with its real loads
+   * - powerup
+     - supply current after a 10 us, 1 ms or 10 ms ramp from 0 V, or after a 20 us dip to 0 V, whether the bias core started, and its settling (python/ikal/powerup.py)
+   * - model
+     - the stage models fitted at the corner and run against the transistors (python/ikal/model.py)
    * - sp_feed, stages, bias_startup, dac_codes
      - supply-feed stability, per-stage gains, bias start-up and DAC codes, used by the recorded runs
 
@@ -676,6 +719,14 @@ signoff sim commands that made it.
      - the two-tone at each corner at the code its trim chooses
    * - schematic_extracted.txt
      - every row's worst value on the schematic and on the extracted core
+   * - model_compare.txt
+     - the model against the transistors over the band and in IIP3 at tt
+   * - powerup.txt
+     - power-up from three ramps and after a supply dip at the four corners
+
+`make touchstone` writes build/touchstone/ikal_<corner>_code<N>.s2p for the
+four corners and codes 0, 8 and 15 from the sp bench on the extracted core,
+for simulation of the receiver. The files are built, not committed.
 
 10. Limits of the design
 ------------------------

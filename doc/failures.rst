@@ -393,3 +393,13 @@ stops with the target out of reach instead of printing a gain, and signoff
 counts a crash as no catch. function_corners misses only at ss, by about
 0.5 dB. The fault is therefore aimed at function_typical, which it misses by
 1.7 dB in one tone run (14.31 dB at tt).
+
+26. A power-up stalled at ss_cold
+---------------------------------
+
+The powerup bench with a 1 ms ramp and a 0.2 us step limit stopped on a time
+step at 600 us, at 0.85 V of supply, in the bias-core HBT QU2 (`python3
+tools/runs.py powerup`), while the 10 ms ramp ran through at that corner.
+The deck holds steps to 0.1 us over the whole run. Steps of 0.1 us and 50 ns
+both ran through with the same figures to 0.01 us, and the 10 ms ramp takes
+75 s at ss_cold.

@@ -85,7 +85,10 @@ writes the recorded runs of doc/runs (trim sweep, mismatch spread, noise
 breakdown, stage gains over temperature, power-up transients, bias and DAC,
 crossings on the extracted core and on the schematic, supply feed, IIP3 at the
 trimmed codes, every row on the schematic beside the extracted core, and the
-model against the transistors). `make model` compiles model/ikal_stage.va.
+model against the transistors, power-up from three ramps and a supply dip).
+`make model` compiles model/ikal_stage.va, and `make touchstone` writes
+Touchstone files of the extracted amplifier at the four corners and codes 0,
+8 and 15 into build/touchstone (it imports scikit-rf).
 `make layout` draws ikal_core, `make layout-plot` draws
 doc/plots/ikal_core_layout.png (it imports the klayout package), and `make
 plots` draws the typical S-parameter and noise plots of doc/plots (it imports
