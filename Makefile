@@ -14,7 +14,7 @@ CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := tone sp noise startup power trim bias_loop headroom model
 
-.PHONY: netlists typical check test signoff pending trim-table runs plots clean layout layout-plot model
+.PHONY: netlists typical check test signoff pending trim-table runs plots plot-data clean layout layout-plot model
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -119,8 +119,50 @@ trim-table: build/trim_table.csv
 runs: netlists layout model build/trim_table.csv
 	$(PYTHON) tools/runs.py --out doc/runs
 
-plots: typical
-	$(PYTHON) tools/plots.py --out doc/plots
+# ------------------------------------------------------------------------------
+#  Datasheet plots
+# ------------------------------------------------------------------------------
+# Each run folder of build/plots keeps the signoff sim command that filled it
+# in command.txt, and each plot names that command in its caption.
+
+PLOTS      := sparameters_corners noise_corners gain_code trim_spread twotone
+CORNERS    := tt ss_cold ss_hot ff_cold
+CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+PLOT_RUNS  := sparameters noise gain_code twotone model $(CORNERS:%=trim_%)
+PLOT_INPUT := $(NETLISTS) build/layout/ikal_core.gds build/model/ikal_stage.osdi data/trim_table.csv \
+              $(wildcard benches/*.sp benches/*.inc benches/*.toml spice/*.spice signoff/*.toml python/ikal/*.py)
+PLOT_SIM    = plot_sim() { name=$$1; shift; \
+                signoff sim $(CONFIG) "$$@" -j 2 --out build/plots/$$name && \
+                echo "signoff sim $(CONFIG) $$* -j 2 --out build/plots/$$name" > build/plots/$$name/command.txt; }; plot_sim
+
+plots: plot-data
+	$(PYTHON) doc/plots/sparameters_corners.py build/plots/sparameters doc/plots/sparameters_corners.png
+	$(PYTHON) doc/plots/noise_corners.py build/plots/noise doc/plots/noise_corners.png
+	$(PYTHON) doc/plots/gain_code.py build/plots/gain_code doc/plots/gain_code.png
+	$(PYTHON) doc/plots/trim_spread.py $(CORNERS:%=build/plots/trim_%) doc/plots/trim_spread.png
+	$(PYTHON) doc/plots/twotone.py build/plots/twotone build/plots/model doc/plots/twotone.png
+
+# One signoff sim call at a time, each on two cores
+plot-data: $(PLOT_RUNS:%=build/plots/%/command.txt)
+.NOTPARALLEL: plot-data
+
+build/plots/sparameters/command.txt: $(PLOT_INPUT)
+	$(PLOT_SIM) sparameters sp --corner tt,ss_cold,ss_hot,ff_cold --at code=8
+
+build/plots/noise/command.txt: $(PLOT_INPUT)
+	$(PLOT_SIM) noise noise --corner tt,ss_cold,ss_hot,ff_cold --at code=8
+
+build/plots/gain_code/command.txt: $(PLOT_INPUT)
+	$(PLOT_SIM) gain_code sp --corner tt,ss_cold,ff_cold --at code=$(CODES) --at temp=27 --at vdd=1.5 --at vdig=1.2
+
+build/plots/trim_%/command.txt: $(PLOT_INPUT)
+	$(PLOT_SIM) trim_$* trim --corner $* --samples 20
+
+build/plots/twotone/command.txt: $(PLOT_INPUT)
+	$(PLOT_SIM) twotone twotone --corner tt
+
+build/plots/model/command.txt: $(PLOT_INPUT)
+	$(PLOT_SIM) model model --corner tt
 
 clean:
 	rm -rf build
@@ -152,5 +194,5 @@ build/layout/ikal_core.gds: build/layout/devices/devices.tcl layout/ikal_core/ik
 # The picture of the drawn core for the datasheet
 layout-plot: doc/plots/ikal_core_layout.png
 
-doc/plots/ikal_core_layout.png: build/layout/ikal_core.gds tools/layout_plot.py
-	$(PYTHON_EXE) tools/layout_plot.py $< $@ --width 1600
+doc/plots/ikal_core_layout.png: build/layout/ikal_core.gds doc/plots/ikal_core_layout.py doc/plots/plotting.py
+	$(PYTHON) doc/plots/ikal_core_layout.py $< $@
