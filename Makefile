@@ -131,9 +131,8 @@ CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 PLOT_RUNS  := sparameters noise gain_code twotone model $(CORNERS:%=trim_%)
 PLOT_INPUT := $(NETLISTS) build/layout/ikal_core.gds build/model/ikal_stage.osdi data/trim_table.csv \
               $(wildcard benches/*.sp benches/*.inc benches/*.toml spice/*.spice signoff/*.toml python/ikal/*.py)
-PLOT_SIM    = plot_sim() { name=$$1; shift; \
-                signoff sim $(CONFIG) "$$@" -j 2 --out build/plots/$$name && \
-                echo "signoff sim $(CONFIG) $$* -j 2 --out build/plots/$$name" > build/plots/$$name/command.txt; }; plot_sim
+PLOT_SIM    = plot_sim() { name=$$1; shift; command="signoff sim $(CONFIG) $$* -j 2 --out build/plots/$$name"; \
+                echo "$$command"; $$command && echo "$$command" > build/plots/$$name/command.txt; }; plot_sim
 
 plots: plot-data
 	$(PYTHON) doc/plots/sparameters_corners.py build/plots/sparameters doc/plots/sparameters_corners.png
@@ -147,22 +146,22 @@ plot-data: $(PLOT_RUNS:%=build/plots/%/command.txt)
 .NOTPARALLEL: plot-data
 
 build/plots/sparameters/command.txt: $(PLOT_INPUT)
-	$(PLOT_SIM) sparameters sp --corner tt,ss_cold,ss_hot,ff_cold --at code=8
+	@$(PLOT_SIM) sparameters sp --corner tt,ss_cold,ss_hot,ff_cold --at code=8
 
 build/plots/noise/command.txt: $(PLOT_INPUT)
-	$(PLOT_SIM) noise noise --corner tt,ss_cold,ss_hot,ff_cold --at code=8
+	@$(PLOT_SIM) noise noise --corner tt,ss_cold,ss_hot,ff_cold --at code=8
 
 build/plots/gain_code/command.txt: $(PLOT_INPUT)
-	$(PLOT_SIM) gain_code sp --corner tt,ss_cold,ff_cold --at code=$(CODES) --at temp=27 --at vdd=1.5 --at vdig=1.2
+	@$(PLOT_SIM) gain_code sp --corner tt,ss_cold,ff_cold --at code=$(CODES) --at temp=27 --at vdd=1.5 --at vdig=1.2
 
 build/plots/trim_%/command.txt: $(PLOT_INPUT)
-	$(PLOT_SIM) trim_$* trim --corner $* --samples 20
+	@$(PLOT_SIM) trim_$* trim --corner $* --samples 20
 
 build/plots/twotone/command.txt: $(PLOT_INPUT)
-	$(PLOT_SIM) twotone twotone --corner tt
+	@$(PLOT_SIM) twotone twotone --corner tt
 
 build/plots/model/command.txt: $(PLOT_INPUT)
-	$(PLOT_SIM) model model --corner tt
+	@$(PLOT_SIM) model model --corner tt
 
 clean:
 	rm -rf build
