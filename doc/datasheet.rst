@@ -292,13 +292,14 @@ meets.
 a schematic core. Its figures come from the model bench at each corner
 (section 7).
 
-The S-parameters and the noise figure at tt, 1.5 V, 27 C and code 8 (before
-trim) are plotted below. Both plots were drawn by `make plots` from the sp and
-noise runs of `make typical` on the extracted core.
+The S-parameters and the noise figure at code 8 (before trim) are plotted
+below at the four corners on the extracted core. They were drawn by `make
+plots` from `signoff sim signoff/ikal.toml sp --corner
+tt,ss_cold,ss_hot,ff_cold --at code=8` and the same call of the noise bench.
 
-.. image:: plots/sparameters_tt.png
+.. image:: plots/sparameters_corners.png
 
-.. image:: plots/noise_tt.png
+.. image:: plots/noise_corners.png
 
 The table below gives IIP3 at 6.5 GHz at each corner at the code its trim
 chooses, from the two-tone bench on the extracted core
@@ -340,6 +341,13 @@ code 8 at tt is held by a row (iip3_tt).
      - 18.89 dB
      - -61.1 dBc
      - -14.5 dBm
+
+The output powers of the fundamental and of IM3 at tt and code 8 are
+plotted below for the extracted core (twotone bench) and for the Verilog-A
+model (model bench), with the 1:1 and 3:1 lines drawn from the lower level
+to the intercepts (`make plots`).
+
+.. image:: plots/twotone.png
 
 5. Circuit
 ----------
@@ -441,6 +449,18 @@ The typical table gives the following gains at 6.5 GHz.
 The steps shrink from 4.08 dB (code 0 to 1) to 0.13 dB (code 14 to 15). In
 the signoff run the tt samples trimmed to codes 4 to 7, the ss samples to
 codes 5 to 12 and the ff samples to codes 3 and 4.
+
+The gain at 6.5 GHz against code at 27 C and 1.5 V is plotted below for tt,
+ss and ff, from the code sweep of `make plots` on the extracted core.
+
+.. image:: plots/gain_code.png
+
+The gain at 6.5 GHz before trim (code 8, 27 C, 1.5 V) and after trim (at the
+corner) is plotted below for the nominal part and 20 mismatch samples at each
+corner, from `signoff sim signoff/ikal.toml trim --corner C --samples 20` in
+`make plots`.
+
+.. image:: plots/trim_spread.png
 
 `make spread` (python/ikal/spread.py) prints the gain spread at 6.5 GHz
 before and after trim from the trim runs of the last signoff run, and `make

@@ -403,3 +403,12 @@ tools/runs.py powerup`), while the 10 ms ramp ran through at that corner.
 The deck holds steps to 0.1 us over the whole run. Steps of 0.1 us and 50 ns
 both ran through with the same figures to 0.01 us, and the 10 ms ramp takes
 75 s at ss_cold.
+
+27. The layout picture over its size
+------------------------------------
+
+The layout PNG came out at 114 kB at 1600 px and 111 kB at 800 px, because
+KLayout's stipple fills compress poorly. doc/plots/ikal_core_layout.py cuts
+it to a 128-colour palette without dithering (94 kB), and the curve plots
+use 256 colours. The script also took DBox from klayout.lay, which has none,
+and stopped there; DBox comes from klayout.db.
