@@ -100,8 +100,10 @@ specification after stages 2 and 3 were re-budgeted for linearity.
    * - R10
      - A model without port admittances ends the ladder in L1 alone.
      - serious
-     - Not built yet; the model must carry each stage's port admittances.
-     - signoff/pending (model rows)
+     - model/ikal_stage.va carries each stage's input and output
+       admittances, fitted with the stage loaded by its next stage, and the
+       model ladder keeps the extracted cross capacitors into b1 and c1.
+     - row model_agreement (0.036 dB at worst, ff_cold)
    * - R11
      - Power-up transients start where self-heating stalls.
      - serious
