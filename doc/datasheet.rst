@@ -352,6 +352,9 @@ to the intercepts (`make plots`).
 5. Circuit
 ----------
 
+The currents in this section are collector currents at tt from an operating
+point of the sp deck on the extracted core.
+
 5.1 Stage 1
 ~~~~~~~~~~~
 

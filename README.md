@@ -38,13 +38,14 @@ signoff/ikal.toml` judges the same extracted core and the model.
 The status words are signoff's, and "met" means met on the transistors. The
 schematic has none of the drawn parasitics, so its tone gain at code 8 lies
 above the 19 dB ceiling that the extracted core meets. The headroom bench
-probes the extracted core's flat node names, so it has no schematic figure. `signoff run signoff/ikal_core.toml` passes DRC, LVS,
-extraction and core_gain_6g5 on the drawn core (331 x 238 um,
+probes the extracted core's flat node names, so it has no schematic figure.
+`signoff run signoff/ikal_core.toml` passes DRC, LVS, extraction and
+core_gain_6g5 on the drawn core (331 x 238 um,
 doc/plots/ikal_core_layout.png). In `.ci/run` on a clean clone both
 configurations end with SIGNOFF PASS, the faults check catches the layout
 fault and both circuit faults, and signoff/pending, which `make check`
-prints, holds no open row. doc/datasheet.rst gives the ranges, the IIP3 at the
-trimmed codes and the trim table.
+prints, holds no open row. doc/datasheet.rst gives the ranges, the IIP3 at
+the trimmed codes and the trim table.
 
 | Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
 |---|---|---|---|---|---|
