@@ -13,7 +13,7 @@ from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from ikal import rf  # noqa: E402
+from ikal import rf, spread  # noqa: E402
 
 SIZE_IN   = (8.0, 5.0)
 DPI       = 100
@@ -110,7 +110,7 @@ def main(draw):
     """Run a drawing function; a missing or bad input ends with one line."""
     try:
         draw()
-    except (PlotError, rf.RfError, OSError) as error:
+    except (PlotError, rf.RfError, spread.SpreadError, OSError) as error:
         print(f"{Path(sys.argv[0]).name}: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     return 0

@@ -7,13 +7,12 @@ import argparse
 from pathlib import Path
 
 import plotting
-from ikal import records
+from ikal import spread
 
 SAMPLES   = 20
 LIMITS_DB = (16.0, 19.0)
 TARGET_DB = 17.5
 OFFSET    = 0.18
-FIGURES   = ("untrimmed_db", "gain_6g5_db")
 
 
 def corner_runs(folder, corner):
@@ -25,8 +24,8 @@ def corner_runs(folder, corner):
         raise plotting.PlotError(f"{folder} holds {len(samples)} samples at {corner}, expected {SAMPLES}")
     pairs = []
     for run in (nominal, *samples):
-        found = records.printed_figures(run / "command.log", FIGURES)
-        pairs.append((found["untrimmed_db"], found["gain_6g5_db"]))
+        _, _, untrimmed, trimmed = spread.read_run(run)
+        pairs.append((untrimmed, trimmed))
     return pairs[0], pairs[1:]
 
 

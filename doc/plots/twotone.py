@@ -8,7 +8,7 @@ import argparse
 import numpy as np
 
 import plotting
-from ikal import im3, records
+from ikal import im3
 
 TONES_HZ    = (6.5e9, 6.6e9)
 SOURCE_OHM  = 50.0
@@ -27,7 +27,8 @@ def draw_source(axis, found, colour, label, size, below):
     pin = np.array([item.pin_dbm for item in found])
     fundamental = pin + np.array([item.gain_db for item in found])
     products = np.array([item.im3_out_dbm for item in found])
-    iip3, oip3 = records.intercept_point(pin[0], fundamental[0], products[0])
+    iip3 = found[0].iip3_dbm
+    oip3 = iip3 + found[0].gain_db
 
     line = np.array([START_DBM, iip3])
     axis.plot(line, fundamental[0] + (line - pin[0]), color=colour, linewidth=1.0)
