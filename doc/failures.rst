@@ -412,3 +412,21 @@ KLayout's stipple fills compress poorly. doc/plots/ikal_core_layout.py cuts
 it to a 128-colour palette without dithering (94 kB), and the curve plots
 use 256 colours. The script also took DBox from klayout.lay, which has none,
 and stopped there; DBox comes from klayout.db.
+
+28. Bench slips met while adding the model, power-up and Touchstone runs
+-----------------------------------------------------------------------
+
+- In the powerup deck a `.meas` on a `par()` expression found no vector,
+  because `.save` dropped the helper node, and a `.meas` with `param=` ran
+  twice and printed "failed" the second time. The deck has no `.meas`; the
+  held current comes from its written data in python/ikal/powerup.py.
+- A bench without rows gets no $SIGNOFF_CODE unless `--at code=` is given,
+  so the powerup deck writes v(codeprobe) into its data file.
+- A `signoff sim ... sp` call also runs the crossing rows held at 1.575 V,
+  so a run holds two sp.txt. `make touchstone` takes the folder named for
+  the corner and code alone and fails unless it finds exactly one.
+- In the model bench, `setplot noise1` named the wrong plot, the band run
+  kept the source at ac 0 after the current injections, and the two-tone
+  save window was 1 ps short of 10 ns. The bench finds the new noise plot
+  among the plots, sets the drive again before the band runs, and starts
+  saving at half the settle time.
