@@ -2,7 +2,6 @@
 #  im3.py  --  third-order intercept from two-tone waveforms
 # ==============================================================================
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -10,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from ikal import rf
+from ikal import cli, rf
 
 # IIP3 taken at a level moves by (3 - slope)/2 dB per dB of level, so a slope
 # within 0.2 of 3 keeps the intercepts from two levels 5 dB apart within 0.5 dB.
@@ -36,11 +35,6 @@ class Level:
     im3_out_dbm: float
     iip3_dbm:    float
     where:       str
-
-
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"ikal.im3: {message}\n")
 
 
 # ------------------------------------------------------------------------------
@@ -201,8 +195,16 @@ def intercept(levels, min_gain_db, slope_tolerance=SLOPE_TOLERANCE):
 #  Command line
 # ------------------------------------------------------------------------------
 
+def report(args):
+    levels = [level(path, args.f1, args.f2, args.source, args.output, args.rs, args.rl)
+              for path in args.files]
+    figures = intercept(levels, args.min_gain_db, args.slope_tolerance)
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.im3", description="IIP3 from two-tone wrdata waveforms.")
+    parser = cli.Parser("ikal.im3", description="IIP3 from two-tone wrdata waveforms.")
     parser.add_argument("files", nargs="+", help="one wrdata file for each input level")
     parser.add_argument("--f1", type=float, required=True, help="first tone, Hz")
     parser.add_argument("--f2", type=float, required=True, help="second tone, Hz")
@@ -212,19 +214,8 @@ def main(argv=None):
     parser.add_argument("--rl", type=float, required=True, help="load resistance, ohm")
     parser.add_argument("--min-gain-db", type=float, required=True, help="least gain of a biased amplifier")
     parser.add_argument("--slope-tolerance", type=float, default=SLOPE_TOLERANCE, help="dB per dB")
-
     args = parser.parse_args(argv)
-    try:
-        levels = [level(path, args.f1, args.f2, args.source, args.output, args.rs, args.rl)
-                  for path in args.files]
-        figures = intercept(levels, args.min_gain_db, args.slope_tolerance)
-    except rf.RfError as error:
-        print(f"ikal.im3: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return parser.run(report, args, rf.RfError)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 #  model.py  --  stage model from block runs, then model against transistors
 # ==============================================================================
 
-import argparse
 import math
 import os
 import sys
@@ -11,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ikal import im3, model_fit, noiseshare, rf, trim
-from ikal.session import NgspiceError, Session, VectorError
-from ikal.trimbench import (BenchError, environment, existing, run_from_reset, set_point,
-                            supply_current_ma)
+from ikal import cli, im3, model_fit, noiseshare, rf, trim
+from ikal.session import Session, VectorError
+from ikal.trimbench import (RUN_ERRORS, BenchError, environment, existing, run_from_reset,
+                            set_point, supply_current_ma)
 
 FREQUENCY   = 6.5e9
 OMEGA       = 2 * math.pi * FREQUENCY
@@ -633,14 +632,9 @@ def bench(args):
     print("\n".join(lines), flush=True)
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"ikal.model: {message}\n")
-
-
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.model",
-                     description="Stage model from block runs at the corner, then model against transistors.")
+    parser = cli.Parser("ikal.model",
+                        description="Stage model from block runs at the corner, then model against transistors.")
     parser.add_argument("--fixture", required=True, help="AC fixture around ikal_lna")
     parser.add_argument("--lna", required=True, help="ikal_lna netlist, for its coils")
     parser.add_argument("--osdi", required=True, help="compiled stage model")
@@ -648,16 +642,7 @@ def main(argv=None):
     parser.add_argument("--icc-min-ma", type=float, required=True, help="least supply current, mA")
     parser.add_argument("--icc-max-ma", type=float, required=True, help="greatest supply current, mA")
     args = parser.parse_args(argv)
-
-    try:
-        bench(args)
-    except (BenchError, NgspiceError, trim.TrimError, rf.RfError, OSError, ValueError) as error:
-        print(f"ikal.model: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"ikal.model: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    return 0
+    return parser.run(bench, args, RUN_ERRORS, one_line=True)
 
 
 if __name__ == "__main__":

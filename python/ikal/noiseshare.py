@@ -2,11 +2,11 @@
 #  noiseshare.py  --  device shares of output noise
 # ==============================================================================
 
-import argparse
 import math
 import re
 import sys
 
+from ikal import cli
 from ikal.rf import RfError
 
 DEVICE_LINE = re.compile(r"^onoise_(\w)\.(\S+) = (\S+)\s*$")
@@ -78,30 +78,23 @@ def figures(label, path, floor_pct):
     return rows
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"ikal.noiseshare: {message}\n")
+def report(arguments):
+    rows = []
+    for item in arguments.summary:
+        label, _, path = item.partition("=")
+        if not label or not path:
+            raise ShareError(f"'{item}' is not LABEL=FILE")
+        rows += figures(label, path, arguments.floor_pct)
+    for name, value in rows:
+        print(f"{name} = {value:.2f}")
 
 
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.noiseshare")
+    parser = cli.Parser("ikal.noiseshare")
     parser.add_argument("summary", nargs="+", help="LABEL=FILE, a print-all summary of a one-point .noise")
     parser.add_argument("--floor-pct", type=float, required=True)
     arguments = parser.parse_args(argv)
-
-    rows = []
-    try:
-        for item in arguments.summary:
-            label, _, path = item.partition("=")
-            if not label or not path:
-                raise ShareError(f"'{item}' is not LABEL=FILE")
-            rows += figures(label, path, arguments.floor_pct)
-    except RfError as error:
-        print(f"ikal.noiseshare: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.2f}")
-    return 0
+    return parser.run(report, arguments, RfError)
 
 
 if __name__ == "__main__":

@@ -2,24 +2,17 @@
 #  post.py  --  figures from ngspice wrdata files
 # ==============================================================================
 
-import argparse
 import sys
 
 import numpy as np
 
-from ikal import rf
+from ikal import cli, rf
 
 NOISE_POINTS = (
     ("nf_3g1_db", 3.1e9),
     ("nf_6g5_db", 6.5e9),
     ("nf_9g_db",  9.0e9),
 )
-
-
-class _Parser(argparse.ArgumentParser):
-    # Usage errors are kept to one line on stderr, as for input errors.
-    def error(self, message):
-        self.exit(2, f"ikal.post: {message}\n")
 
 
 # ------------------------------------------------------------------------------
@@ -68,9 +61,18 @@ def noise_figures(path, source_resistance, fmin, fmax):
 #  Command line
 # ------------------------------------------------------------------------------
 
+def report(args):
+    if args.command == "sp":
+        figures = sp_figures(args.file, args.fmin, args.fmax, args.kmin, args.kmax)
+    else:
+        figures = noise_figures(args.file, args.rs, args.fmin, args.fmax)
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.post", description="Figures from ngspice wrdata files.")
-    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+    parser = cli.Parser("ikal.post", description="Figures from ngspice wrdata files.")
+    commands = parser.add_subparsers(dest="command", required=True)
 
     sp = commands.add_parser("sp", help="S11, Rollett K and B1")
     sp.add_argument("file")
@@ -86,18 +88,7 @@ def main(argv=None):
     noise.add_argument("--fmax", type=float, required=True, help="window end, Hz")
 
     args = parser.parse_args(argv)
-    try:
-        if args.command == "sp":
-            figures = sp_figures(args.file, args.fmin, args.fmax, args.kmin, args.kmax)
-        else:
-            figures = noise_figures(args.file, args.rs, args.fmin, args.fmax)
-    except rf.RfError as error:
-        print(f"ikal.post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return parser.run(report, args, rf.RfError)
 
 
 if __name__ == "__main__":

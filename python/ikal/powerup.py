@@ -2,13 +2,12 @@
 #  powerup.py  --  bias core start figures from a power-up transient
 # ==============================================================================
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from ikal import rf
+from ikal import cli, rf
 
 # supply current window in mA, equal to the bias guard of benches/sp.sp
 WINDOW_LOW_MA       = 4.0
@@ -42,11 +41,6 @@ class Start:
     @property
     def started(self):
         return self.in_window and self.settled
-
-
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"ikal.powerup: {message}\n")
 
 
 # ------------------------------------------------------------------------------
@@ -164,19 +158,9 @@ def read(path):
 #  Command line
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.powerup",
-                     description="Bias core start figures from a power-up transient.")
-    parser.add_argument("file", help="wrdata file with the vectors supply, icc and code")
-    args = parser.parse_args(argv)
-
-    try:
-        time, supply, icc, code = read(args.file)
-        start = judge(time, supply, icc, code)
-    except rf.RfError as error:
-        print(f"ikal.powerup: {error}", file=sys.stderr)
-        return 1
-
+def report(args):
+    time, supply, icc, code = read(args.file)
+    start = judge(time, supply, icc, code)
     print(f"started = {int(start.started)}")
     print(f"icc_ma = {start.icc_ma:.4f}")
     print(f"ramp_end_us = {start.ramp_end_us:.4f}")
@@ -186,7 +170,13 @@ def main(argv=None):
         print(f"vcc_settle_v = {start.vcc_settle_v:.4f}")
     if np.isfinite(start.held_ma):
         print(f"held_ma = {start.held_ma:.4f}")
-    return 0
+
+
+def main(argv=None):
+    parser = cli.Parser("ikal.powerup", description="Bias core start figures from a power-up transient.")
+    parser.add_argument("file", help="wrdata file with the vectors supply, icc and code")
+    args = parser.parse_args(argv)
+    return parser.run(report, args, rf.RfError)
 
 
 if __name__ == "__main__":

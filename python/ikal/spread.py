@@ -2,12 +2,12 @@
 #  spread.py  --  gain spread at 6.5 GHz before and after trim
 # ==============================================================================
 
-import argparse
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+from ikal import cli
 from ikal.trim import TrimError, reading, spread
 
 LOG          = "command.log"
@@ -169,32 +169,22 @@ def format_table(summary, source):
 #  Command line
 # ------------------------------------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
-    # Usage errors are kept to one line on stderr, as for input errors.
-    def error(self, message):
-        self.exit(2, f"ikal.spread: {message}\n")
+def report(args):
+    runs = collect(args.folder)
+    order = None
+    if args.config:
+        order, names = expected_runs(args.config)
+        check_complete(runs, names)
+    summary = summarise(runs, order)
+    print(format_table(summary, args.folder))
 
 
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.spread",
-                     description="Gain spread at 6.5 GHz before and after trim.")
+    parser = cli.Parser("ikal.spread", description="Gain spread at 6.5 GHz before and after trim.")
     parser.add_argument("folder", help="the trim bench's run folders, such as build/signoff/ikal/spec/trim")
     parser.add_argument("--config", help="sign-off configuration whose corners and samples must all be present")
     args = parser.parse_args(argv)
-
-    try:
-        runs = collect(args.folder)
-        order = None
-        if args.config:
-            order, names = expected_runs(args.config)
-            check_complete(runs, names)
-        summary = summarise(runs, order)
-    except (SpreadError, TrimError) as error:
-        print(f"ikal.spread: {error}", file=sys.stderr)
-        return 1
-
-    print(format_table(summary, args.folder))
-    return 0
+    return parser.run(report, args, (SpreadError, TrimError))
 
 
 if __name__ == "__main__":

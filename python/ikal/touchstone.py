@@ -2,14 +2,13 @@
 #  touchstone.py  --  Touchstone file from an sp bench run
 # ==============================================================================
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
 
-from ikal import rf
+from ikal import cli, rf
 
 Z0 = 50.0
 
@@ -19,11 +18,6 @@ ELEMENTS = {(0, 0): "S_1_1", (1, 0): "S_2_1", (0, 1): "S_1_2", (1, 1): "S_2_2"}
 
 class TouchstoneError(rf.RfError):
     """An sp bench output that cannot become a Touchstone file."""
-
-
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"ikal.touchstone: {message}\n")
 
 
 def network(path, name=None):
@@ -54,23 +48,19 @@ def write(path, out, comments=()):
     return two_port
 
 
+def convert(args):
+    two_port = write(args.file, args.out, args.comment)
+    print(f"wrote {args.out}: {two_port.frequency.npoints} points, "
+          f"{two_port.frequency.start / 1e9:g} to {two_port.frequency.stop / 1e9:g} GHz")
+
+
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.touchstone",
-                     description="Touchstone file from the sp.txt of an sp bench run.")
+    parser = cli.Parser("ikal.touchstone", description="Touchstone file from the sp.txt of an sp bench run.")
     parser.add_argument("file", help="sp.txt with S_1_1, S_2_1, S_1_2 and S_2_2")
     parser.add_argument("out", help="the .s2p file to write")
     parser.add_argument("--comment", action="append", default=[], help="a comment line, repeatable")
     args = parser.parse_args(argv)
-
-    try:
-        two_port = write(args.file, args.out, args.comment)
-    except rf.RfError as error:
-        print(f"ikal.touchstone: {error}", file=sys.stderr)
-        return 1
-
-    print(f"wrote {args.out}: {two_port.frequency.npoints} points, "
-          f"{two_port.frequency.start / 1e9:g} to {two_port.frequency.stop / 1e9:g} GHz")
-    return 0
+    return parser.run(convert, args, rf.RfError)
 
 
 if __name__ == "__main__":

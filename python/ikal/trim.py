@@ -2,12 +2,13 @@
 #  trim.py  --  gain trim code from one measurement at code 8
 # ==============================================================================
 
-import argparse
 import csv
 import math
 import re
 import sys
 from pathlib import Path
+
+from ikal import cli
 
 CODES        = range(16)
 MID_CODE     = 8
@@ -150,30 +151,20 @@ def spread(gains):
 #  Command line
 # ------------------------------------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
-    # Usage errors are kept to one line on stderr, as for input errors.
-    def error(self, message):
-        self.exit(2, f"ikal.trim: {message}\n")
+def report(args):
+    table = load_table(args.table)
+    code, predicted = choose_code(table, args.gain, args.target)
+    print(f"code = {code}")
+    print(f"predicted_db = {predicted:.3f}")
 
 
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.trim",
-                     description="Gain trim code from one measurement at code 8.")
+    parser = cli.Parser("ikal.trim", description="Gain trim code from one measurement at code 8.")
     parser.add_argument("--table", required=True, help="code,gain_db CSV file")
     parser.add_argument("--gain", required=True, help="measured gain at 6.5 GHz and code 8, dB")
     parser.add_argument("--target", default=str(TARGET_DB), help="target gain, dB")
     args = parser.parse_args(argv)
-
-    try:
-        table = load_table(args.table)
-        code, predicted = choose_code(table, args.gain, args.target)
-    except TrimError as error:
-        print(f"ikal.trim: {error}", file=sys.stderr)
-        return 1
-
-    print(f"code = {code}")
-    print(f"predicted_db = {predicted:.3f}")
-    return 0
+    return parser.run(report, args, TrimError)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ikal import rf, trim
+from ikal import cli, rf, trim
 from ikal.session import AnalysisError, NgspiceError, Session
 
 TRIM_TEMP   = 27.0
@@ -43,10 +43,8 @@ class BenchError(RuntimeError):
     """A bench input or result that stops the run."""
 
 
-class _Parser(argparse.ArgumentParser):
-    # Usage errors are kept to one line on stderr, as for run errors.
-    def error(self, message):
-        self.exit(2, f"ikal.trimbench: {message}\n")
+# Errors of the benches reported without their type name
+RUN_ERRORS = (BenchError, NgspiceError, trim.TrimError, rf.RfError, OSError, ValueError)
 
 
 # ------------------------------------------------------------------------------
@@ -223,8 +221,8 @@ def bench(args):
 
 
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.trimbench",
-                     description="Gain trim at 27 C and 1.5 V, then gain at the sign-off corner.")
+    parser = cli.Parser("ikal.trimbench",
+                        description="Gain trim at 27 C and 1.5 V, then gain at the sign-off corner.")
     parser.add_argument("--fixture", required=True, help="fixture netlist around ikal_lna")
     parser.add_argument("--table", required=True, help="code,gain_db CSV file")
     parser.add_argument("--icc-min-ma", type=window, required=True, help="least supply current, mA")
@@ -232,16 +230,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.icc_min_ma >= args.icc_max_ma:
         parser.error(f"--icc-min-ma {args.icc_min_ma:g} is not below --icc-max-ma {args.icc_max_ma:g}")
-
-    try:
-        bench(args)
-    except (BenchError, NgspiceError, trim.TrimError, rf.RfError, OSError, ValueError) as error:
-        print(f"ikal.trimbench: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"ikal.trimbench: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    return 0
+    return parser.run(bench, args, RUN_ERRORS, one_line=True)
 
 
 if __name__ == "__main__":

@@ -2,27 +2,20 @@
 #  trimtable.py  --  trim table from the fixture at typical
 # ==============================================================================
 
-import argparse
 import os
 import sys
 from pathlib import Path
 
-from ikal import rf, trim
-from ikal.session import NgspiceError, Session
-from ikal.trimbench import (TRIM_POINT, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, BenchError,
-                            compose_deck, existing, gain_curve, set_point)
+from ikal import cli, rf, trim
+from ikal.session import Session
+from ikal.trimbench import (RUN_ERRORS, TRIM_POINT, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, compose_deck,
+                            existing, gain_curve, set_point)
 
 DECK = "trimtable.sp"
 LOG  = "run.log"
 
 # trim.load_table takes the first non-blank row as the header, so the file
 # carries no comment line naming its generator.
-
-
-class _Parser(argparse.ArgumentParser):
-    # Usage errors are kept to one line on stderr, as for run errors.
-    def error(self, message):
-        self.exit(2, f"ikal.trimtable: {message}\n")
 
 
 def measure(session):
@@ -73,24 +66,15 @@ def generate(args):
 
 
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ikal.trimtable",
-                     description="Gain at 6.5 GHz for codes 0 to 15 at 27 C and 1.5 V, as a trim table.")
+    parser = cli.Parser("ikal.trimtable",
+                        description="Gain at 6.5 GHz for codes 0 to 15 at 27 C and 1.5 V, as a trim table.")
     parser.add_argument("--fixture", required=True, help="fixture netlist around ikal_lna")
     parser.add_argument("--header", required=True, help="typical corner header (.lib lines and .param)")
     parser.add_argument("--netlist", required=True, help="cell subcircuits")
     parser.add_argument("--out", required=True, help="code,gain_db CSV file to write")
     parser.add_argument("--work", default="build/trimtable", help="folder for the deck and run.log")
     args = parser.parse_args(argv)
-
-    try:
-        generate(args)
-    except (BenchError, NgspiceError, trim.TrimError, rf.RfError, OSError, ValueError) as error:
-        print(f"ikal.trimtable: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"ikal.trimtable: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    return 0
+    return parser.run(generate, args, RUN_ERRORS, one_line=True)
 
 
 if __name__ == "__main__":
