@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ikal import cli, im3, model_fit, noiseshare, rf, trim
+from ikal.decks import dc_deck, model_card, model_deck, transistor_deck
 from ikal.session import Session, VectorError
 from ikal.trimbench import (RUN_ERRORS, BenchError, environment, existing, run_from_reset,
                             set_point, supply_current_ma)
@@ -238,88 +239,13 @@ def stage_of(device, elements, ladder, coils):
 
 
 # ------------------------------------------------------------------------------
-#  Decks
+#  Small-signal runs
 # ------------------------------------------------------------------------------
 
 def injection_nets():
     """Nets of the four test currents: each stage input, then rfout."""
     return [stage.net_in for stage in STAGES] + [STAGES[-1].net_out]
 
-
-def transistor_deck(title, header, netlist, fixture):
-    injections = [f"iinject{index} 0 {net} dc 0 ac {{inject{index}}}"
-                  for index, net in enumerate(injection_nets(), start=1)]
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".param code={CODE} drive=1 inject1=0 inject2=0 inject3=0 inject4=0",
-        f".include {fixture}",
-        ".options sparse",
-        "vs vsrc 0 dc 0 ac {drive}",
-        f"rs vsrc rfin {SOURCE_OHM:g} noisy=0",
-        f"rload rfout 0 {LOAD_OHM:g} noisy=0",
-        *injections,
-        ".end", ""])
-
-
-# The sweeps run at reltol 1e-6, because at the kit's 1e-4 the solver's error
-# can reach the residual limit of the fit.
-def dc_deck(title, header, netlist, fixture, bases):
-    held = " ".join(f"hold{stage.number}={bases[stage.number]!r}" for stage in STAGES)
-    return "\n".join([
-        title,
-        f".include {header}",
-        ".option reltol=1e-6 vntol=1e-9",
-        f".include {netlist}",
-        f".param code={CODE} {held}",
-        f".include {fixture}",
-        "vs vsrc 0 dc 0",
-        f"rs vsrc rfin {SOURCE_OHM:g}",
-        f"rload rfout 0 {LOAD_OHM:g}",
-        *[f"vhold{stage.number} {stage.base} 0 dc {{hold{stage.number}}}" for stage in STAGES],
-        ".end", ""])
-
-
-def model_card(stage, values):
-    fields = " ".join(f"{name}={values[name]:.9e}" for name in
-                      ("g11", "c11", "g22", "c22", "g21", "c21", "a3", "in2"))
-    return f".model ikal_stage{stage.number} ikal_stage {fields}"
-
-
-def instance_line(stage):
-    return f"nstage{stage.number} {stage.node_in} {stage.node_out} 0 ikal_stage{stage.number}"
-
-
-def model_deck(title, header, includes, ladder, cross, coils, fixture_lines, parameters):
-    return "\n".join([
-        title,
-        f".include {header}",
-        *[f".include {path}" for path in includes],
-        ".param pin_dbm=-45",
-        f".param tone_amp={{sqrt(8*{SOURCE_OHM:g}*1e-3*10**(pin_dbm/10))}}",
-        *[model_card(stage, parameters[stage.number]) for stage in STAGES],
-        "",
-        ".subckt model_ladder vcc gnd rfin lad vb1",
-        *[item.line for item in ladder.values()],
-        ".ends model_ladder",
-        "",
-        "xladder 0 0 rfin lad vb1 model_ladder",
-        *[f"ccross{index} {net} {CROSS_NODES[other]} {farads!r}"
-          for index, (net, other, farads) in enumerate(cross, start=1)],
-        *coils,
-        *fixture_lines,
-        *[instance_line(stage) for stage in STAGES],
-        f"vtone1 tonemid 0 dc 0 ac 1 sin(0 {{tone_amp}} {TONES[0]:g})",
-        f"vtone2 vsrc tonemid dc 0 sin(0 {{tone_amp}} {TONES[1]:g})",
-        f"rs vsrc rfin {SOURCE_OHM:g} noisy=0",
-        f"rload rfout 0 {LOAD_OHM:g} noisy=0",
-        ".end", ""])
-
-
-# ------------------------------------------------------------------------------
-#  Small-signal runs
-# ------------------------------------------------------------------------------
 
 def point(session, names, reset=True):
     """Complex values at the extraction frequency after one AC point."""
@@ -572,7 +498,8 @@ def bench(args):
 
         # block runs on the transistors
         session.load(folder / TRANSISTOR_DECK,
-                     transistor_deck(f"IKAL model bench, transistors, {where}", header, netlist, fixture))
+                     transistor_deck(f"IKAL model bench, transistors, {where}", header, netlist, fixture,
+                                     CODE, injection_nets(), SOURCE_OHM, LOAD_OHM))
         set_point(session, *corner_point)
         current = supply_current_ma(session, args.icc_min_ma, args.icc_max_ma, "block runs")
         operating, parameters, s21, s11 = transistor_runs(session, elements, ladder, cross,
@@ -585,7 +512,8 @@ def bench(args):
 
         session.load(folder / DC_DECK,
                      dc_deck(f"IKAL model bench, transfer curves, {where}", header, netlist, fixture,
-                             {stage.number: operating[stage.base] for stage in STAGES}))
+                             CODE, STAGES, {stage.number: operating[stage.base] for stage in STAGES},
+                             SOURCE_OHM, LOAD_OHM))
         set_point(session, *corner_point)
         fits = transfer_curves(session, operating, folder)
         for stage in STAGES:
@@ -594,8 +522,10 @@ def bench(args):
 
         # the same ladder, pad and load around the model stages
         session.command(f"osdi {osdi}")
+        model_cross = [(net, CROSS_NODES[other], farads) for net, other, farads in cross]
         deck = model_deck(f"IKAL model bench, model stages, {where}", header, includes, ladder,
-                          cross, coils, fixture_lines, parameters)
+                          model_cross, coils, fixture_lines, STAGES, parameters, TONES,
+                          SOURCE_OHM, LOAD_OHM)
         session.load(folder / MODEL_DECK, deck)
         session.set_temperature(values["SIGNOFF_TEMP"])
         session.reset()

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ikal import cli, rf, trim
+from ikal.decks import compose_deck
 from ikal.session import AnalysisError, NgspiceError, Session
 
 TRIM_TEMP   = 27.0
@@ -48,7 +49,7 @@ RUN_ERRORS = (BenchError, NgspiceError, trim.TrimError, rf.RfError, OSError, Val
 
 
 # ------------------------------------------------------------------------------
-#  Deck
+#  Inputs
 # ------------------------------------------------------------------------------
 
 def existing(path, label):
@@ -56,21 +57,6 @@ def existing(path, label):
     if not path.is_file():
         raise BenchError(f"{label} {path} is not a file")
     return path.resolve()
-
-
-def compose_deck(title, header, netlist, fixture):
-    """Deck text: corner header, cell netlist, mid code and the fixture."""
-    if "\n" in title:
-        raise ValueError("the title must be one line")
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".param code={trim.MID_CODE}",
-        f".include {fixture}",
-        ".end",
-        "",
-    ])
 
 
 # ------------------------------------------------------------------------------

@@ -7,9 +7,10 @@ import sys
 from pathlib import Path
 
 from ikal import cli, rf, trim
+from ikal.decks import compose_deck
 from ikal.session import Session
-from ikal.trimbench import (RUN_ERRORS, TRIM_POINT, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, compose_deck,
-                            existing, gain_curve, set_point)
+from ikal.trimbench import (RUN_ERRORS, TRIM_POINT, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, existing,
+                            gain_curve, set_point)
 
 DECK = "trimtable.sp"
 LOG  = "run.log"
