@@ -14,7 +14,7 @@ CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := tone sp noise startup power trim bias_loop headroom model
 
-.PHONY: netlists typical check test signoff spread pending trim-table runs plots plot-data clean layout layout-plot model touchstone
+.PHONY: netlists typical check test signoff spread pending trim-table runs returns plots plot-data clean layout layout-plot model touchstone
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -123,6 +123,12 @@ trim-table: build/trim_table.csv
 
 runs: netlists layout model build/trim_table.csv
 	$(PYTHON) tools/runs.py --out doc/runs
+
+# The drawn gnd and vcc returns as inductors on the schematic core, beside the
+# schematic core alone. It fails when S11 with them misses the margin that
+# tools/returns.py asks of it.
+returns: netlists layout
+	$(PYTHON) tools/returns.py --out doc/runs/returns.txt
 
 # ------------------------------------------------------------------------------
 #  Datasheet plots
