@@ -577,10 +577,14 @@ transistor figures of section 4 are the ones to design with.
 8. Layout
 ---------
 
-ikal_core is 331 x 238 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
+ikal_core is 331 x 258 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
 with the kit's KLayout PCells for the HBTs, resistors and capacitors. The
 stages run left to right between the vcc and gnd rails, with the four vb1
 bypass capacitors above and the four vcc decoupling capacitors below. Each
+stage has a gnd and a vcc track of its own, and the stages' tracks meet only
+on the left-edge verticals, within 10 um of the ports. doc/runs/returns.txt
+(`make returns`) gives the inductance of each drawn return and the
+S-parameters and noise of the schematic core with and without them. Each
 mirror's reference and output devices sit side by side in one orientation,
 and CF sits beside Q1. Every port is labelled on metal in the top cell.
 `signoff run signoff/ikal_core.toml` passes KLayout DRC, netgen LVS,

@@ -8,7 +8,9 @@
 # on Metal2 into the channel above it. A "|" in rows A and B starts the next
 # stage in both at the same x, so each stage keeps its nets local. Every supply,
 # and any net that reaches more than one channel, gets a Metal4 vertical at the
-# left edge that joins its tracks. A device missing from the rows goes to the
+# left edge that joins its tracks. Each stage (x1, x2, x3 of the netlist, the
+# rest as core) has a track of its own for each supply, so the stages' return
+# currents meet only on the vertical. A device missing from the rows goes to the
 # end of the row that holds a device of the same model on the same nets, or
 # else of row A, or of row B for a cap wider than 40 um. A name in the rows
 # that the netlist lacks is skipped.
@@ -69,6 +71,13 @@ set track_space   2.0
 set channel_edge  1.5
 set label_room    2.0
 
+# A supply's port sits on the vertical at the stage-1 track of the channel
+# below row A, where the gain stages' returns meet. On the vb1 channel the gnd
+# port left 40 um of vertical common to Q1's emitter and stages 2 and 3, and
+# with the drawn return inductance (tools/returns.py) K fell below 1.
+set port_track(gnd) {1 gnd/x1}
+set port_track(vcc) {1 vcc/x1}
+
 # ------------------------------------------------------------------------------
 #  Drawing helpers
 # ------------------------------------------------------------------------------
@@ -87,6 +96,22 @@ proc rect {layer x1 y1 x2 y2} {
 proc shift {rectangle dx dy} {
     lassign $rectangle x1 y1 x2 y2
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# A supply's track of one stage is named supply/stage, and base gives the net
+proc base {net} { return [lindex [split $net /] 0] }
+
+proc is_supply {net} {
+    global supplies
+    return [expr {[lsearch $supplies [base $net]] >= 0}]
+}
+
+# Stage of a device from its netlist name; a tap takes the stage of the next device in its group
+proc stage_of {names} {
+    foreach name $names {
+        if {[regexp {^(x[0-9]+)_} $name -> stage]} { return $stage }
+    }
+    return core
 }
 
 # Via stack between two metals over one box
@@ -236,8 +261,10 @@ for {set k 0} {$k < $stage_count} {incr k} {
     foreach row $row_names {
         if {$k >= [llength $stages($row)]} continue
         set x($row) $start
-        foreach name [lindex $stages($row) $k] {
+        set group [lindex $stages($row) $k]
+        foreach name $group {
             set device [expr {$name eq "tap" ? $tap : [dict get $dev $name]}]
+            set stage [stage_of [expr {$name eq "tap" ? [lrange $group [lsearch $group tap] end] : $name}]]
             set model [dict get $device model]
             set outline [dict get $device bbox]
             if {![info exists exits($model,$side($row))]} { error "no exits for $model in row $row" }
@@ -245,6 +272,7 @@ for {set k 0} {$k < $stage_count} {incr k} {
             lassign $outline f1 f2 f3 f4
             foreach pin [dict get $device pins] way $exits($model,$side($row)) {
                 set one [exit_of $pin $outline {*}$way]
+                if {[is_supply [lindex $one 0]]} { lset one 0 "[lindex $one 0]/$stage" }
                 lappend device_exits $one
                 lassign [lindex $one 3] a b c d
                 set f1 [expr {min($f1, $a)}]
@@ -284,14 +312,17 @@ foreach row $row_names {
 }
 
 # Edge verticals on the left for every supply and any other net that reaches
-# more than one channel
+# more than one channel; the stage tracks of a supply join its one vertical
 set edge_left  [expr {-$label_room - $track_space}]
 foreach net $nets {
-    set supply [expr {[lsearch $supplies $net] >= 0}]
+    set supply [is_supply $net]
     set net_width($net) [expr {$supply ? $supply_track : $track_width}]
     if {$supply || [llength $in_channels($net)] > 1} {
-        set vertical($net) [list [expr {$edge_left - $net_width($net)}] $edge_left]
-        set edge_left [expr {$edge_left - $net_width($net) - $track_space}]
+        set joins($net) [base $net]
+        if {![info exists vertical([base $net])]} {
+            set vertical([base $net]) [list [expr {$edge_left - $net_width($net)}] $edge_left]
+            set edge_left [expr {$edge_left - $net_width($net) - $track_space}]
+        }
     }
 }
 
@@ -308,26 +339,31 @@ foreach key [array names span] {
             set right [expr {$right + $label_room}]
         }
     }
-    if {[info exists vertical($net)]} { set left [lindex $vertical($net) 0] }
+    if {[info exists joins($net)]} { set left [lindex $vertical($joins($net)) 0] }
     set segment($key) [list $left $right]
 }
 
-# Each supply gets a wide track of its own, below the signal tracks so that
-# the drops from row A stay short. Signal segments share tracks where they do
-# not overlap, taken from the left.
+# Each supply gets a wide track of its own for each stage, below the signal
+# tracks so that the drops from row A stay short. Signal segments share tracks
+# where they do not overlap, taken from the left.
 proc by_left {a b} {
-    global segment supplies
-    set supply_a [expr {[lsearch $supplies [lindex [split $a ,] 1]] >= 0}]
-    set supply_b [expr {[lsearch $supplies [lindex [split $b ,] 1]] >= 0}]
+    global segment
+    set net_a [lindex [split $a ,] 1]
+    set net_b [lindex [split $b ,] 1]
+    set supply_a [is_supply $net_a]
+    set supply_b [is_supply $net_b]
     if {$supply_a != $supply_b} { return [expr {$supply_a - $supply_b}] }
-    return [expr {[lindex $segment($a) 0] < [lindex $segment($b) 0] ? -1 : 1}]
+    set left_a [lindex $segment($a) 0]
+    set left_b [lindex $segment($b) 0]
+    if {$left_a != $left_b} { return [expr {$left_a < $left_b ? -1 : 1}] }
+    return [string compare $net_a $net_b]
 }
 for {set c 0} {$c < $channels} {incr c} {
     set lanes($c) {}
     foreach key [lsort -command by_left [array names segment $c,*]] {
         set net [lindex [split $key ,] 1]
         lassign $segment($key) left right
-        set supply [expr {[lsearch $supplies $net] >= 0}]
+        set supply [is_supply $net]
         set found -1
         if {!$supply} {
             for {set i 0} {$i < [llength $lanes($c)]} {incr i} {
@@ -406,13 +442,16 @@ foreach key [array names segment] {
 
 # Edge verticals from the first track of the net to its last
 foreach net [array names vertical] {
-    set ys {}
-    foreach c $in_channels($net) { lappend ys {*}$track($c,$net) }
-    set ys [lsort -real $ys]
+    set joined {}
+    foreach route [array names joins] {
+        if {$joins($route) ne $net} continue
+        foreach c $in_channels($route) { lappend joined $track($c,$route) }
+    }
+    set ys [lsort -real [concat {*}$joined]]
     lassign $vertical($net) v1 v2
     rect m4 $v1 [lindex $ys 0] $v2 [lindex $ys end]
-    foreach c $in_channels($net) {
-        lassign $track($c,$net) t1 t2
+    foreach lane $joined {
+        lassign $lane t1 t2
         stack m3 m4 $v1 $t1 $v2 $t2
     }
 }
@@ -425,8 +464,14 @@ set index 0
 foreach port $ports {
     if {[info exists vertical($port)]} {
         lassign $vertical($port) v1 v2
-        set c [lindex $in_channels($port) 0]
-        lassign $track($c,$port) t1 t2
+        if {[info exists port_track($port)]} {
+            lassign $port_track($port) c route
+        } else {
+            set route $port
+            set c [lindex $in_channels($port) 0]
+        }
+        if {![info exists track($c,$route)]} { error "port $port has no track $route in channel $c" }
+        lassign $track($c,$route) t1 t2
         put_box $v1 $t1 $v2 $t2
         label $port c m4
     } elseif {[info exists in_channels($port)]} {
