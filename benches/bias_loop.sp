@@ -19,15 +19,13 @@ rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
 * cells
-xbias vcc 0 pbias iref1 iref2 iref3 ikal_bias
-xdac vcc 0 pbias trim0 trim1 trim2 trim3 itrim2 itrim3 ikal_dac
+xbias vcc 0 pbias iref1 ikal_bias
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 
 * output ammeters
 viref1 iref1 ref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
-vitrim2 itrim2 ref2 0
-vitrim3 itrim3 ref3 0
 
 * stage reference diodes as drawn in ikal_stage1 to ikal_stage3
 * They run without self-heating: with it, Newton's iterations at 125 C drive

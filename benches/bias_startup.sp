@@ -23,15 +23,13 @@ rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
 * cells
-xbias vccbias 0 pbias iref1 iref2 iref3 ikal_bias
-xdac vcc 0 pbias trim0 trim1 trim2 trim3 itrim2 itrim3 ikal_dac
+xbias vccbias 0 pbias iref1 ikal_bias
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 
 * output ammeters
 viref1 iref1 ref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
-vitrim2 itrim2 ref2 0
-vitrim3 itrim3 ref3 0
 
 * stage reference diodes as drawn in ikal_stage1 to ikal_stage3
 xqr1 ref1 ref1 0 0 npn13G2 Nx=1
@@ -52,18 +50,16 @@ xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 .meas tran iref1_late find i(viref1) at={tramp+300u}
 .meas tran iref1_max max i(viref1) from=300u to=400u
 .meas tran iref1_min min i(viref1) from=300u to=400u
+.meas tran iref2_early find i(viref2) at={tramp+10u}
 .meas tran iref2_late find i(viref2) at={tramp+300u}
 .meas tran iref3_late find i(viref3) at={tramp+300u}
-.meas tran itrim2_late find i(vitrim2) at={tramp+300u}
-.meas tran itrim3_late find i(vitrim3) at={tramp+300u}
 .meas tran bias_late find i(vbiassup) at={tramp+300u}
 .meas tran startup_iref1_ua param='1e6*iref1_early'
 .meas tran settle_pct param='100*abs(iref1_early - iref1_late)/iref1_late'
 .meas tran ripple_pct param='100*(iref1_max - iref1_min)/iref1_late'
 .meas tran iref1_ua param='1e6*iref1_late'
+.meas tran startup_iref2_ua param='1e6*iref2_early'
 .meas tran iref2_ua param='1e6*iref2_late'
 .meas tran iref3_ua param='1e6*iref3_late'
-.meas tran itrim2_ua param='1e6*itrim2_late'
-.meas tran itrim3_ua param='1e6*itrim3_late'
-.meas tran core_ua param='1e6*(bias_late - iref1_late - iref2_late - iref3_late)'
+.meas tran core_ua param='1e6*(bias_late - iref1_late)'
 .end

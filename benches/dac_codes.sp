@@ -1,6 +1,6 @@
-ikal_dac output currents at every trim code
+ikal_dac reference currents at every trim code
 * ==============================================================================
-*  dac_codes.sp  --  trim DAC currents, steps and output compliance
+*  dac_codes.sp  --  trim DAC law, steps and output compliance
 * ==============================================================================
 .param vdd=1.5 vdig=1.2 code=0
 
@@ -9,7 +9,6 @@ ikal_dac output currents at every trim code
 
 * supply ramp to 20 us, trim code through 1 kohm with 100 ps edges
 vcc vcc 0 pwl(0 0 20u {vdd})
-vdacsup vcc vccdac 0
 vtrim0 trimsrc0 0 pwl(0 0 20u 0 20.0001u {vdig*(floor(code/1) - 2*floor(code/2))})
 vtrim1 trimsrc1 0 pwl(0 0 20u 0 20.0001u {vdig*(floor(code/2) - 2*floor(code/4))})
 vtrim2 trimsrc2 0 pwl(0 0 20u 0 20.0001u {vdig*(floor(code/4) - 2*floor(code/8))})
@@ -20,13 +19,11 @@ rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
 * cells on the stage reference diodes
-xbias vcc 0 pbias iref1 iref2 iref3 ikal_bias
-xdac vccdac 0 pbias trim0 trim1 trim2 trim3 itrim2 itrim3 ikal_dac
+xbias vcc 0 pbias iref1 ikal_bias
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 viref1 iref1 ref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
-vitrim2 itrim2 ref2 0
-vitrim3 itrim3 ref3 0
 xqr1 ref1 ref1 0 0 npn13G2 Nx=1
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
 xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
@@ -34,14 +31,12 @@ xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
 xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 
 * second pair with every output on vhold, swept from 0.75 V to 1.15 V from 40 to 80 us
-xbiashold vcc 0 pbiashold hold1 hold2 hold3 ikal_bias
-xdachold vcc 0 pbiashold trim0 trim1 trim2 trim3 hold4 hold5 ikal_dac
+xbiashold vcc 0 pbiashold hold1 ikal_bias
+xdachold vcc 0 pbiashold trim0 trim1 trim2 trim3 hold2 hold3 ikal_dac
 vhold hold 0 pwl(0 0 20u 0.75 40u 0.75 80u 1.15)
 vhold1 hold1 hold 0
 vhold2 hold2 hold 0
 vhold3 hold3 hold 0
-vhold4 hold4 hold 0
-vhold5 hold5 hold 0
 
 * Each code is settled from a supply ramp, not an .op: at 125 C the
 * self-heating of the reference diodes sends Newton's iterations to NaN. The
@@ -52,14 +47,13 @@ vhold5 hold5 hold 0
 .control
 setplot new
 set results = $curplot
-let itrim2 = vector(16)
-let itrim3 = vector(16)
-let idac = vector(16)
+let iref2 = vector(16)
+let iref3 = vector(16)
 let iref1 = vector(16)
 let input = vector(16)
 let hold2 = vector(16)
 let hold3 = vector(16)
-let holdref = vector(3)
+let holdref = 0
 let missing = 0
 
 * every code
@@ -67,79 +61,79 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$c
   reset
   tran 0.1u 80u 0 0.5u
-  foreach name itrim2 itrim3 dacsup iref1 trim0 trim1 trim2 trim3
+  foreach name iref1 iref2 iref3 trim0 trim1 trim2 trim3
     let m_$name = -1e30
     meas tran m_$name find i(v$name) at=38u
   end
-  foreach name hold1 hold2 hold3 hold4 hold5
+  foreach name hold1 hold2 hold3
     let high_$name = -1e30
     let low_$name = -1e30
     meas tran high_$name max i(v$name) from=40u to=80u
     meas tran low_$name min i(v$name) from=40u to=80u
   end
-  let bad = (m_itrim2 lt -1e29) or (m_itrim3 lt -1e29) or (m_dacsup lt -1e29) or (m_iref1 lt -1e29)
+  let bad = (m_iref1 lt -1e29) or (m_iref2 lt -1e29) or (m_iref3 lt -1e29)
   let bad = bad or (m_trim0 lt -1e29) or (m_trim1 lt -1e29) or (m_trim2 lt -1e29) or (m_trim3 lt -1e29)
   let bad = bad or (low_hold1 lt -1e29) or (low_hold2 lt -1e29) or (low_hold3 lt -1e29)
-  let bad = bad or (low_hold4 lt -1e29) or (low_hold5 lt -1e29)
   let {$results}.missing = {$results}.missing + bad
-  let {$results}.itrim2[$c] = m_itrim2
-  let {$results}.itrim3[$c] = m_itrim3
-  let {$results}.idac[$c] = m_dacsup
   let {$results}.iref1[$c] = m_iref1
+  let {$results}.iref2[$c] = m_iref2
+  let {$results}.iref3[$c] = m_iref3
   let {$results}.input[$c] = abs(m_trim0) + abs(m_trim1) + abs(m_trim2) + abs(m_trim3)
-  let {$results}.hold2[$c] = 100*(high_hold4 - low_hold4)/high_hold4
-  let {$results}.hold3[$c] = 100*(high_hold5 - low_hold5)/high_hold5
+  let {$results}.hold2[$c] = 100*(high_hold2 - low_hold2)/high_hold2
+  let {$results}.hold3[$c] = 100*(high_hold3 - low_hold3)/high_hold3
   if $c eq 0
-    let {$results}.holdref[0] = 100*(high_hold1 - low_hold1)/high_hold1
-    let {$results}.holdref[1] = 100*(high_hold2 - low_hold2)/high_hold2
-    let {$results}.holdref[2] = 100*(high_hold3 - low_hold3)/high_hold3
+    let {$results}.holdref = 100*(high_hold1 - low_hold1)/high_hold1
   end
 end
 
-* steps in end-point LSB
+* Steps are logarithmic, in neper per LSB, and the mean step is the
+* end-point ratio over 15 codes.
 setplot $results
-let lsb2 = (itrim2[15] - itrim2[0])/15
-let lsb3 = (itrim3[15] - itrim3[0])/15
-let step2 = (itrim2[1,15] - itrim2[0,14])/lsb2
-let step3 = (itrim3[1,15] - itrim3[0,14])/lsb3
-let high2 = vecmax(step2)
-let high3 = vecmax(step3)
-let low2 = vecmin(step2)
-let low3 = vecmin(step3)
-let step_max_lsb = high2*(high2 ge high3) + high3*(high3 gt high2)
-let step_min_lsb = low2*(low2 le low3) + low3*(low3 lt low2)
-let monotonic = (low2 gt 0) and (low3 gt 0)
-let dac_supply_span_pct = 100*(vecmax(idac) - vecmin(idac))/vecmax(idac)
-let trim_input_na = 1e9*vecmax(input)
-let worst2 = vecmax(hold2[1,15])
-let worst3 = vecmax(hold3[1,15])
-let compliance_itrim_pct = worst2*(worst2 ge worst3) + worst3*(worst3 gt worst2)
-let compliance_iref_pct = vecmax(holdref)
-
 let dead = (vecmin(iref1) lt 100e-6) or (vecmax(iref1) gt 700e-6)
+let dead = dead or (vecmin(iref2) le 0) or (vecmin(iref3) le 0)
 if missing gt 0
   echo guard: a measurement failed so no DAC figures
 else
   if dead
-    echo guard: iref1 left 100 to 700 uA at some code so no DAC figures
+    echo guard: iref1 left 100 to 700 uA or a stage reference is off at some code so no DAC figures
   else
+    let step2 = ln(iref2[1,15]/iref2[0,14])
+    let step3 = ln(iref3[1,15]/iref3[0,14])
+    let lsb_np = ln(iref2[15]/iref2[0])/15
+    let high2 = vecmax(step2)
+    let high3 = vecmax(step3)
+    let low2 = vecmin(step2)
+    let low3 = vecmin(step3)
+    let step_max_np = high2*(high2 ge high3) + high3*(high3 gt high2)
+    let step_min_np = low2*(low2 le low3) + low3*(low3 lt low2)
+    let step_max_lsb = step_max_np/lsb_np
+    let step_min_lsb = step_min_np/lsb_np
+    let monotonic = (low2 gt 0) and (low3 gt 0)
+    let share = iref3/iref2
+    let share_span_pct = 100*(vecmax(share) - vecmin(share))/vecmax(share)
+    let range_ratio = iref2[15]/iref2[0]
+    let trim_input_na = 1e9*vecmax(input)
+    let worst2 = vecmax(hold2)
+    let worst3 = vecmax(hold3)
+    let compliance_iref_pct = worst2*(worst2 ge worst3) + worst3*(worst3 gt worst2)
+    let compliance_iref1_pct = holdref
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let ua2 = 1e6*itrim2[$c]
-      let ua3 = 1e6*itrim3[$c]
-      echo itrim2_ua_$c = $&ua2
-      echo itrim3_ua_$c = $&ua3
+      let ua2 = 1e6*iref2[$c]
+      let ua3 = 1e6*iref3[$c]
+      echo iref2_ua_$c = $&ua2
+      echo iref3_ua_$c = $&ua3
     end
-    let lsb2_ua = 1e6*lsb2
-    let lsb3_ua = 1e6*lsb3
-    echo lsb_itrim2_ua = $&lsb2_ua
-    echo lsb_itrim3_ua = $&lsb3_ua
+    echo lsb_np = $&lsb_np
+    echo step_max_np = $&step_max_np
+    echo step_min_np = $&step_min_np
     echo step_max_lsb = $&step_max_lsb
     echo step_min_lsb = $&step_min_lsb
     echo monotonic = $&monotonic
-    echo dac_supply_span_pct = $&dac_supply_span_pct
+    echo range_ratio = $&range_ratio
+    echo share_span_pct = $&share_span_pct
     echo trim_input_na = $&trim_input_na
-    echo compliance_itrim_pct = $&compliance_itrim_pct
     echo compliance_iref_pct = $&compliance_iref_pct
+    echo compliance_iref1_pct = $&compliance_iref1_pct
   end
 end
 .endc

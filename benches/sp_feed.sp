@@ -31,7 +31,7 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 * The operating-point fallback is a real power-up, as in sp.sp.
-optran 1 0 1 700n 100u 10u
+optran 1 0 1 200n 100u 10u
 op
 let icc = -i(vcc)
 let code = v(codeprobe)
@@ -47,7 +47,7 @@ set s21_floor = $&s21_floor
 * Ten times the points of sp.sp, so the feed resonance near 1.1 GHz falls
 * on the sweep.
 reset
-optran 1 0 1 700n 100u 10u
+optran 1 0 1 200n 100u 10u
 sp lin 3991 0.1e9 40e9
 let s21db = db(S_2_1)
 meas sp s21_6g5_db find s21db at=6.5e9

@@ -14,6 +14,6 @@ xl1 lad vb1 ikal_coil l=2.88n
 xl2 lad b1 ikal_coil l=0.853n
 
 * bias and trim
-xbias vcc gnd pbias vb1 ref2 ref3 ikal_bias
+xbias vcc gnd pbias vb1 ikal_bias
 xdac vcc gnd pbias trim0 trim1 trim2 trim3 ref2 ref3 ikal_dac
 .ends ikal_lna

@@ -30,14 +30,12 @@ T {MSENSE mirrors the core into sense against MSINK (about 1 uA).
 While sense is low, kick is high and MKICK pulls pbias down. Once the core runs,
 sense sits at vcc, MKICK is off and only the MSINK current flows.} 0 400 0 0 0.2 0.2 {}
 T {Reference outputs} 0 800 0 0 0.25 0.25 {}
-T {iref1 134, iref2 18, iref3 53 unit fingers: 335, 45 and 132 uA at tt} 0 840 0 0 0.2 0.2 {}
+T {iref1 134 unit fingers: 335 uA at tt. The stage-2 and stage-3 references come from ikal_dac.} 0 840 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
 C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -680 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -360 -660 0 0 {name=p3 lab=pbias}
 C {opin.sym} -260 -700 0 0 {name=p4 lab=iref1}
-C {opin.sym} -260 -680 0 0 {name=p5 lab=iref2}
-C {opin.sym} -260 -660 0 0 {name=p6 lab=iref3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -350 0 0 {name=MA l=1.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -320 0 1 {name=l1 lab=base}
 C {lab_pin.sym} -20 -350 0 0 {name=l2 lab=pbias}
@@ -193,16 +191,6 @@ C {lab_pin.sym} 20 960 0 1 {name=l115 lab=iref1}
 C {lab_pin.sym} -20 930 0 0 {name=l116 lab=pbias}
 C {lab_pin.sym} 20 900 0 1 {name=l117 lab=vcc}
 C {lab_pin.sym} 20 930 0 1 {name=l118 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 930 0 0 {name=MREF2 l=1.5u w=144u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 960 0 1 {name=l119 lab=iref2}
-C {lab_pin.sym} 180 930 0 0 {name=l120 lab=pbias}
-C {lab_pin.sym} 220 900 0 1 {name=l121 lab=vcc}
-C {lab_pin.sym} 220 930 0 1 {name=l122 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 930 0 0 {name=MREF3 l=1.5u w=424u ng=53 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 960 0 1 {name=l123 lab=iref3}
-C {lab_pin.sym} 380 930 0 0 {name=l124 lab=pbias}
-C {lab_pin.sym} 420 900 0 1 {name=l125 lab=vcc}
-C {lab_pin.sym} 420 930 0 1 {name=l126 lab=vcc}
 C {sg13g2_pr/cap_cpara.sym} 0 1230 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 1200 0 1 {name=l127 lab=base}
 C {lab_pin.sym} 0 1260 0 1 {name=l128 lab=gnd}
@@ -227,9 +215,3 @@ C {lab_pin.sym} 720 1260 0 1 {name=l140 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 840 1230 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 840 1200 0 1 {name=l141 lab=iref1}
 C {lab_pin.sym} 840 1260 0 1 {name=l142 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 1230 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 960 1200 0 1 {name=l143 lab=iref2}
-C {lab_pin.sym} 960 1260 0 1 {name=l144 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1080 1230 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1080 1200 0 1 {name=l145 lab=iref3}
-C {lab_pin.sym} 1080 1260 0 1 {name=l146 lab=gnd}

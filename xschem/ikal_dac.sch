@@ -6,21 +6,15 @@ S {}
 E {}
 T {==============================================================
  ikal_dac.sch
- 4-bit current-steering trim DAC
+ 4-bit exponential trim DAC for stages 2 and 3
 ==============================================================} -400 -900 0 0 0.3 0.3 {}
 T {MOS junction areas and perimeters come from w and ng
 (kit subcircuits with as=0 and pre_layout=1).} -400 -600 0 0 0.2 0.2 {}
-T {Unit sources MU use the ikal_bias finger (w 8 um, l 1.5 um) on pbias.
-Bit k: 18 x 2^k fingers to itrim2 (45 uA LSB), 10 x 2^k to itrim3 (25 uA LSB).} -400 -540 0 0 0.2 0.2 {}
+T {Every PMOS on pbias or pexp is made of the ikal_bias unit finger (w 8 um, l 1.5 um),
+so a current ratio is a finger count.} -400 -540 0 0 0.2 0.2 {}
 T {The trim pins drive only hv inverters on vcc, so a 1.08 V high still gives
 full-swing gates: MO is on and MX off while trim is high, and the other way round.} -400 -480 0 0 0.2 0.2 {}
-T {Switch bulks sit on vcc. Tied to the tail, an off switch would forward-bias its drain
-junction whenever the output stands above the dumping tail.} -400 -420 0 0 0.2 0.2 {}
-T {Bit 0} 0 -380 0 0 0.25 0.25 {}
-T {Bit 1} 900 -380 0 0 0.25 0.25 {}
-T {Bit 2} 1800 -380 0 0 0.25 0.25 {}
-T {Bit 3} 2700 -380 0 0 0.25 0.25 {}
-T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 610 0 0 0.25 0.25 {}
+T {Switch bulks sit on vcc, so an off switch never forward-biases a drain junction.} -400 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -680 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -360 -660 0 0 {name=p3 lab=pbias}
@@ -28,8 +22,9 @@ C {ipin.sym} -260 -700 0 0 {name=p4 lab=trim0}
 C {ipin.sym} -260 -680 0 0 {name=p5 lab=trim1}
 C {ipin.sym} -260 -660 0 0 {name=p6 lab=trim2}
 C {ipin.sym} -160 -700 0 0 {name=p7 lab=trim3}
-C {opin.sym} -160 -680 0 0 {name=p8 lab=itrim2}
-C {opin.sym} -160 -660 0 0 {name=p9 lab=itrim3}
+C {opin.sym} -160 -680 0 0 {name=p8 lab=iref2}
+C {opin.sym} -160 -660 0 0 {name=p9 lab=iref3}
+T {Bit 0} 0 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MIP0A l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -220 0 1 {name=l1 lab=trim0_n}
 C {lab_pin.sym} -20 -250 0 0 {name=l2 lab=trim0}
@@ -50,252 +45,359 @@ C {lab_pin.sym} 270 -150 0 1 {name=l13 lab=trim0_d}
 C {lab_pin.sym} 230 -120 0 0 {name=l14 lab=trim0_n}
 C {lab_pin.sym} 270 -90 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} 270 -120 0 1 {name=l16 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MU2_0 l=1.5u w=144u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l17 lab=tail2_0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MU0 l=1.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l17 lab=tail0}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 20 70 0 1 {name=l19 lab=vcc}
 C {lab_pin.sym} 20 100 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 100 0 0 {name=MO2_0 l=0.4u w=54u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 130 0 1 {name=l21 lab=itrim2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 100 0 0 {name=MO0 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 130 0 1 {name=l21 lab=tx}
 C {lab_pin.sym} 230 100 0 0 {name=l22 lab=trim0_n}
-C {lab_pin.sym} 270 70 0 1 {name=l23 lab=tail2_0}
+C {lab_pin.sym} 270 70 0 1 {name=l23 lab=tail0}
 C {lab_pin.sym} 270 100 0 1 {name=l24 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MX2_0 l=0.4u w=18u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MX0 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l25 lab=gnd}
 C {lab_pin.sym} 480 100 0 0 {name=l26 lab=trim0_d}
-C {lab_pin.sym} 520 70 0 1 {name=l27 lab=tail2_0}
+C {lab_pin.sym} 520 70 0 1 {name=l27 lab=tail0}
 C {lab_pin.sym} 520 100 0 1 {name=l28 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MU3_0 l=1.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l29 lab=tail3_0}
-C {lab_pin.sym} -20 300 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 20 270 0 1 {name=l31 lab=vcc}
-C {lab_pin.sym} 20 300 0 1 {name=l32 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 300 0 0 {name=MO3_0 l=0.4u w=30u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 330 0 1 {name=l33 lab=itrim3}
-C {lab_pin.sym} 230 300 0 0 {name=l34 lab=trim0_n}
-C {lab_pin.sym} 270 270 0 1 {name=l35 lab=tail3_0}
-C {lab_pin.sym} 270 300 0 1 {name=l36 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MX3_0 l=0.4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 330 0 1 {name=l37 lab=gnd}
-C {lab_pin.sym} 480 300 0 0 {name=l38 lab=trim0_d}
-C {lab_pin.sym} 520 270 0 1 {name=l39 lab=tail3_0}
-C {lab_pin.sym} 520 300 0 1 {name=l40 lab=vcc}
+T {Bit 1} 900 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -250 0 0 {name=MIP1A l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -220 0 1 {name=l41 lab=trim1_n}
-C {lab_pin.sym} 880 -250 0 0 {name=l42 lab=trim1}
-C {lab_pin.sym} 920 -280 0 1 {name=l43 lab=vcc}
-C {lab_pin.sym} 920 -250 0 1 {name=l44 lab=vcc}
+C {lab_pin.sym} 920 -220 0 1 {name=l29 lab=trim1_n}
+C {lab_pin.sym} 880 -250 0 0 {name=l30 lab=trim1}
+C {lab_pin.sym} 920 -280 0 1 {name=l31 lab=vcc}
+C {lab_pin.sym} 920 -250 0 1 {name=l32 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -120 0 0 {name=MIN1A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -150 0 1 {name=l45 lab=trim1_n}
-C {lab_pin.sym} 880 -120 0 0 {name=l46 lab=trim1}
-C {lab_pin.sym} 920 -90 0 1 {name=l47 lab=gnd}
-C {lab_pin.sym} 920 -120 0 1 {name=l48 lab=gnd}
+C {lab_pin.sym} 920 -150 0 1 {name=l33 lab=trim1_n}
+C {lab_pin.sym} 880 -120 0 0 {name=l34 lab=trim1}
+C {lab_pin.sym} 920 -90 0 1 {name=l35 lab=gnd}
+C {lab_pin.sym} 920 -120 0 1 {name=l36 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -250 0 0 {name=MIP1B l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 -220 0 1 {name=l49 lab=trim1_d}
-C {lab_pin.sym} 1130 -250 0 0 {name=l50 lab=trim1_n}
-C {lab_pin.sym} 1170 -280 0 1 {name=l51 lab=vcc}
-C {lab_pin.sym} 1170 -250 0 1 {name=l52 lab=vcc}
+C {lab_pin.sym} 1170 -220 0 1 {name=l37 lab=trim1_d}
+C {lab_pin.sym} 1130 -250 0 0 {name=l38 lab=trim1_n}
+C {lab_pin.sym} 1170 -280 0 1 {name=l39 lab=vcc}
+C {lab_pin.sym} 1170 -250 0 1 {name=l40 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1150 -120 0 0 {name=MIN1B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 -150 0 1 {name=l53 lab=trim1_d}
-C {lab_pin.sym} 1130 -120 0 0 {name=l54 lab=trim1_n}
-C {lab_pin.sym} 1170 -90 0 1 {name=l55 lab=gnd}
-C {lab_pin.sym} 1170 -120 0 1 {name=l56 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MU2_1 l=1.5u w=288u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 130 0 1 {name=l57 lab=tail2_1}
-C {lab_pin.sym} 880 100 0 0 {name=l58 lab=pbias}
-C {lab_pin.sym} 920 70 0 1 {name=l59 lab=vcc}
-C {lab_pin.sym} 920 100 0 1 {name=l60 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=MO2_1 l=0.4u w=108u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 130 0 1 {name=l61 lab=itrim2}
-C {lab_pin.sym} 1130 100 0 0 {name=l62 lab=trim1_n}
-C {lab_pin.sym} 1170 70 0 1 {name=l63 lab=tail2_1}
-C {lab_pin.sym} 1170 100 0 1 {name=l64 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MX2_1 l=0.4u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 130 0 1 {name=l65 lab=gnd}
-C {lab_pin.sym} 1380 100 0 0 {name=l66 lab=trim1_d}
-C {lab_pin.sym} 1420 70 0 1 {name=l67 lab=tail2_1}
-C {lab_pin.sym} 1420 100 0 1 {name=l68 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=MU3_1 l=1.5u w=160u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 330 0 1 {name=l69 lab=tail3_1}
-C {lab_pin.sym} 880 300 0 0 {name=l70 lab=pbias}
-C {lab_pin.sym} 920 270 0 1 {name=l71 lab=vcc}
-C {lab_pin.sym} 920 300 0 1 {name=l72 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 300 0 0 {name=MO3_1 l=0.4u w=60u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 330 0 1 {name=l73 lab=itrim3}
-C {lab_pin.sym} 1130 300 0 0 {name=l74 lab=trim1_n}
-C {lab_pin.sym} 1170 270 0 1 {name=l75 lab=tail3_1}
-C {lab_pin.sym} 1170 300 0 1 {name=l76 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MX3_1 l=0.4u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 330 0 1 {name=l77 lab=gnd}
-C {lab_pin.sym} 1380 300 0 0 {name=l78 lab=trim1_d}
-C {lab_pin.sym} 1420 270 0 1 {name=l79 lab=tail3_1}
-C {lab_pin.sym} 1420 300 0 1 {name=l80 lab=vcc}
+C {lab_pin.sym} 1170 -150 0 1 {name=l41 lab=trim1_d}
+C {lab_pin.sym} 1130 -120 0 0 {name=l42 lab=trim1_n}
+C {lab_pin.sym} 1170 -90 0 1 {name=l43 lab=gnd}
+C {lab_pin.sym} 1170 -120 0 1 {name=l44 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MU1 l=1.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 130 0 1 {name=l45 lab=tail1}
+C {lab_pin.sym} 880 100 0 0 {name=l46 lab=pbias}
+C {lab_pin.sym} 920 70 0 1 {name=l47 lab=vcc}
+C {lab_pin.sym} 920 100 0 1 {name=l48 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=MO1 l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 130 0 1 {name=l49 lab=tx}
+C {lab_pin.sym} 1130 100 0 0 {name=l50 lab=trim1_n}
+C {lab_pin.sym} 1170 70 0 1 {name=l51 lab=tail1}
+C {lab_pin.sym} 1170 100 0 1 {name=l52 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MX1 l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 130 0 1 {name=l53 lab=gnd}
+C {lab_pin.sym} 1380 100 0 0 {name=l54 lab=trim1_d}
+C {lab_pin.sym} 1420 70 0 1 {name=l55 lab=tail1}
+C {lab_pin.sym} 1420 100 0 1 {name=l56 lab=vcc}
+T {Bit 2} 1800 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -250 0 0 {name=MIP2A l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -220 0 1 {name=l81 lab=trim2_n}
-C {lab_pin.sym} 1780 -250 0 0 {name=l82 lab=trim2}
-C {lab_pin.sym} 1820 -280 0 1 {name=l83 lab=vcc}
-C {lab_pin.sym} 1820 -250 0 1 {name=l84 lab=vcc}
+C {lab_pin.sym} 1820 -220 0 1 {name=l57 lab=trim2_n}
+C {lab_pin.sym} 1780 -250 0 0 {name=l58 lab=trim2}
+C {lab_pin.sym} 1820 -280 0 1 {name=l59 lab=vcc}
+C {lab_pin.sym} 1820 -250 0 1 {name=l60 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -120 0 0 {name=MIN2A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -150 0 1 {name=l85 lab=trim2_n}
-C {lab_pin.sym} 1780 -120 0 0 {name=l86 lab=trim2}
-C {lab_pin.sym} 1820 -90 0 1 {name=l87 lab=gnd}
-C {lab_pin.sym} 1820 -120 0 1 {name=l88 lab=gnd}
+C {lab_pin.sym} 1820 -150 0 1 {name=l61 lab=trim2_n}
+C {lab_pin.sym} 1780 -120 0 0 {name=l62 lab=trim2}
+C {lab_pin.sym} 1820 -90 0 1 {name=l63 lab=gnd}
+C {lab_pin.sym} 1820 -120 0 1 {name=l64 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -250 0 0 {name=MIP2B l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 -220 0 1 {name=l89 lab=trim2_d}
-C {lab_pin.sym} 2030 -250 0 0 {name=l90 lab=trim2_n}
-C {lab_pin.sym} 2070 -280 0 1 {name=l91 lab=vcc}
-C {lab_pin.sym} 2070 -250 0 1 {name=l92 lab=vcc}
+C {lab_pin.sym} 2070 -220 0 1 {name=l65 lab=trim2_d}
+C {lab_pin.sym} 2030 -250 0 0 {name=l66 lab=trim2_n}
+C {lab_pin.sym} 2070 -280 0 1 {name=l67 lab=vcc}
+C {lab_pin.sym} 2070 -250 0 1 {name=l68 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2050 -120 0 0 {name=MIN2B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 -150 0 1 {name=l93 lab=trim2_d}
-C {lab_pin.sym} 2030 -120 0 0 {name=l94 lab=trim2_n}
-C {lab_pin.sym} 2070 -90 0 1 {name=l95 lab=gnd}
-C {lab_pin.sym} 2070 -120 0 1 {name=l96 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MU2_2 l=1.5u w=576u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 130 0 1 {name=l97 lab=tail2_2}
-C {lab_pin.sym} 1780 100 0 0 {name=l98 lab=pbias}
-C {lab_pin.sym} 1820 70 0 1 {name=l99 lab=vcc}
-C {lab_pin.sym} 1820 100 0 1 {name=l100 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2050 100 0 0 {name=MO2_2 l=0.4u w=216u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 130 0 1 {name=l101 lab=itrim2}
-C {lab_pin.sym} 2030 100 0 0 {name=l102 lab=trim2_n}
-C {lab_pin.sym} 2070 70 0 1 {name=l103 lab=tail2_2}
-C {lab_pin.sym} 2070 100 0 1 {name=l104 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=MX2_2 l=0.4u w=72u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 130 0 1 {name=l105 lab=gnd}
-C {lab_pin.sym} 2280 100 0 0 {name=l106 lab=trim2_d}
-C {lab_pin.sym} 2320 70 0 1 {name=l107 lab=tail2_2}
-C {lab_pin.sym} 2320 100 0 1 {name=l108 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=MU3_2 l=1.5u w=320u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 330 0 1 {name=l109 lab=tail3_2}
-C {lab_pin.sym} 1780 300 0 0 {name=l110 lab=pbias}
-C {lab_pin.sym} 1820 270 0 1 {name=l111 lab=vcc}
-C {lab_pin.sym} 1820 300 0 1 {name=l112 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2050 300 0 0 {name=MO3_2 l=0.4u w=120u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 330 0 1 {name=l113 lab=itrim3}
-C {lab_pin.sym} 2030 300 0 0 {name=l114 lab=trim2_n}
-C {lab_pin.sym} 2070 270 0 1 {name=l115 lab=tail3_2}
-C {lab_pin.sym} 2070 300 0 1 {name=l116 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 300 0 0 {name=MX3_2 l=0.4u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 330 0 1 {name=l117 lab=gnd}
-C {lab_pin.sym} 2280 300 0 0 {name=l118 lab=trim2_d}
-C {lab_pin.sym} 2320 270 0 1 {name=l119 lab=tail3_2}
-C {lab_pin.sym} 2320 300 0 1 {name=l120 lab=vcc}
+C {lab_pin.sym} 2070 -150 0 1 {name=l69 lab=trim2_d}
+C {lab_pin.sym} 2030 -120 0 0 {name=l70 lab=trim2_n}
+C {lab_pin.sym} 2070 -90 0 1 {name=l71 lab=gnd}
+C {lab_pin.sym} 2070 -120 0 1 {name=l72 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MU2 l=1.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 1 {name=l73 lab=tail2}
+C {lab_pin.sym} 1780 100 0 0 {name=l74 lab=pbias}
+C {lab_pin.sym} 1820 70 0 1 {name=l75 lab=vcc}
+C {lab_pin.sym} 1820 100 0 1 {name=l76 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 100 0 0 {name=MO2 l=0.4u w=12u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 130 0 1 {name=l77 lab=tx}
+C {lab_pin.sym} 2030 100 0 0 {name=l78 lab=trim2_n}
+C {lab_pin.sym} 2070 70 0 1 {name=l79 lab=tail2}
+C {lab_pin.sym} 2070 100 0 1 {name=l80 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=MX2 l=0.4u w=12u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 130 0 1 {name=l81 lab=gnd}
+C {lab_pin.sym} 2280 100 0 0 {name=l82 lab=trim2_d}
+C {lab_pin.sym} 2320 70 0 1 {name=l83 lab=tail2}
+C {lab_pin.sym} 2320 100 0 1 {name=l84 lab=vcc}
+T {Bit 3} 2700 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -250 0 0 {name=MIP3A l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -220 0 1 {name=l121 lab=trim3_n}
-C {lab_pin.sym} 2680 -250 0 0 {name=l122 lab=trim3}
-C {lab_pin.sym} 2720 -280 0 1 {name=l123 lab=vcc}
-C {lab_pin.sym} 2720 -250 0 1 {name=l124 lab=vcc}
+C {lab_pin.sym} 2720 -220 0 1 {name=l85 lab=trim3_n}
+C {lab_pin.sym} 2680 -250 0 0 {name=l86 lab=trim3}
+C {lab_pin.sym} 2720 -280 0 1 {name=l87 lab=vcc}
+C {lab_pin.sym} 2720 -250 0 1 {name=l88 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -120 0 0 {name=MIN3A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -150 0 1 {name=l125 lab=trim3_n}
-C {lab_pin.sym} 2680 -120 0 0 {name=l126 lab=trim3}
-C {lab_pin.sym} 2720 -90 0 1 {name=l127 lab=gnd}
-C {lab_pin.sym} 2720 -120 0 1 {name=l128 lab=gnd}
+C {lab_pin.sym} 2720 -150 0 1 {name=l89 lab=trim3_n}
+C {lab_pin.sym} 2680 -120 0 0 {name=l90 lab=trim3}
+C {lab_pin.sym} 2720 -90 0 1 {name=l91 lab=gnd}
+C {lab_pin.sym} 2720 -120 0 1 {name=l92 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2950 -250 0 0 {name=MIP3B l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2970 -220 0 1 {name=l129 lab=trim3_d}
-C {lab_pin.sym} 2930 -250 0 0 {name=l130 lab=trim3_n}
-C {lab_pin.sym} 2970 -280 0 1 {name=l131 lab=vcc}
-C {lab_pin.sym} 2970 -250 0 1 {name=l132 lab=vcc}
+C {lab_pin.sym} 2970 -220 0 1 {name=l93 lab=trim3_d}
+C {lab_pin.sym} 2930 -250 0 0 {name=l94 lab=trim3_n}
+C {lab_pin.sym} 2970 -280 0 1 {name=l95 lab=vcc}
+C {lab_pin.sym} 2970 -250 0 1 {name=l96 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2950 -120 0 0 {name=MIN3B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2970 -150 0 1 {name=l133 lab=trim3_d}
-C {lab_pin.sym} 2930 -120 0 0 {name=l134 lab=trim3_n}
-C {lab_pin.sym} 2970 -90 0 1 {name=l135 lab=gnd}
-C {lab_pin.sym} 2970 -120 0 1 {name=l136 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=MU2_3 l=1.5u w=1152u ng=144 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 130 0 1 {name=l137 lab=tail2_3}
-C {lab_pin.sym} 2680 100 0 0 {name=l138 lab=pbias}
-C {lab_pin.sym} 2720 70 0 1 {name=l139 lab=vcc}
-C {lab_pin.sym} 2720 100 0 1 {name=l140 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2950 100 0 0 {name=MO2_3 l=0.4u w=432u ng=144 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2970 130 0 1 {name=l141 lab=itrim2}
-C {lab_pin.sym} 2930 100 0 0 {name=l142 lab=trim3_n}
-C {lab_pin.sym} 2970 70 0 1 {name=l143 lab=tail2_3}
-C {lab_pin.sym} 2970 100 0 1 {name=l144 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 100 0 0 {name=MX2_3 l=0.4u w=144u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 130 0 1 {name=l145 lab=gnd}
-C {lab_pin.sym} 3180 100 0 0 {name=l146 lab=trim3_d}
-C {lab_pin.sym} 3220 70 0 1 {name=l147 lab=tail2_3}
-C {lab_pin.sym} 3220 100 0 1 {name=l148 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 300 0 0 {name=MU3_3 l=1.5u w=640u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 330 0 1 {name=l149 lab=tail3_3}
-C {lab_pin.sym} 2680 300 0 0 {name=l150 lab=pbias}
-C {lab_pin.sym} 2720 270 0 1 {name=l151 lab=vcc}
-C {lab_pin.sym} 2720 300 0 1 {name=l152 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2950 300 0 0 {name=MO3_3 l=0.4u w=240u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2970 330 0 1 {name=l153 lab=itrim3}
-C {lab_pin.sym} 2930 300 0 0 {name=l154 lab=trim3_n}
-C {lab_pin.sym} 2970 270 0 1 {name=l155 lab=tail3_3}
-C {lab_pin.sym} 2970 300 0 1 {name=l156 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 300 0 0 {name=MX3_3 l=0.4u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 330 0 1 {name=l157 lab=gnd}
-C {lab_pin.sym} 3180 300 0 0 {name=l158 lab=trim3_d}
-C {lab_pin.sym} 3220 270 0 1 {name=l159 lab=tail3_3}
-C {lab_pin.sym} 3220 300 0 1 {name=l160 lab=vcc}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 1 {name=l161 lab=trim0_n}
-C {lab_pin.sym} 0 730 0 1 {name=l162 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 120 700 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 670 0 1 {name=l163 lab=trim0_d}
-C {lab_pin.sym} 120 730 0 1 {name=l164 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 240 700 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 670 0 1 {name=l165 lab=tail2_0}
-C {lab_pin.sym} 240 730 0 1 {name=l166 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 360 700 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 670 0 1 {name=l167 lab=tail3_0}
-C {lab_pin.sym} 360 730 0 1 {name=l168 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 480 700 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 670 0 1 {name=l169 lab=trim1_n}
-C {lab_pin.sym} 480 730 0 1 {name=l170 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 670 0 1 {name=l171 lab=trim1_d}
-C {lab_pin.sym} 600 730 0 1 {name=l172 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 720 700 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 670 0 1 {name=l173 lab=tail2_1}
-C {lab_pin.sym} 720 730 0 1 {name=l174 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 840 700 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 670 0 1 {name=l175 lab=tail3_1}
-C {lab_pin.sym} 840 730 0 1 {name=l176 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 700 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 670 0 1 {name=l177 lab=trim2_n}
-C {lab_pin.sym} 960 730 0 1 {name=l178 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1080 700 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 670 0 1 {name=l179 lab=trim2_d}
-C {lab_pin.sym} 1080 730 0 1 {name=l180 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 670 0 1 {name=l181 lab=tail2_2}
-C {lab_pin.sym} 1200 730 0 1 {name=l182 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1320 700 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1320 670 0 1 {name=l183 lab=tail3_2}
-C {lab_pin.sym} 1320 730 0 1 {name=l184 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 0 830 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 800 0 1 {name=l185 lab=trim3_n}
-C {lab_pin.sym} 0 860 0 1 {name=l186 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 120 830 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 800 0 1 {name=l187 lab=trim3_d}
-C {lab_pin.sym} 120 860 0 1 {name=l188 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 240 830 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 800 0 1 {name=l189 lab=tail2_3}
-C {lab_pin.sym} 240 860 0 1 {name=l190 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 360 830 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 800 0 1 {name=l191 lab=tail3_3}
-C {lab_pin.sym} 360 860 0 1 {name=l192 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 480 830 0 0 {name=CW17 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 480 800 0 1 {name=l193 lab=pbias}
-C {lab_pin.sym} 480 860 0 1 {name=l194 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 830 0 0 {name=CW18 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 800 0 1 {name=l195 lab=trim0}
-C {lab_pin.sym} 600 860 0 1 {name=l196 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 720 830 0 0 {name=CW19 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 800 0 1 {name=l197 lab=trim1}
-C {lab_pin.sym} 720 860 0 1 {name=l198 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 840 830 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 840 800 0 1 {name=l199 lab=trim2}
-C {lab_pin.sym} 840 860 0 1 {name=l200 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 830 0 0 {name=CW21 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 960 800 0 1 {name=l201 lab=trim3}
-C {lab_pin.sym} 960 860 0 1 {name=l202 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1080 830 0 0 {name=CW22 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1080 800 0 1 {name=l203 lab=itrim2}
-C {lab_pin.sym} 1080 860 0 1 {name=l204 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 830 0 0 {name=CW23 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 800 0 1 {name=l205 lab=itrim3}
-C {lab_pin.sym} 1200 860 0 1 {name=l206 lab=gnd}
+C {lab_pin.sym} 2970 -150 0 1 {name=l97 lab=trim3_d}
+C {lab_pin.sym} 2930 -120 0 0 {name=l98 lab=trim3_n}
+C {lab_pin.sym} 2970 -90 0 1 {name=l99 lab=gnd}
+C {lab_pin.sym} 2970 -120 0 1 {name=l100 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=MU3 l=1.5u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 130 0 1 {name=l101 lab=tail3}
+C {lab_pin.sym} 2680 100 0 0 {name=l102 lab=pbias}
+C {lab_pin.sym} 2720 70 0 1 {name=l103 lab=vcc}
+C {lab_pin.sym} 2720 100 0 1 {name=l104 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 100 0 0 {name=MO3 l=0.4u w=24u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 130 0 1 {name=l105 lab=tx}
+C {lab_pin.sym} 2930 100 0 0 {name=l106 lab=trim3_n}
+C {lab_pin.sym} 2970 70 0 1 {name=l107 lab=tail3}
+C {lab_pin.sym} 2970 100 0 1 {name=l108 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 100 0 0 {name=MX3 l=0.4u w=24u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 130 0 1 {name=l109 lab=gnd}
+C {lab_pin.sym} 3180 100 0 0 {name=l110 lab=trim3_d}
+C {lab_pin.sym} 3220 70 0 1 {name=l111 lab=tail3}
+C {lab_pin.sym} 3220 100 0 1 {name=l112 lab=vcc}
+T {MU0..MU3: 1, 2, 4 and 8 unit fingers (2.5 uA LSB at tt) into tx while the bit is high, to gnd while low} 0 200 0 0 0.2 0.2 {}
+T {Exponential cell} 0 300 0 0 0.25 0.25 {}
+T {MI0 (two fingers, 5 uA) biases QA1..QA8. The bit currents and I0 lift tx through RT,
+so QB1..QB8 carry I0 exp(V(tx)/VT). RT is four units of the PTAT resistor in parallel and
+the LSB is one sixth of the core branch current, so each LSB multiplies the output
+by exp(ln(8)/24) = 1.090 at every temperature and corner.
+Eight HBTs on each side, because the kit draws a 10 % area mismatch per instance.} 0 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MI0 l=1.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 590 0 1 {name=l113 lab=xb}
+C {lab_pin.sym} -20 560 0 0 {name=l114 lab=pbias}
+C {lab_pin.sym} 20 530 0 1 {name=l115 lab=vcc}
+C {lab_pin.sym} 20 560 0 1 {name=l116 lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 250 720 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 270 690 0 1 {name=l117 lab=xb}
+C {lab_pin.sym} 230 720 0 0 {name=l118 lab=xb}
+C {lab_pin.sym} 270 750 0 1 {name=l119 lab=tx}
+C {lab_pin.sym} 270 720 0 1 {name=l120 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 380 720 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 400 690 0 1 {name=l121 lab=xb}
+C {lab_pin.sym} 360 720 0 0 {name=l122 lab=xb}
+C {lab_pin.sym} 400 750 0 1 {name=l123 lab=tx}
+C {lab_pin.sym} 400 720 0 1 {name=l124 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 510 720 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 530 690 0 1 {name=l125 lab=xb}
+C {lab_pin.sym} 490 720 0 0 {name=l126 lab=xb}
+C {lab_pin.sym} 530 750 0 1 {name=l127 lab=tx}
+C {lab_pin.sym} 530 720 0 1 {name=l128 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 720 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 660 690 0 1 {name=l129 lab=xb}
+C {lab_pin.sym} 620 720 0 0 {name=l130 lab=xb}
+C {lab_pin.sym} 660 750 0 1 {name=l131 lab=tx}
+C {lab_pin.sym} 660 720 0 1 {name=l132 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 770 720 0 0 {name=QA5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 790 690 0 1 {name=l133 lab=xb}
+C {lab_pin.sym} 750 720 0 0 {name=l134 lab=xb}
+C {lab_pin.sym} 790 750 0 1 {name=l135 lab=tx}
+C {lab_pin.sym} 790 720 0 1 {name=l136 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 900 720 0 0 {name=QA6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 690 0 1 {name=l137 lab=xb}
+C {lab_pin.sym} 880 720 0 0 {name=l138 lab=xb}
+C {lab_pin.sym} 920 750 0 1 {name=l139 lab=tx}
+C {lab_pin.sym} 920 720 0 1 {name=l140 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1030 720 0 0 {name=QA7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1050 690 0 1 {name=l141 lab=xb}
+C {lab_pin.sym} 1010 720 0 0 {name=l142 lab=xb}
+C {lab_pin.sym} 1050 750 0 1 {name=l143 lab=tx}
+C {lab_pin.sym} 1050 720 0 1 {name=l144 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1160 720 0 0 {name=QA8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1180 690 0 1 {name=l145 lab=xb}
+C {lab_pin.sym} 1140 720 0 0 {name=l146 lab=xb}
+C {lab_pin.sym} 1180 750 0 1 {name=l147 lab=tx}
+C {lab_pin.sym} 1180 720 0 1 {name=l148 lab=gnd}
+C {sg13g2_pr/rppd.sym} 250 870 0 0 {name=RT1 w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 840 0 1 {name=l149 lab=tx}
+C {lab_pin.sym} 250 900 0 1 {name=l150 lab=tmid1}
+C {lab_pin.sym} 230 870 0 0 {name=l151 lab=gnd}
+C {sg13g2_pr/rhigh.sym} 250 1000 0 0 {name=RTH1 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 970 0 1 {name=l152 lab=tmid1}
+C {lab_pin.sym} 250 1030 0 1 {name=l153 lab=gnd}
+C {lab_pin.sym} 230 1000 0 0 {name=l154 lab=gnd}
+C {sg13g2_pr/rppd.sym} 400 870 0 0 {name=RT2 w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 840 0 1 {name=l155 lab=tx}
+C {lab_pin.sym} 400 900 0 1 {name=l156 lab=tmid2}
+C {lab_pin.sym} 380 870 0 0 {name=l157 lab=gnd}
+C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=RTH2 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 970 0 1 {name=l158 lab=tmid2}
+C {lab_pin.sym} 400 1030 0 1 {name=l159 lab=gnd}
+C {lab_pin.sym} 380 1000 0 0 {name=l160 lab=gnd}
+C {sg13g2_pr/rppd.sym} 550 870 0 0 {name=RT3 w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 550 840 0 1 {name=l161 lab=tx}
+C {lab_pin.sym} 550 900 0 1 {name=l162 lab=tmid3}
+C {lab_pin.sym} 530 870 0 0 {name=l163 lab=gnd}
+C {sg13g2_pr/rhigh.sym} 550 1000 0 0 {name=RTH3 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 550 970 0 1 {name=l164 lab=tmid3}
+C {lab_pin.sym} 550 1030 0 1 {name=l165 lab=gnd}
+C {lab_pin.sym} 530 1000 0 0 {name=l166 lab=gnd}
+C {sg13g2_pr/rppd.sym} 700 870 0 0 {name=RT4 w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 840 0 1 {name=l167 lab=tx}
+C {lab_pin.sym} 700 900 0 1 {name=l168 lab=tmid4}
+C {lab_pin.sym} 680 870 0 0 {name=l169 lab=gnd}
+C {sg13g2_pr/rhigh.sym} 700 1000 0 0 {name=RTH4 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 970 0 1 {name=l170 lab=tmid4}
+C {lab_pin.sym} 700 1030 0 1 {name=l171 lab=gnd}
+C {lab_pin.sym} 680 1000 0 0 {name=l172 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 250 580 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 270 550 0 1 {name=l173 lab=pexp}
+C {lab_pin.sym} 230 580 0 0 {name=l174 lab=xb}
+C {lab_pin.sym} 270 610 0 1 {name=l175 lab=gnd}
+C {lab_pin.sym} 270 580 0 1 {name=l176 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 380 580 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 400 550 0 1 {name=l177 lab=pexp}
+C {lab_pin.sym} 360 580 0 0 {name=l178 lab=xb}
+C {lab_pin.sym} 400 610 0 1 {name=l179 lab=gnd}
+C {lab_pin.sym} 400 580 0 1 {name=l180 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 510 580 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 530 550 0 1 {name=l181 lab=pexp}
+C {lab_pin.sym} 490 580 0 0 {name=l182 lab=xb}
+C {lab_pin.sym} 530 610 0 1 {name=l183 lab=gnd}
+C {lab_pin.sym} 530 580 0 1 {name=l184 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 640 580 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 660 550 0 1 {name=l185 lab=pexp}
+C {lab_pin.sym} 620 580 0 0 {name=l186 lab=xb}
+C {lab_pin.sym} 660 610 0 1 {name=l187 lab=gnd}
+C {lab_pin.sym} 660 580 0 1 {name=l188 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 770 580 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 790 550 0 1 {name=l189 lab=pexp}
+C {lab_pin.sym} 750 580 0 0 {name=l190 lab=xb}
+C {lab_pin.sym} 790 610 0 1 {name=l191 lab=gnd}
+C {lab_pin.sym} 790 580 0 1 {name=l192 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 900 580 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 550 0 1 {name=l193 lab=pexp}
+C {lab_pin.sym} 880 580 0 0 {name=l194 lab=xb}
+C {lab_pin.sym} 920 610 0 1 {name=l195 lab=gnd}
+C {lab_pin.sym} 920 580 0 1 {name=l196 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1030 580 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1050 550 0 1 {name=l197 lab=pexp}
+C {lab_pin.sym} 1010 580 0 0 {name=l198 lab=xb}
+C {lab_pin.sym} 1050 610 0 1 {name=l199 lab=gnd}
+C {lab_pin.sym} 1050 580 0 1 {name=l200 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1160 580 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1180 550 0 1 {name=l201 lab=pexp}
+C {lab_pin.sym} 1140 580 0 0 {name=l202 lab=xb}
+C {lab_pin.sym} 1180 610 0 1 {name=l203 lab=gnd}
+C {lab_pin.sym} 1180 580 0 1 {name=l204 lab=gnd}
+T {MD 10 fingers: 2.2 uA per finger at code 15, under the density of the
+ikal_bias unit, so every mirror finger keeps its headroom at ss_cold.
+MREF2 264 and MREF3 217 fingers take the exponential share (314 and 258 uA at code 8, tt),
+MF2 25 and MF3 21 fingers on pbias a fixed share of about 16 % (62 and 52 uA). The fixed share
+shortens the lowest steps, where the stage gain is steepest against current.} 1400 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 560 0 0 {name=MD l=1.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 590 0 1 {name=l205 lab=pexp}
+C {lab_pin.sym} 1380 560 0 0 {name=l206 lab=pexp}
+C {lab_pin.sym} 1420 530 0 1 {name=l207 lab=vcc}
+C {lab_pin.sym} 1420 560 0 1 {name=l208 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 560 0 0 {name=MREF2 l=1.5u w=2112u ng=264 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 590 0 1 {name=l209 lab=iref2}
+C {lab_pin.sym} 1630 560 0 0 {name=l210 lab=pexp}
+C {lab_pin.sym} 1670 530 0 1 {name=l211 lab=vcc}
+C {lab_pin.sym} 1670 560 0 1 {name=l212 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 560 0 0 {name=MREF3 l=1.5u w=1736u ng=217 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 590 0 1 {name=l213 lab=iref3}
+C {lab_pin.sym} 1880 560 0 0 {name=l214 lab=pexp}
+C {lab_pin.sym} 1920 530 0 1 {name=l215 lab=vcc}
+C {lab_pin.sym} 1920 560 0 1 {name=l216 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 760 0 0 {name=MF2 l=1.5u w=200u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 790 0 1 {name=l217 lab=iref2}
+C {lab_pin.sym} 1630 760 0 0 {name=l218 lab=pbias}
+C {lab_pin.sym} 1670 730 0 1 {name=l219 lab=vcc}
+C {lab_pin.sym} 1670 760 0 1 {name=l220 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 760 0 0 {name=MF3 l=1.5u w=168u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 790 0 1 {name=l221 lab=iref3}
+C {lab_pin.sym} 1880 760 0 0 {name=l222 lab=pbias}
+C {lab_pin.sym} 1920 730 0 1 {name=l223 lab=vcc}
+C {lab_pin.sym} 1920 760 0 1 {name=l224 lab=vcc}
+T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1110 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l225 lab=trim0_n}
+C {lab_pin.sym} 0 1230 0 1 {name=l226 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 120 1200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 120 1170 0 1 {name=l227 lab=trim0_d}
+C {lab_pin.sym} 120 1230 0 1 {name=l228 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 240 1200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 240 1170 0 1 {name=l229 lab=trim1_n}
+C {lab_pin.sym} 240 1230 0 1 {name=l230 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 360 1200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 1170 0 1 {name=l231 lab=trim1_d}
+C {lab_pin.sym} 360 1230 0 1 {name=l232 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 480 1200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 480 1170 0 1 {name=l233 lab=trim2_n}
+C {lab_pin.sym} 480 1230 0 1 {name=l234 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 1 {name=l235 lab=trim2_d}
+C {lab_pin.sym} 600 1230 0 1 {name=l236 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 1 {name=l237 lab=trim3_n}
+C {lab_pin.sym} 720 1230 0 1 {name=l238 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 1170 0 1 {name=l239 lab=trim3_d}
+C {lab_pin.sym} 840 1230 0 1 {name=l240 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 960 1170 0 1 {name=l241 lab=tail0}
+C {lab_pin.sym} 960 1230 0 1 {name=l242 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1080 1200 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 1170 0 1 {name=l243 lab=tail1}
+C {lab_pin.sym} 1080 1230 0 1 {name=l244 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 1 {name=l245 lab=tail2}
+C {lab_pin.sym} 1200 1230 0 1 {name=l246 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1320 1200 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 1 {name=l247 lab=tail3}
+C {lab_pin.sym} 1320 1230 0 1 {name=l248 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 0 1360 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1330 0 1 {name=l249 lab=xb}
+C {lab_pin.sym} 0 1390 0 1 {name=l250 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 120 1360 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 120 1330 0 1 {name=l251 lab=tx}
+C {lab_pin.sym} 120 1390 0 1 {name=l252 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 240 1360 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 240 1330 0 1 {name=l253 lab=tmid1}
+C {lab_pin.sym} 240 1390 0 1 {name=l254 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 360 1360 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 1330 0 1 {name=l255 lab=tmid2}
+C {lab_pin.sym} 360 1390 0 1 {name=l256 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 480 1360 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 480 1330 0 1 {name=l257 lab=tmid3}
+C {lab_pin.sym} 480 1390 0 1 {name=l258 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 600 1360 0 0 {name=CW18 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 1330 0 1 {name=l259 lab=tmid4}
+C {lab_pin.sym} 600 1390 0 1 {name=l260 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 720 1360 0 0 {name=CW19 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 720 1330 0 1 {name=l261 lab=pexp}
+C {lab_pin.sym} 720 1390 0 1 {name=l262 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 840 1360 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 840 1330 0 1 {name=l263 lab=pbias}
+C {lab_pin.sym} 840 1390 0 1 {name=l264 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 960 1360 0 0 {name=CW21 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 1330 0 1 {name=l265 lab=trim0}
+C {lab_pin.sym} 960 1390 0 1 {name=l266 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1080 1360 0 0 {name=CW22 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1080 1330 0 1 {name=l267 lab=trim1}
+C {lab_pin.sym} 1080 1390 0 1 {name=l268 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1200 1360 0 0 {name=CW23 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 1330 0 1 {name=l269 lab=trim2}
+C {lab_pin.sym} 1200 1390 0 1 {name=l270 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1320 1360 0 0 {name=CW24 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1320 1330 0 1 {name=l271 lab=trim3}
+C {lab_pin.sym} 1320 1390 0 1 {name=l272 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 0 1520 0 0 {name=CW25 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1490 0 1 {name=l273 lab=iref2}
+C {lab_pin.sym} 0 1550 0 1 {name=l274 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 120 1520 0 0 {name=CW26 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 120 1490 0 1 {name=l275 lab=iref3}
+C {lab_pin.sym} 120 1550 0 1 {name=l276 lab=gnd}

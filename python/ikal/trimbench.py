@@ -66,18 +66,18 @@ def existing(path, label):
 # ngspice falls back to a transient operating point when Newton and source
 # stepping fail, as they do at 85 C and above, and it cannot be turned off.
 # The small-signal analysis then takes the matrix of the last time step, with
-# each capacitor as C/h: 10 ns steps read up to 2 dB low, steps of 0.7 us to
-# 3 us agree with a source-stepped point within 0.001 dB. Gmin stepping is
-# skipped. The fallback is a real power-up: supplies ramped over 10 us, run
-# to 100 us in steps of at most 0.7 us. It must follow reset.
+# each capacitor as C/h: 10 ns steps read up to 2 dB low, 0.2 us steps read
+# S21 within 0.008 dB of 0.7 us steps. Gmin stepping is skipped. The fallback
+# is a real power-up: supplies ramped over 10 us, run to 100 us in steps of at
+# most 0.2 us (longer steps stopped in Q3 at ss_hot). It must follow reset.
 # Each analysis starts from its own reset: after a fallback, the next
 # analysis once took a Newton point at once in the bias core's zero-current
 # state (S21 -75 dB at ff_cold).
 # Where that power-up itself stops on a time step, the circuit is reset and the
 # next profile is tried. The supply window still rejects a power-up that ends
 # with the core off.
-OPTRAN = "optran 1 0 1 700n 100u 10u"
-OPTRAN_RETRIES = ("optran 1 0 1 500n 100u 10u", "optran 1 0 1 1u 100u 10u")
+OPTRAN = "optran 1 0 1 200n 100u 10u"
+OPTRAN_RETRIES = ("optran 1 0 1 150n 100u 10u", "optran 1 0 1 700n 100u 10u")
 
 
 def set_point(session, temperature, vdd, vdig, code):
