@@ -24,11 +24,17 @@ rhigh share gives about -570 ppm/K, so the current rises a little faster than
 PTAT and offsets the HBT gain loss at 125 C.} 0 -180 0 0 0.2 0.2 {}
 T {Compensation} 1150 -220 0 0 0.25 0.25 {}
 T {RZ 6.0 kohm with CC 8.4 pF: dominant pole on collector,
-zero at 3.1 MHz against the pole of pbias} 1150 -180 0 0 0.2 0.2 {}
+zero at 3.1 MHz against the pole of pbias
+CP1, CP2 10 pF from pbias to vcc: the exponential DAC loads pbias with 63 fingers
+where the linear one had 420, and without them the start-up kick chatters fast
+enough during a cold supply ramp to stop the transient on a time step.} 1150 -180 0 0 0.2 0.2 {}
 T {Start-up} 0 360 0 0 0.25 0.25 {}
 T {MSENSE mirrors the core into sense against MSINK (about 1 uA).
 While sense is low, kick is high and MKICK pulls pbias down. Once the core runs,
-sense sits at vcc, MKICK is off and only the MSINK current flows.} 0 400 0 0 0.2 0.2 {}
+sense sits at vcc, MKICK is off and only the MSINK current flows.
+CK 0.6 pF slows the kick edges. Below about 1 V at -40 C the core cannot hold
+itself on, so the kick fires and releases until the ramp passes; without CK its
+fast edges stopped the cold start-up transients on a time step.} 0 400 0 0 0.2 0.2 {}
 T {Reference outputs} 0 800 0 0 0.25 0.25 {}
 T {iref1 134 unit fingers: 335 uA at tt. The stage-2 and stage-3 references come from ikal_dac.} 0 840 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
@@ -161,6 +167,15 @@ C {lab_pin.sym} 1200 0 0 1 {name=l92 lab=zero}
 C {sg13g2_pr/cap_cmim.sym} 1350 -30 0 0 {name=CC1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 -60 0 1 {name=l93 lab=zero}
 C {lab_pin.sym} 1350 0 0 1 {name=l94 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1500 -30 0 0 {name=CP1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -60 0 1 {name=l250 lab=pbias}
+C {lab_pin.sym} 1500 0 0 1 {name=l251 lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 1650 -30 0 0 {name=CP2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1650 -60 0 1 {name=l252 lab=pbias}
+C {lab_pin.sym} 1650 0 0 1 {name=l253 lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 800 530 0 0 {name=CK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 500 0 1 {name=l254 lab=kick}
+C {lab_pin.sym} 800 560 0 1 {name=l255 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 530 0 0 {name=MSENSE l=1.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 560 0 1 {name=l95 lab=sense}
 C {lab_pin.sym} -20 530 0 0 {name=l96 lab=pbias}
