@@ -20,7 +20,7 @@ rtrim3 trimsrc3 trim3 1k
 
 * cells
 xbias vcc 0 pbias iref1 ikal_bias
-xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref1 iref2 iref3 ikal_dac
 
 * output ammeters
 viref1 iref1 ref1 0

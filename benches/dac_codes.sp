@@ -20,7 +20,7 @@ rtrim3 trimsrc3 trim3 1k
 
 * cells on the stage reference diodes
 xbias vcc 0 pbias iref1 ikal_bias
-xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref1 iref2 iref3 ikal_dac
 viref1 iref1 ref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
@@ -32,7 +32,7 @@ xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 
 * second pair with every output on vhold, swept from 0.75 V to 1.15 V from 40 to 80 us
 xbiashold vcc 0 pbiashold hold1 ikal_bias
-xdachold vcc 0 pbiashold trim0 trim1 trim2 trim3 hold2 hold3 ikal_dac
+xdachold vcc 0 pbiashold trim0 trim1 trim2 trim3 hold1 hold2 hold3 ikal_dac
 vhold hold 0 pwl(0 0 20u 0.75 40u 0.75 80u 1.15)
 vhold1 hold1 hold 0
 vhold2 hold2 hold 0
@@ -118,8 +118,10 @@ else
     let compliance_iref_pct = worst2*(worst2 ge worst3) + worst3*(worst3 gt worst2)
     let compliance_iref1_pct = holdref
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let ua1 = 1e6*iref1[$c]
       let ua2 = 1e6*iref2[$c]
       let ua3 = 1e6*iref3[$c]
+      echo iref1_ua_$c = $&ua1
       echo iref2_ua_$c = $&ua2
       echo iref3_ua_$c = $&ua3
     end

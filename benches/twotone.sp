@@ -5,6 +5,7 @@
 .param tramp=1u tone_start=15u settle=10n beat=10n
 .param tstop={tone_start+settle+beat}
 .param pin_dbm=-45
+.param breakpoint=5p
 .include fixture_tran.inc
 
 * two tones of equal available power per tone from 50 ohm
@@ -15,11 +16,11 @@ rsource tonesrc rfin 50
 rload rfout 0 50
 
 * Power-up runs in large steps. From just before the tones, vpace sets a
-* breakpoint every 5 ps on a node of its own, which holds the mean step near
-* 1 ps. Its pulse needs a nonzero width, since a pulse of zero width sets no
-* breakpoints. At ss_hot and -45 dBm, breakpoints every 10 ps read IM3 1.4 dB
+* breakpoint every 5 ps (breakpoint) on a node of its own, which holds the mean step
+* near 1 ps. Its pulse needs a nonzero width, since a pulse of zero width sets
+* no breakpoints. At ss_hot and -45 dBm, breakpoints every 10 ps read IM3 1.4 dB
 * low, while 5 ps and 2.5 ps agree within 0.1 dB.
-vpace pace 0 pulse(0 1 {tone_start-1n} 5p 5p 5p 20p)
+vpace pace 0 pulse(0 1 {tone_start-1n} {breakpoint} {breakpoint} {breakpoint} {4*breakpoint})
 rpace pace 0 1k
 .tran 100n {tstop} {tone_start-100n} 100n
 .meas tran icc_avg avg i(vcc) from={tone_start-50n} to={tone_start}

@@ -15,5 +15,5 @@ xl2 lad b1 ikal_coil l=0.853n
 
 * bias and trim
 xbias vcc gnd pbias vb1 ikal_bias
-xdac vcc gnd pbias trim0 trim1 trim2 trim3 ref2 ref3 ikal_dac
+xdac vcc gnd pbias trim0 trim1 trim2 trim3 vb1 ref2 ref3 ikal_dac
 .ends ikal_lna

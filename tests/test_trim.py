@@ -81,6 +81,29 @@ def test_end_codes_within_half_step(table):
     assert trim.choose_code(table, 20.27)[0] == 0
 
 
+def test_clamp_keeps_end_codes(table):
+    # Beyond reach by the cases above, a clamped choice keeps the end code and
+    # its prediction: 13.5 + (table[15] - table[8]) = 13.5 + 1.75 dB.
+    code, predicted = trim.choose_code(table, 13.5, clamp=True)
+    assert code == 15
+    assert predicted == pytest.approx(15.25, abs=1e-9)
+    code, predicted = trim.choose_code(table, 21.5, clamp=True)
+    assert code == 0
+    assert predicted == pytest.approx(18.9, abs=1e-9)
+
+
+def test_clamp_leaves_codes_in_range(table):
+    assert trim.choose_code(table, 17.1, clamp=True) == trim.choose_code(table, 17.1)
+    assert trim.choose_code(table, 15.65, clamp=True)[0] == 15
+    assert trim.choose_code(table, 20.27, clamp=True)[0] == 0
+
+
+@pytest.mark.parametrize("gain", [float("nan"), "", 9.91e37, "abc"], ids=repr)
+def test_clamp_still_fails_bad_measurement(table, gain):
+    with pytest.raises(trim.TrimError):
+        trim.choose_code(table, gain, clamp=True)
+
+
 def test_row_order_does_not_matter(cases):
     rising = trim.load_table(cases / "trim_table_rising.csv")
     falling = trim.load_table(cases / "trim_table_falling.csv")

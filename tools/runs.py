@@ -35,9 +35,6 @@ RUNS = {
     "noise_breakdown": [
         ("signoff/ikal.toml", ["noise"], ["--corner", corner]) for corner in ("tt", "ss_hot")
     ],
-    "stage_temperature": [
-        ("signoff/ikal.toml", ["stages"], ["--corner", "tt", "--at", "temp=-40,27,125"]),
-    ],
     "transients": [
         ("signoff/ikal.toml", ["tone", "startup", "power"], ["--corner", corner])
         for corner in ("tt", "ss_cold", "ff_cold")
@@ -69,12 +66,19 @@ ROW_BENCHES = ["tone", "trim", "sp", "noise", "startup", "power", "bias_loop", "
 # notes under a run's header
 NOTES = {
     "iip3_trimmed": ["For each corner the trim bench chooses the code (no mismatch sample), and",
-                     "the two-tone bench runs at that code."],
+                     "the two-tone bench runs at that code from tones of -45 and -40 dBm, once",
+                     "with breakpoints every 5 ps and once every 2.5 ps. signoff sim judges",
+                     "iip3_tt at every corner it runs, so a corner other than tt may exit 1",
+                     "on that row alone."],
     "schematic_extracted": ["Both calls run every row bench over the rows' corners and samples: the",
                             "first on the drawn core as extracted, the second on its schematic",
                             "(--schematic). Both use data/trim_table.csv, simulated on the extracted core."],
     "crossings_schematic": ["The four crossings of the crossings run, with ikal_core simulated from its",
                             "schematic (--schematic) instead of its extracted netlist."],
+    "stage_temperature": ["For tt, ss_hot and ff_cold the trim bench chooses the code at 27 C and",
+                          "1.5 V (no mismatch sample), and the stages bench runs at that code at",
+                          "-40, 27 and 125 C on the corner's supply. Each stage's gain is its own",
+                          "node-to-node ratio, so the drift after trim is shown stage by stage."],
     "supply_feed": ["sp_feed is the sp bench with 1 nH and 1 ohm in series between the supply",
                     "source and vcc. It has no row, so K and B1 are read from its printed figures."],
     "model_compare": ["The model bench fits the stage models at tt and runs them between the same",
@@ -102,18 +106,41 @@ def simulate(config, benches, extra, lines):
     return result.stdout, result.returncode != 0
 
 
+def trimmed_code(corner, lines):
+    """The code that the trim bench chooses at a corner (no mismatch sample), or None."""
+    output, failed = simulate("signoff/ikal.toml", ["trim"], ["--corner", corner, "--samples", "0"], lines)
+    found = re.search(rf"^trim {corner}: .*\bcode=(\d+)", output, re.MULTILINE)
+    if failed or not found:
+        lines += [f"no trim code at {corner}", ""]
+        return None
+    return found.group(1)
+
+
 def trimmed_two_tone(lines):
     failed = False
     for corner in CORNERS:
-        output, trim_failed = simulate("signoff/ikal.toml", ["trim"], ["--corner", corner, "--samples", "0"], lines)
-        found = re.search(rf"^trim {corner}: .*\bcode=(\d+)", output, re.MULTILINE)
-        if trim_failed or not found:
-            lines += [f"no trim code at {corner}", ""]
+        code = trimmed_code(corner, lines)
+        if code is None:
             failed = True
             continue
-        _, tone_failed = simulate("signoff/ikal.toml", ["twotone"],
-                                  ["--corner", corner, "--at", f"code={found.group(1)}"], lines)
-        failed = failed or tone_failed
+        for spacing in ("5p", "2.5p"):
+            _, tone_failed = simulate("signoff/ikal.toml", ["twotone"],
+                                      ["--corner", corner, "--at", f"code={code}",
+                                       "--at", f"breakpoint={spacing}"], lines)
+            failed = failed or tone_failed
+    return failed
+
+
+def trimmed_stage_temperature(lines):
+    failed = False
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        code = trimmed_code(corner, lines)
+        if code is None:
+            failed = True
+            continue
+        _, stage_failed = simulate("signoff/ikal.toml", ["stages"],
+                                   ["--corner", corner, "--at", f"code={code}", "--at", "temp=-40,27,125"], lines)
+        failed = failed or stage_failed
     return failed
 
 
@@ -181,7 +208,8 @@ def model_against_transistors(lines):
     return failed
 
 
-SPECIAL = {"iip3_trimmed": trimmed_two_tone, "schematic_extracted": schematic_against_extracted,
+SPECIAL = {"iip3_trimmed": trimmed_two_tone, "stage_temperature": trimmed_stage_temperature,
+           "schematic_extracted": schematic_against_extracted,
            "model_compare": model_against_transistors}
 
 

@@ -17,7 +17,9 @@ T {MA, MB 6 fingers: 15 uA into each side of the pair
 MD 24 fingers: sets pbias, 60 uA from MN
 MN: gate on the high-impedance collector node} 0 -520 0 0 0.2 0.2 {}
 T {Delta-VBE pair} 0 -220 0 0 0.25 0.25 {}
-T {QN1..QN16 against QU1..QU2: N = 8, every device one Nx=1 instance
+T {QN1..QN32 against QU1..QU4: N = 8, every device one Nx=1 instance.
+The kit draws a 10 % area mismatch per instance, so four devices on the
+small side hold the current's spread to about 2.6 %
 RPTAT carries VT ln(N), 54 mV at 27 C.
 RPTAT (rppd, 2.58 kohm) in series with RPTATH (rhigh, 1.11 kohm): the
 rhigh share gives about -570 ppm/K, so the current rises a little faster than
@@ -36,7 +38,8 @@ CK 0.6 pF slows the kick edges. Below about 1 V at -40 C the core cannot hold
 itself on, so the kick fires and releases until the ramp passes; without CK its
 fast edges stopped the cold start-up transients on a time step.} 0 400 0 0 0.2 0.2 {}
 T {Reference outputs} 0 800 0 0 0.25 0.25 {}
-T {iref1 134 unit fingers: 335 uA at tt. The stage-2 and stage-3 references come from ikal_dac.} 0 840 0 0 0.2 0.2 {}
+T {iref1 118 unit fingers: 295 uA at tt, joined by 40 uA from ikal_dac at code 8.
+The stage-2 and stage-3 references come from ikal_dac.} 0 840 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
 C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -680 0 0 {name=p2 lab=gnd}
@@ -152,6 +155,96 @@ C {lab_pin.sym} 190 200 0 1 {name=l85 lab=collector}
 C {lab_pin.sym} 150 230 0 0 {name=l86 lab=base}
 C {lab_pin.sym} 190 260 0 1 {name=l87 lab=gnd}
 C {lab_pin.sym} 190 230 0 1 {name=l88 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1080 -30 0 0 {name=QN17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1100 -60 0 1 {name=l301 lab=base}
+C {lab_pin.sym} 1060 -30 0 0 {name=l302 lab=base}
+C {lab_pin.sym} 1100 0 0 1 {name=l303 lab=emitter}
+C {lab_pin.sym} 1100 -30 0 1 {name=l304 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1210 -30 0 0 {name=QN18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1230 -60 0 1 {name=l305 lab=base}
+C {lab_pin.sym} 1190 -30 0 0 {name=l306 lab=base}
+C {lab_pin.sym} 1230 0 0 1 {name=l307 lab=emitter}
+C {lab_pin.sym} 1230 -30 0 1 {name=l308 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1340 -30 0 0 {name=QN19 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1360 -60 0 1 {name=l309 lab=base}
+C {lab_pin.sym} 1320 -30 0 0 {name=l310 lab=base}
+C {lab_pin.sym} 1360 0 0 1 {name=l311 lab=emitter}
+C {lab_pin.sym} 1360 -30 0 1 {name=l312 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1470 -30 0 0 {name=QN20 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1490 -60 0 1 {name=l313 lab=base}
+C {lab_pin.sym} 1450 -30 0 0 {name=l314 lab=base}
+C {lab_pin.sym} 1490 0 0 1 {name=l315 lab=emitter}
+C {lab_pin.sym} 1490 -30 0 1 {name=l316 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 -30 0 0 {name=QN21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -60 0 1 {name=l317 lab=base}
+C {lab_pin.sym} 1580 -30 0 0 {name=l318 lab=base}
+C {lab_pin.sym} 1620 0 0 1 {name=l319 lab=emitter}
+C {lab_pin.sym} 1620 -30 0 1 {name=l320 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1730 -30 0 0 {name=QN22 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1750 -60 0 1 {name=l321 lab=base}
+C {lab_pin.sym} 1710 -30 0 0 {name=l322 lab=base}
+C {lab_pin.sym} 1750 0 0 1 {name=l323 lab=emitter}
+C {lab_pin.sym} 1750 -30 0 1 {name=l324 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1860 -30 0 0 {name=QN23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1880 -60 0 1 {name=l325 lab=base}
+C {lab_pin.sym} 1840 -30 0 0 {name=l326 lab=base}
+C {lab_pin.sym} 1880 0 0 1 {name=l327 lab=emitter}
+C {lab_pin.sym} 1880 -30 0 1 {name=l328 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1990 -30 0 0 {name=QN24 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2010 -60 0 1 {name=l329 lab=base}
+C {lab_pin.sym} 1970 -30 0 0 {name=l330 lab=base}
+C {lab_pin.sym} 2010 0 0 1 {name=l331 lab=emitter}
+C {lab_pin.sym} 2010 -30 0 1 {name=l332 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1080 100 0 0 {name=QN25 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1100 70 0 1 {name=l333 lab=base}
+C {lab_pin.sym} 1060 100 0 0 {name=l334 lab=base}
+C {lab_pin.sym} 1100 130 0 1 {name=l335 lab=emitter}
+C {lab_pin.sym} 1100 100 0 1 {name=l336 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1210 100 0 0 {name=QN26 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1230 70 0 1 {name=l337 lab=base}
+C {lab_pin.sym} 1190 100 0 0 {name=l338 lab=base}
+C {lab_pin.sym} 1230 130 0 1 {name=l339 lab=emitter}
+C {lab_pin.sym} 1230 100 0 1 {name=l340 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1340 100 0 0 {name=QN27 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1360 70 0 1 {name=l341 lab=base}
+C {lab_pin.sym} 1320 100 0 0 {name=l342 lab=base}
+C {lab_pin.sym} 1360 130 0 1 {name=l343 lab=emitter}
+C {lab_pin.sym} 1360 100 0 1 {name=l344 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1470 100 0 0 {name=QN28 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1490 70 0 1 {name=l345 lab=base}
+C {lab_pin.sym} 1450 100 0 0 {name=l346 lab=base}
+C {lab_pin.sym} 1490 130 0 1 {name=l347 lab=emitter}
+C {lab_pin.sym} 1490 100 0 1 {name=l348 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QN29 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 70 0 1 {name=l349 lab=base}
+C {lab_pin.sym} 1580 100 0 0 {name=l350 lab=base}
+C {lab_pin.sym} 1620 130 0 1 {name=l351 lab=emitter}
+C {lab_pin.sym} 1620 100 0 1 {name=l352 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1730 100 0 0 {name=QN30 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1750 70 0 1 {name=l353 lab=base}
+C {lab_pin.sym} 1710 100 0 0 {name=l354 lab=base}
+C {lab_pin.sym} 1750 130 0 1 {name=l355 lab=emitter}
+C {lab_pin.sym} 1750 100 0 1 {name=l356 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1860 100 0 0 {name=QN31 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1880 70 0 1 {name=l357 lab=base}
+C {lab_pin.sym} 1840 100 0 0 {name=l358 lab=base}
+C {lab_pin.sym} 1880 130 0 1 {name=l359 lab=emitter}
+C {lab_pin.sym} 1880 100 0 1 {name=l360 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1990 100 0 0 {name=QN32 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2010 70 0 1 {name=l361 lab=base}
+C {lab_pin.sym} 1970 100 0 0 {name=l362 lab=base}
+C {lab_pin.sym} 2010 130 0 1 {name=l363 lab=emitter}
+C {lab_pin.sym} 2010 100 0 1 {name=l364 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 300 230 0 0 {name=QU3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 200 0 1 {name=l365 lab=collector}
+C {lab_pin.sym} 280 230 0 0 {name=l366 lab=base}
+C {lab_pin.sym} 320 260 0 1 {name=l367 lab=gnd}
+C {lab_pin.sym} 320 230 0 1 {name=l368 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 430 230 0 0 {name=QU4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 450 200 0 1 {name=l369 lab=collector}
+C {lab_pin.sym} 410 230 0 0 {name=l370 lab=base}
+C {lab_pin.sym} 450 260 0 1 {name=l371 lab=gnd}
+C {lab_pin.sym} 450 230 0 1 {name=l372 lab=gnd}
 C {sg13g2_pr/rppd.sym} 440 230 0 0 {name=RPTAT w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 200 0 1 {name=l89 lab=emitter}
 C {lab_pin.sym} 440 260 0 1 {name=l90 lab=ptatmid}
@@ -201,7 +294,7 @@ C {lab_pin.sym} 620 500 0 1 {name=l111 lab=pbias}
 C {lab_pin.sym} 580 530 0 0 {name=l112 lab=kick}
 C {lab_pin.sym} 620 560 0 1 {name=l113 lab=gnd}
 C {lab_pin.sym} 620 530 0 1 {name=l114 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 930 0 0 {name=MREF1 l=1.5u w=1072u ng=134 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 930 0 0 {name=MREF1 l=1.5u w=944u ng=118 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 960 0 1 {name=l115 lab=iref1}
 C {lab_pin.sym} -20 930 0 0 {name=l116 lab=pbias}
 C {lab_pin.sym} 20 900 0 1 {name=l117 lab=vcc}

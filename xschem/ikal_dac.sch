@@ -22,8 +22,9 @@ C {ipin.sym} -260 -700 0 0 {name=p4 lab=trim0}
 C {ipin.sym} -260 -680 0 0 {name=p5 lab=trim1}
 C {ipin.sym} -260 -660 0 0 {name=p6 lab=trim2}
 C {ipin.sym} -160 -700 0 0 {name=p7 lab=trim3}
-C {opin.sym} -160 -680 0 0 {name=p8 lab=iref2}
-C {opin.sym} -160 -660 0 0 {name=p9 lab=iref3}
+C {opin.sym} -60 -700 0 0 {name=p8 lab=iref1}
+C {opin.sym} -160 -680 0 0 {name=p9 lab=iref2}
+C {opin.sym} -160 -660 0 0 {name=p10 lab=iref3}
 T {Bit 0} 0 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MIP0A l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -220 0 1 {name=l1 lab=trim0_n}
@@ -294,110 +295,121 @@ C {lab_pin.sym} 1180 610 0 1 {name=l203 lab=gnd}
 C {lab_pin.sym} 1180 580 0 1 {name=l204 lab=gnd}
 T {MD 10 fingers: 2.2 uA per finger at code 15, under the density of the
 ikal_bias unit, so every mirror finger keeps its headroom at ss_cold.
-MREF2 264 and MREF3 217 fingers take the exponential share (314 and 258 uA at code 8, tt),
-MF2 25 and MF3 21 fingers on pbias a fixed share of about 16 % (62 and 52 uA). The fixed share
-shortens the lowest steps, where the stage gain is steepest against current.} 1400 340 0 0 0.2 0.2 {}
+MREF2 256 and MREF3 210 fingers take the exponential share (305 and 250 uA at code 8, tt),
+MF2 28 and MF3 24 fingers on pbias a fixed share of about 18 % (70 and 60 uA). The fixed share
+shortens the lowest steps, where the stage gain is steepest against current.
+MREF1 34 fingers add 40 uA at code 8 to the 295 uA of ikal_bias into QR1, so the
+trim also moves the stage-1 current from -6 % (code 0) to +10 % (code 15). Stage 1 sets
+most of the mismatch spread, and its gain is the steepest against current.} 1400 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 560 0 0 {name=MD l=1.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 590 0 1 {name=l205 lab=pexp}
 C {lab_pin.sym} 1380 560 0 0 {name=l206 lab=pexp}
 C {lab_pin.sym} 1420 530 0 1 {name=l207 lab=vcc}
 C {lab_pin.sym} 1420 560 0 1 {name=l208 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 560 0 0 {name=MREF2 l=1.5u w=2112u ng=264 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 560 0 0 {name=MREF2 l=1.5u w=2048u ng=256 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1670 590 0 1 {name=l209 lab=iref2}
 C {lab_pin.sym} 1630 560 0 0 {name=l210 lab=pexp}
 C {lab_pin.sym} 1670 530 0 1 {name=l211 lab=vcc}
 C {lab_pin.sym} 1670 560 0 1 {name=l212 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 560 0 0 {name=MREF3 l=1.5u w=1736u ng=217 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 560 0 0 {name=MREF3 l=1.5u w=1680u ng=210 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 590 0 1 {name=l213 lab=iref3}
 C {lab_pin.sym} 1880 560 0 0 {name=l214 lab=pexp}
 C {lab_pin.sym} 1920 530 0 1 {name=l215 lab=vcc}
 C {lab_pin.sym} 1920 560 0 1 {name=l216 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 760 0 0 {name=MF2 l=1.5u w=200u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1670 790 0 1 {name=l217 lab=iref2}
-C {lab_pin.sym} 1630 760 0 0 {name=l218 lab=pbias}
-C {lab_pin.sym} 1670 730 0 1 {name=l219 lab=vcc}
-C {lab_pin.sym} 1670 760 0 1 {name=l220 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 760 0 0 {name=MF3 l=1.5u w=168u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 790 0 1 {name=l221 lab=iref3}
-C {lab_pin.sym} 1880 760 0 0 {name=l222 lab=pbias}
-C {lab_pin.sym} 1920 730 0 1 {name=l223 lab=vcc}
-C {lab_pin.sym} 1920 760 0 1 {name=l224 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2150 560 0 0 {name=MREF1 l=1.5u w=272u ng=34 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 590 0 1 {name=l217 lab=iref1}
+C {lab_pin.sym} 2130 560 0 0 {name=l218 lab=pexp}
+C {lab_pin.sym} 2170 530 0 1 {name=l219 lab=vcc}
+C {lab_pin.sym} 2170 560 0 1 {name=l220 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 760 0 0 {name=MF2 l=1.5u w=224u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 790 0 1 {name=l221 lab=iref2}
+C {lab_pin.sym} 1630 760 0 0 {name=l222 lab=pbias}
+C {lab_pin.sym} 1670 730 0 1 {name=l223 lab=vcc}
+C {lab_pin.sym} 1670 760 0 1 {name=l224 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 760 0 0 {name=MF3 l=1.5u w=192u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 790 0 1 {name=l225 lab=iref3}
+C {lab_pin.sym} 1880 760 0 0 {name=l226 lab=pbias}
+C {lab_pin.sym} 1920 730 0 1 {name=l227 lab=vcc}
+C {lab_pin.sym} 1920 760 0 1 {name=l228 lab=vcc}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l225 lab=trim0_n}
-C {lab_pin.sym} 0 1230 0 1 {name=l226 lab=gnd}
+C {lab_pin.sym} 0 1170 0 1 {name=l229 lab=trim0_n}
+C {lab_pin.sym} 0 1230 0 1 {name=l230 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 120 1200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 1170 0 1 {name=l227 lab=trim0_d}
-C {lab_pin.sym} 120 1230 0 1 {name=l228 lab=gnd}
+C {lab_pin.sym} 120 1170 0 1 {name=l231 lab=trim0_d}
+C {lab_pin.sym} 120 1230 0 1 {name=l232 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 240 1200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 1170 0 1 {name=l229 lab=trim1_n}
-C {lab_pin.sym} 240 1230 0 1 {name=l230 lab=gnd}
+C {lab_pin.sym} 240 1170 0 1 {name=l233 lab=trim1_n}
+C {lab_pin.sym} 240 1230 0 1 {name=l234 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 360 1200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 1170 0 1 {name=l231 lab=trim1_d}
-C {lab_pin.sym} 360 1230 0 1 {name=l232 lab=gnd}
+C {lab_pin.sym} 360 1170 0 1 {name=l235 lab=trim1_d}
+C {lab_pin.sym} 360 1230 0 1 {name=l236 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 480 1200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 1170 0 1 {name=l233 lab=trim2_n}
-C {lab_pin.sym} 480 1230 0 1 {name=l234 lab=gnd}
+C {lab_pin.sym} 480 1170 0 1 {name=l237 lab=trim2_n}
+C {lab_pin.sym} 480 1230 0 1 {name=l238 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 1 {name=l235 lab=trim2_d}
-C {lab_pin.sym} 600 1230 0 1 {name=l236 lab=gnd}
+C {lab_pin.sym} 600 1170 0 1 {name=l239 lab=trim2_d}
+C {lab_pin.sym} 600 1230 0 1 {name=l240 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 1 {name=l237 lab=trim3_n}
-C {lab_pin.sym} 720 1230 0 1 {name=l238 lab=gnd}
+C {lab_pin.sym} 720 1170 0 1 {name=l241 lab=trim3_n}
+C {lab_pin.sym} 720 1230 0 1 {name=l242 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 1170 0 1 {name=l239 lab=trim3_d}
-C {lab_pin.sym} 840 1230 0 1 {name=l240 lab=gnd}
+C {lab_pin.sym} 840 1170 0 1 {name=l243 lab=trim3_d}
+C {lab_pin.sym} 840 1230 0 1 {name=l244 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 1170 0 1 {name=l241 lab=tail0}
-C {lab_pin.sym} 960 1230 0 1 {name=l242 lab=gnd}
+C {lab_pin.sym} 960 1170 0 1 {name=l245 lab=tail0}
+C {lab_pin.sym} 960 1230 0 1 {name=l246 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1080 1200 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 1170 0 1 {name=l243 lab=tail1}
-C {lab_pin.sym} 1080 1230 0 1 {name=l244 lab=gnd}
+C {lab_pin.sym} 1080 1170 0 1 {name=l247 lab=tail1}
+C {lab_pin.sym} 1080 1230 0 1 {name=l248 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 1 {name=l245 lab=tail2}
-C {lab_pin.sym} 1200 1230 0 1 {name=l246 lab=gnd}
+C {lab_pin.sym} 1200 1170 0 1 {name=l249 lab=tail2}
+C {lab_pin.sym} 1200 1230 0 1 {name=l250 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1320 1200 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1320 1170 0 1 {name=l247 lab=tail3}
-C {lab_pin.sym} 1320 1230 0 1 {name=l248 lab=gnd}
+C {lab_pin.sym} 1320 1170 0 1 {name=l251 lab=tail3}
+C {lab_pin.sym} 1320 1230 0 1 {name=l252 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 0 1360 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1330 0 1 {name=l249 lab=xb}
-C {lab_pin.sym} 0 1390 0 1 {name=l250 lab=gnd}
+C {lab_pin.sym} 0 1330 0 1 {name=l253 lab=xb}
+C {lab_pin.sym} 0 1390 0 1 {name=l254 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 120 1360 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 1330 0 1 {name=l251 lab=tx}
-C {lab_pin.sym} 120 1390 0 1 {name=l252 lab=gnd}
+C {lab_pin.sym} 120 1330 0 1 {name=l255 lab=tx}
+C {lab_pin.sym} 120 1390 0 1 {name=l256 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 240 1360 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 1330 0 1 {name=l253 lab=tmid1}
-C {lab_pin.sym} 240 1390 0 1 {name=l254 lab=gnd}
+C {lab_pin.sym} 240 1330 0 1 {name=l257 lab=tmid1}
+C {lab_pin.sym} 240 1390 0 1 {name=l258 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 360 1360 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 1330 0 1 {name=l255 lab=tmid2}
-C {lab_pin.sym} 360 1390 0 1 {name=l256 lab=gnd}
+C {lab_pin.sym} 360 1330 0 1 {name=l259 lab=tmid2}
+C {lab_pin.sym} 360 1390 0 1 {name=l260 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 480 1360 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 1330 0 1 {name=l257 lab=tmid3}
-C {lab_pin.sym} 480 1390 0 1 {name=l258 lab=gnd}
+C {lab_pin.sym} 480 1330 0 1 {name=l261 lab=tmid3}
+C {lab_pin.sym} 480 1390 0 1 {name=l262 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 600 1360 0 0 {name=CW18 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1330 0 1 {name=l259 lab=tmid4}
-C {lab_pin.sym} 600 1390 0 1 {name=l260 lab=gnd}
+C {lab_pin.sym} 600 1330 0 1 {name=l263 lab=tmid4}
+C {lab_pin.sym} 600 1390 0 1 {name=l264 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 720 1360 0 0 {name=CW19 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 1330 0 1 {name=l261 lab=pexp}
-C {lab_pin.sym} 720 1390 0 1 {name=l262 lab=gnd}
+C {lab_pin.sym} 720 1330 0 1 {name=l265 lab=pexp}
+C {lab_pin.sym} 720 1390 0 1 {name=l266 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 840 1360 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 840 1330 0 1 {name=l263 lab=pbias}
-C {lab_pin.sym} 840 1390 0 1 {name=l264 lab=gnd}
+C {lab_pin.sym} 840 1330 0 1 {name=l267 lab=pbias}
+C {lab_pin.sym} 840 1390 0 1 {name=l268 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 1360 0 0 {name=CW21 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 960 1330 0 1 {name=l265 lab=trim0}
-C {lab_pin.sym} 960 1390 0 1 {name=l266 lab=gnd}
+C {lab_pin.sym} 960 1330 0 1 {name=l269 lab=trim0}
+C {lab_pin.sym} 960 1390 0 1 {name=l270 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1080 1360 0 0 {name=CW22 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1080 1330 0 1 {name=l267 lab=trim1}
-C {lab_pin.sym} 1080 1390 0 1 {name=l268 lab=gnd}
+C {lab_pin.sym} 1080 1330 0 1 {name=l271 lab=trim1}
+C {lab_pin.sym} 1080 1390 0 1 {name=l272 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1200 1360 0 0 {name=CW23 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 1330 0 1 {name=l269 lab=trim2}
-C {lab_pin.sym} 1200 1390 0 1 {name=l270 lab=gnd}
+C {lab_pin.sym} 1200 1330 0 1 {name=l273 lab=trim2}
+C {lab_pin.sym} 1200 1390 0 1 {name=l274 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1320 1360 0 0 {name=CW24 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1320 1330 0 1 {name=l271 lab=trim3}
-C {lab_pin.sym} 1320 1390 0 1 {name=l272 lab=gnd}
+C {lab_pin.sym} 1320 1330 0 1 {name=l275 lab=trim3}
+C {lab_pin.sym} 1320 1390 0 1 {name=l276 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 0 1520 0 0 {name=CW25 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1490 0 1 {name=l273 lab=iref2}
-C {lab_pin.sym} 0 1550 0 1 {name=l274 lab=gnd}
+C {lab_pin.sym} 0 1490 0 1 {name=l277 lab=iref1}
+C {lab_pin.sym} 0 1550 0 1 {name=l278 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 120 1520 0 0 {name=CW26 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 120 1490 0 1 {name=l275 lab=iref3}
-C {lab_pin.sym} 120 1550 0 1 {name=l276 lab=gnd}
+C {lab_pin.sym} 120 1490 0 1 {name=l279 lab=iref2}
+C {lab_pin.sym} 120 1550 0 1 {name=l280 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 240 1520 0 0 {name=CW27 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 240 1490 0 1 {name=l281 lab=iref3}
+C {lab_pin.sym} 240 1550 0 1 {name=l282 lab=gnd}

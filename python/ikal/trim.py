@@ -111,11 +111,12 @@ def load_table(path):
 #  Code choice
 # ------------------------------------------------------------------------------
 
-def choose_code(table, measured_db, target_db=TARGET_DB):
+def choose_code(table, measured_db, target_db=TARGET_DB, clamp=False):
     """Code whose predicted gain is nearest the target, and that gain.
 
     measured_db is the gain at 6.5 GHz, 27 C and code 8. The lower code
-    wins a tie.
+    wins a tie. A target more than half a step beyond an end code raises,
+    unless clamp is set, when that end code is returned.
     """
     measured = reading(measured_db, "measured gain")
     target = reading(target_db, "target")
@@ -125,6 +126,10 @@ def choose_code(table, measured_db, target_db=TARGET_DB):
     low, high = CODES[0], CODES[-1]
     low_step = table[low + 1] - table[low]
     high_step = table[high] - table[high - 1]
+    if clamp and target < predicted[low] - low_step / 2:
+        return low, predicted[low]
+    if clamp and target > predicted[high] + high_step / 2:
+        return high, predicted[high]
     if target < predicted[low] - low_step / 2:
         raise TrimError(f"target {target:g} dB is below the reach of code {low} "
                         f"({predicted[low]:.3f} dB predicted, step {low_step:.3f} dB)")

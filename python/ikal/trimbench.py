@@ -189,8 +189,11 @@ def bench(args):
         supply_current_ma(session, args.icc_min_ma, args.icc_max_ma, "trim point")
         frequency, gain = gain_curve(session, "trim point")
         untrimmed = rf.value_at(frequency, gain, TRIM_POINT)
-        code, _ = trim.choose_code(table, untrimmed)
+        # A part beyond the trim range keeps its end code, as on a tester;
+        # the code itself is judged by its own row.
+        code, predicted = trim.choose_code(table, untrimmed, clamp=True)
         figure("untrimmed_db", untrimmed)
+        figure("predicted_db", predicted)
         print(f"code = {code}", flush=True)
 
         # corner
