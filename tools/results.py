@@ -4,8 +4,32 @@
 # ==============================================================================
 
 import argparse
+import re
 import sys
+import tomllib
 from pathlib import Path
+
+CELLS = Path("benches/ikal_cells.toml")
+
+# A bench that runs ikal_lna simulates the drawn core as extracted; the bias
+# core and the DAC are schematics until they are drawn.
+FIXTURES = ("fixture_ac.inc", "fixture_tran.inc", "trim_fixture.inc")
+EXTRACTED = "extracted ikal_core, schematic ikal_bias and ikal_dac"
+SCHEMATIC = "schematic ikal_bias and ikal_dac"
+
+STATUS = re.compile(r"^(met|missed|not measured) on the schematic$")
+
+
+def bench_sources(path):
+    """Source of each bench's figures, from the deck or command it runs."""
+    benches = tomllib.loads(path.read_text())["bench"]
+    sources = {}
+    for bench in benches:
+        text = bench.get("command", "")
+        if "deck" in bench:
+            text += Path(bench["deck"]).read_text()
+        sources[bench["name"]] = EXTRACTED if any(name in text for name in FIXTURES) else SCHEMATIC
+    return sources
 
 
 def main():
@@ -15,8 +39,12 @@ def main():
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
+    sources = bench_sources(CELLS)
     header, rows = None, []
     for bench in arguments.benches:
+        if bench not in sources:
+            print(f"results.py: bench {bench} is not in {CELLS}", file=sys.stderr)
+            return 1
         table = Path("build/signoff") / f"{arguments.config}.sim.{bench}" / "spec" / "table.md"
         if not table.is_file():
             print(f"results.py: no table for bench {bench} ({table})", file=sys.stderr)
@@ -25,8 +53,19 @@ def main():
         if len(lines) < 2:
             print(f"results.py: {table} holds no rows", file=sys.stderr)
             return 1
-        header = header or lines[:2]
-        rows += lines[2:]
+
+        # signoff sim reports the schematic cells in every status; the
+        # source column says which netlist each figure comes from instead.
+        header = header or [lines[0] + " Source |", lines[1] + "---|"]
+        for line in lines[2:]:
+            cells = line.strip().strip("|").split("|")
+            status = cells[-1].strip()
+            found = STATUS.match(status)
+            if not found:
+                print(f"results.py: {table}: unknown status {status!r}", file=sys.stderr)
+                return 1
+            cells[-1] = f" {found.group(1)} "
+            rows.append("|" + "|".join(cells) + f"| {sources[bench]} |")
 
     text = "\n".join(header + rows) + "\n"
     Path(arguments.out).write_text(text)
