@@ -430,3 +430,121 @@ and stopped there; DBox comes from klayout.db.
   save window was 1 ps short of 10 ns. The bench finds the new noise plot
   among the plots, sets the drive again before the band runs, and starts
   saving at half the settle time.
+
+29. A linear trim DAC gives an uneven step
+-------------------------------------------
+
+The first DAC added binary-weighted unit currents to fixed stage references,
+so the gain followed the logarithm of a linear current. On the extracted core
+at tt (doc/runs/trim_sweep.txt of that design) code 8 gave 18.95 dB, the steps
+ran from 4.1 dB (code 0 to 1) to 0.13 dB (code 14 to 15), and ff_cold trimmed
+to code 3, where one step is 1.1 dB.
+
+Fix: the DAC's bit currents lift the emitter node of a diode-connected HBT
+pair through four units of the PTAT resistor, so the output HBTs carry a
+current that rises by exp(ln(8)/24) = 1.09 per LSB at every temperature and
+corner. That current feeds the stage references through PMOS mirrors beside a
+small fixed share. RL2 was set for 17.5 dB at code 8 on the extracted core.
+
+30. Transient operating points stopped at ss_hot
+-------------------------------------------------
+
+With the exponential DAC, the AC benches at ss_hot stopped with "Transient op
+failed, timestep too small" in Q3 from code 2 up, with power-up steps of 0.3,
+0.4, 0.5, 0.7 and 1 us (14 to 35 of 128 runs of the sp bench at the four
+corners over 16 codes). A plain transient from the same supply ramp settled,
+with Q3 5.6 K above ambient, so the circuit has an operating point there.
+Steps of 0.2 us ran all 128, and read S21 within 0.008 dB of 0.7 us steps
+where both ran.
+
+Fix: every AC bench and the trim bench use 0.2 us power-up steps, and the trim
+bench retries with 0.15 and 0.7 us.
+
+31. The start-up kick chattered on a cold ramp
+-----------------------------------------------
+
+The start-up bench stopped on a time step 33 us into its 50 us ramp at
+ss_cold, once in QB8 of the DAC and, with the DAC's self-heating off, in QU2
+of the bias core. Below about 1 V at -40 C the core cannot hold itself on,
+so the kick fired and released 43 times during the ramp. The linear DAC had
+loaded pbias with 420 unit fingers and the first exponential one with 63, so
+the chatter had become faster. It passed with 50, 100 and 300 ns step limits
+and stopped with 200 ns, and with 10 pF on pbias it stopped at ff_cold instead.
+
+Fix: CP1 and CP2 (10 pF) hold pbias to vcc and CK (0.6 pF) slows the kick
+edges. The kick still fires 17 times on the ss_cold ramp, but the start-up
+bench and the bias start-up bench run at the four corners. A start-up with
+hysteresis would end the chatter; it belongs to the drawing of the bias core.
+
+32. The trim range does not cover the mismatch tail
+----------------------------------------------------
+
+The plan asked for a trim range that leaves a step at each end for all 20
+mismatch samples at every process corner, within 30 mW at code 15, tt and
+6 mA at code 0, ss_cold. The stage gain rises only about 3 dB per neper of
+current near code 15, so the range above code 8 is bought with current, and
+the untrimmed spread at 27 C on the extracted core is about 0.6 dB (sigma)
+around a process offset of -1.3 dB (ss) and +1.3 dB (ff).
+
+- Attempt 1, a pure exponential DAC (0.068 neper per LSB, code 8 at 17.51 dB,
+  28.8 mW at code 15, 6.03 mA at code 0, ss_cold): 7 and 8 of 20 ss_cold and
+  ss_hot samples were more than half a step beyond code 15 (trim runs with
+  20 samples at the four corners).
+- Attempt 2 added a fixed share and a steeper law (0.173 neper per LSB) with
+  CE2 raised to 0.94 pF and RL2 lowered, which widened the range at tt to
+  5.6 dB (trim_steps bench): IIP3 at code 8 fell to -19.2 dBm (twotone
+  bench, tt).
+- Attempt 3 kept CE2 at 0.43 pF with the same law: IIP3 -16.1 dBm at
+  16.8 dB, about -16.8 dBm once RL2 brings code 8 to 17.5 dB.
+- Attempt 4, 0.087 neper per LSB without a fixed share: 31.5 mW at code 15
+  and a 0.56 dB step from code 0 to 1.
+- Attempt 5 added a fixed share of about 16 % to attempt 4: 29.6 mW, steps
+  0.19 to 0.38 dB, 6.03 mA, and 5 of 20 ss samples beyond reach.
+
+Runs of the sp bench with 20 samples at tt, code 8, with mismatch left on
+one group of devices at a time, put the spread (sigma) at 0.37 dB from the
+stage-1 mirror (QR1 against Q1), 0.38 dB from the delta-VBE pair, 0.18 dB
+from the DAC's HBT pair, 0.10 dB from the stage-2 and stage-3 HBTs and
+0.09 dB each from resistors and MOS devices. The kit draws a 10 % area
+mismatch for every HBT instance, whatever its size.
+
+Attempt 6, the present design: the delta-VBE pair has 32 and 4 devices, the
+DAC pair 8 and 8, and the DAC also steers 40 uA of iref1, so the stage-1
+current moves from -6 % to +10 % over the codes. Every sample now trims to
+between 16.46 and 17.99 dB at 6.5 GHz, but 2 of 20 ss samples take code 15
+(trim_code_range), and the code-0 current at ss_cold is 5.93 mA
+(startup_budget). Both stay on signoff/pending. The stage-1 mirror is the
+largest part left: splitting Q1 and QR1 into several instances, or a bias
+loop that sets Ic1 from a resistor ratio, belongs to the drawing of stage 1
+and its reference.
+
+33. A part beyond the trim range stopped the trim bench
+--------------------------------------------------------
+
+The trim bench stopped with "above the reach of code 15" for a sample whose
+gain at code 8 was 12.87 dB at tt. Its stage-1 current was 20 % low (QR1
+against Q1), and its gain rose by 5.1 dB from code 8 to 15 against 1.7 dB at
+nominal, so it measured 17.94 dB at code 15. The prediction from the typical
+table does not hold for such a part, and the bench gave the gain rows no
+value for it.
+
+Fix: the trim bench keeps the end code for a part beyond the range, as a
+tester would, and prints the predicted gain. The trimmed gain is judged by
+the gain rows and the code by trim_code_range.
+
+34. Common ground returns made the core unstable
+-------------------------------------------------
+
+`make returns` on the first layout put the drawn return inductance on the
+schematic core. Every stage's gnd drops went to one Metal3 track below row A,
+the vcc drops to one vcc track, and the gnd port sat on the vb1 channel 40 um
+up the edge vertical. Q1's emitter path (60 pH) therefore shared that
+vertical and the start of the track with stages 2 and 3. S11 reached -5.1 dB
+(ss_cold, code 15) and K fell to -1.3 near 15 GHz at code 15 on every corner.
+Runs that took only stage 3, or stages 2 and 3, off the shared runs restored
+K; moving Q1's emitter alone did not.
+
+Fix: ikal_core.tcl gives each stage its own gnd and vcc track in each channel
+and puts the gnd and vcc ports on the stage-1 tracks below row A, so the
+stages' returns meet only on the verticals within 10 um of the ports. The
+core grew from 238 to 258 um in height.

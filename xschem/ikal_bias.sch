@@ -20,6 +20,8 @@ T {Delta-VBE pair} 0 -220 0 0 0.25 0.25 {}
 T {QN1..QN32 against QU1..QU4: N = 8, every device one Nx=1 instance.
 The kit draws a 10 % area mismatch per instance, so four devices on the
 small side hold the current's spread to about 2.6 %
+Self-heating is off (selft=0): at 3 uW or less a device warms by under 0.05 K,
+and its thermal node sent Newton's iterations to NaN at 125 C
 RPTAT carries VT ln(N), 54 mV at 27 C.
 RPTAT (rppd, 2.58 kohm) in series with RPTATH (rhigh, 1.11 kohm): the
 rhigh share gives about -570 ppm/K, so the current rises a little faster than
@@ -65,182 +67,182 @@ C {lab_pin.sym} 620 -380 0 1 {name=l13 lab=pbias}
 C {lab_pin.sym} 580 -350 0 0 {name=l14 lab=collector}
 C {lab_pin.sym} 620 -320 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} 620 -350 0 1 {name=l16 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 40 -30 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 40 -30 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 60 -60 0 1 {name=l17 lab=base}
 C {lab_pin.sym} 20 -30 0 0 {name=l18 lab=base}
 C {lab_pin.sym} 60 0 0 1 {name=l19 lab=emitter}
 C {lab_pin.sym} 60 -30 0 1 {name=l20 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 170 -30 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 170 -30 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 190 -60 0 1 {name=l21 lab=base}
 C {lab_pin.sym} 150 -30 0 0 {name=l22 lab=base}
 C {lab_pin.sym} 190 0 0 1 {name=l23 lab=emitter}
 C {lab_pin.sym} 190 -30 0 1 {name=l24 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 300 -30 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 -30 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 320 -60 0 1 {name=l25 lab=base}
 C {lab_pin.sym} 280 -30 0 0 {name=l26 lab=base}
 C {lab_pin.sym} 320 0 0 1 {name=l27 lab=emitter}
 C {lab_pin.sym} 320 -30 0 1 {name=l28 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 430 -30 0 0 {name=QN4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 430 -30 0 0 {name=QN4 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 450 -60 0 1 {name=l29 lab=base}
 C {lab_pin.sym} 410 -30 0 0 {name=l30 lab=base}
 C {lab_pin.sym} 450 0 0 1 {name=l31 lab=emitter}
 C {lab_pin.sym} 450 -30 0 1 {name=l32 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 560 -30 0 0 {name=QN5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 560 -30 0 0 {name=QN5 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 580 -60 0 1 {name=l33 lab=base}
 C {lab_pin.sym} 540 -30 0 0 {name=l34 lab=base}
 C {lab_pin.sym} 580 0 0 1 {name=l35 lab=emitter}
 C {lab_pin.sym} 580 -30 0 1 {name=l36 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 690 -30 0 0 {name=QN6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 690 -30 0 0 {name=QN6 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 710 -60 0 1 {name=l37 lab=base}
 C {lab_pin.sym} 670 -30 0 0 {name=l38 lab=base}
 C {lab_pin.sym} 710 0 0 1 {name=l39 lab=emitter}
 C {lab_pin.sym} 710 -30 0 1 {name=l40 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 820 -30 0 0 {name=QN7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 820 -30 0 0 {name=QN7 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 840 -60 0 1 {name=l41 lab=base}
 C {lab_pin.sym} 800 -30 0 0 {name=l42 lab=base}
 C {lab_pin.sym} 840 0 0 1 {name=l43 lab=emitter}
 C {lab_pin.sym} 840 -30 0 1 {name=l44 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 950 -30 0 0 {name=QN8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 950 -30 0 0 {name=QN8 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 970 -60 0 1 {name=l45 lab=base}
 C {lab_pin.sym} 930 -30 0 0 {name=l46 lab=base}
 C {lab_pin.sym} 970 0 0 1 {name=l47 lab=emitter}
 C {lab_pin.sym} 970 -30 0 1 {name=l48 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 40 100 0 0 {name=QN9 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 40 100 0 0 {name=QN9 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 60 70 0 1 {name=l49 lab=base}
 C {lab_pin.sym} 20 100 0 0 {name=l50 lab=base}
 C {lab_pin.sym} 60 130 0 1 {name=l51 lab=emitter}
 C {lab_pin.sym} 60 100 0 1 {name=l52 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 170 100 0 0 {name=QN10 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 170 100 0 0 {name=QN10 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 190 70 0 1 {name=l53 lab=base}
 C {lab_pin.sym} 150 100 0 0 {name=l54 lab=base}
 C {lab_pin.sym} 190 130 0 1 {name=l55 lab=emitter}
 C {lab_pin.sym} 190 100 0 1 {name=l56 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 300 100 0 0 {name=QN11 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 100 0 0 {name=QN11 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 320 70 0 1 {name=l57 lab=base}
 C {lab_pin.sym} 280 100 0 0 {name=l58 lab=base}
 C {lab_pin.sym} 320 130 0 1 {name=l59 lab=emitter}
 C {lab_pin.sym} 320 100 0 1 {name=l60 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 430 100 0 0 {name=QN12 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 430 100 0 0 {name=QN12 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 450 70 0 1 {name=l61 lab=base}
 C {lab_pin.sym} 410 100 0 0 {name=l62 lab=base}
 C {lab_pin.sym} 450 130 0 1 {name=l63 lab=emitter}
 C {lab_pin.sym} 450 100 0 1 {name=l64 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 560 100 0 0 {name=QN13 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 560 100 0 0 {name=QN13 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 580 70 0 1 {name=l65 lab=base}
 C {lab_pin.sym} 540 100 0 0 {name=l66 lab=base}
 C {lab_pin.sym} 580 130 0 1 {name=l67 lab=emitter}
 C {lab_pin.sym} 580 100 0 1 {name=l68 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 690 100 0 0 {name=QN14 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 690 100 0 0 {name=QN14 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 710 70 0 1 {name=l69 lab=base}
 C {lab_pin.sym} 670 100 0 0 {name=l70 lab=base}
 C {lab_pin.sym} 710 130 0 1 {name=l71 lab=emitter}
 C {lab_pin.sym} 710 100 0 1 {name=l72 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 820 100 0 0 {name=QN15 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 820 100 0 0 {name=QN15 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 840 70 0 1 {name=l73 lab=base}
 C {lab_pin.sym} 800 100 0 0 {name=l74 lab=base}
 C {lab_pin.sym} 840 130 0 1 {name=l75 lab=emitter}
 C {lab_pin.sym} 840 100 0 1 {name=l76 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 950 100 0 0 {name=QN16 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 950 100 0 0 {name=QN16 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 970 70 0 1 {name=l77 lab=base}
 C {lab_pin.sym} 930 100 0 0 {name=l78 lab=base}
 C {lab_pin.sym} 970 130 0 1 {name=l79 lab=emitter}
 C {lab_pin.sym} 970 100 0 1 {name=l80 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 40 230 0 0 {name=QU1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 40 230 0 0 {name=QU1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 60 200 0 1 {name=l81 lab=collector}
 C {lab_pin.sym} 20 230 0 0 {name=l82 lab=base}
 C {lab_pin.sym} 60 260 0 1 {name=l83 lab=gnd}
 C {lab_pin.sym} 60 230 0 1 {name=l84 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 170 230 0 0 {name=QU2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 170 230 0 0 {name=QU2 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 190 200 0 1 {name=l85 lab=collector}
 C {lab_pin.sym} 150 230 0 0 {name=l86 lab=base}
 C {lab_pin.sym} 190 260 0 1 {name=l87 lab=gnd}
 C {lab_pin.sym} 190 230 0 1 {name=l88 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1080 -30 0 0 {name=QN17 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 -30 0 0 {name=QN17 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1100 -60 0 1 {name=l301 lab=base}
 C {lab_pin.sym} 1060 -30 0 0 {name=l302 lab=base}
 C {lab_pin.sym} 1100 0 0 1 {name=l303 lab=emitter}
 C {lab_pin.sym} 1100 -30 0 1 {name=l304 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1210 -30 0 0 {name=QN18 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1210 -30 0 0 {name=QN18 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1230 -60 0 1 {name=l305 lab=base}
 C {lab_pin.sym} 1190 -30 0 0 {name=l306 lab=base}
 C {lab_pin.sym} 1230 0 0 1 {name=l307 lab=emitter}
 C {lab_pin.sym} 1230 -30 0 1 {name=l308 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1340 -30 0 0 {name=QN19 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1340 -30 0 0 {name=QN19 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1360 -60 0 1 {name=l309 lab=base}
 C {lab_pin.sym} 1320 -30 0 0 {name=l310 lab=base}
 C {lab_pin.sym} 1360 0 0 1 {name=l311 lab=emitter}
 C {lab_pin.sym} 1360 -30 0 1 {name=l312 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1470 -30 0 0 {name=QN20 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1470 -30 0 0 {name=QN20 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1490 -60 0 1 {name=l313 lab=base}
 C {lab_pin.sym} 1450 -30 0 0 {name=l314 lab=base}
 C {lab_pin.sym} 1490 0 0 1 {name=l315 lab=emitter}
 C {lab_pin.sym} 1490 -30 0 1 {name=l316 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1600 -30 0 0 {name=QN21 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 -30 0 0 {name=QN21 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1620 -60 0 1 {name=l317 lab=base}
 C {lab_pin.sym} 1580 -30 0 0 {name=l318 lab=base}
 C {lab_pin.sym} 1620 0 0 1 {name=l319 lab=emitter}
 C {lab_pin.sym} 1620 -30 0 1 {name=l320 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1730 -30 0 0 {name=QN22 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1730 -30 0 0 {name=QN22 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1750 -60 0 1 {name=l321 lab=base}
 C {lab_pin.sym} 1710 -30 0 0 {name=l322 lab=base}
 C {lab_pin.sym} 1750 0 0 1 {name=l323 lab=emitter}
 C {lab_pin.sym} 1750 -30 0 1 {name=l324 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1860 -30 0 0 {name=QN23 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1860 -30 0 0 {name=QN23 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1880 -60 0 1 {name=l325 lab=base}
 C {lab_pin.sym} 1840 -30 0 0 {name=l326 lab=base}
 C {lab_pin.sym} 1880 0 0 1 {name=l327 lab=emitter}
 C {lab_pin.sym} 1880 -30 0 1 {name=l328 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1990 -30 0 0 {name=QN24 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1990 -30 0 0 {name=QN24 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 2010 -60 0 1 {name=l329 lab=base}
 C {lab_pin.sym} 1970 -30 0 0 {name=l330 lab=base}
 C {lab_pin.sym} 2010 0 0 1 {name=l331 lab=emitter}
 C {lab_pin.sym} 2010 -30 0 1 {name=l332 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1080 100 0 0 {name=QN25 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 100 0 0 {name=QN25 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1100 70 0 1 {name=l333 lab=base}
 C {lab_pin.sym} 1060 100 0 0 {name=l334 lab=base}
 C {lab_pin.sym} 1100 130 0 1 {name=l335 lab=emitter}
 C {lab_pin.sym} 1100 100 0 1 {name=l336 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1210 100 0 0 {name=QN26 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1210 100 0 0 {name=QN26 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1230 70 0 1 {name=l337 lab=base}
 C {lab_pin.sym} 1190 100 0 0 {name=l338 lab=base}
 C {lab_pin.sym} 1230 130 0 1 {name=l339 lab=emitter}
 C {lab_pin.sym} 1230 100 0 1 {name=l340 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1340 100 0 0 {name=QN27 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1340 100 0 0 {name=QN27 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1360 70 0 1 {name=l341 lab=base}
 C {lab_pin.sym} 1320 100 0 0 {name=l342 lab=base}
 C {lab_pin.sym} 1360 130 0 1 {name=l343 lab=emitter}
 C {lab_pin.sym} 1360 100 0 1 {name=l344 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1470 100 0 0 {name=QN28 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1470 100 0 0 {name=QN28 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1490 70 0 1 {name=l345 lab=base}
 C {lab_pin.sym} 1450 100 0 0 {name=l346 lab=base}
 C {lab_pin.sym} 1490 130 0 1 {name=l347 lab=emitter}
 C {lab_pin.sym} 1490 100 0 1 {name=l348 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QN29 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QN29 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1620 70 0 1 {name=l349 lab=base}
 C {lab_pin.sym} 1580 100 0 0 {name=l350 lab=base}
 C {lab_pin.sym} 1620 130 0 1 {name=l351 lab=emitter}
 C {lab_pin.sym} 1620 100 0 1 {name=l352 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1730 100 0 0 {name=QN30 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1730 100 0 0 {name=QN30 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1750 70 0 1 {name=l353 lab=base}
 C {lab_pin.sym} 1710 100 0 0 {name=l354 lab=base}
 C {lab_pin.sym} 1750 130 0 1 {name=l355 lab=emitter}
 C {lab_pin.sym} 1750 100 0 1 {name=l356 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1860 100 0 0 {name=QN31 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1860 100 0 0 {name=QN31 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1880 70 0 1 {name=l357 lab=base}
 C {lab_pin.sym} 1840 100 0 0 {name=l358 lab=base}
 C {lab_pin.sym} 1880 130 0 1 {name=l359 lab=emitter}
 C {lab_pin.sym} 1880 100 0 1 {name=l360 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1990 100 0 0 {name=QN32 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1990 100 0 0 {name=QN32 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 2010 70 0 1 {name=l361 lab=base}
 C {lab_pin.sym} 1970 100 0 0 {name=l362 lab=base}
 C {lab_pin.sym} 2010 130 0 1 {name=l363 lab=emitter}
 C {lab_pin.sym} 2010 100 0 1 {name=l364 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 300 230 0 0 {name=QU3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 230 0 0 {name=QU3 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 320 200 0 1 {name=l365 lab=collector}
 C {lab_pin.sym} 280 230 0 0 {name=l366 lab=base}
 C {lab_pin.sym} 320 260 0 1 {name=l367 lab=gnd}
 C {lab_pin.sym} 320 230 0 1 {name=l368 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 430 230 0 0 {name=QU4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 430 230 0 0 {name=QU4 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 450 200 0 1 {name=l369 lab=collector}
 C {lab_pin.sym} 410 230 0 0 {name=l370 lab=base}
 C {lab_pin.sym} 450 260 0 1 {name=l371 lab=gnd}

@@ -175,48 +175,50 @@ T {MI0 (two fingers, 5 uA) biases QA1..QA8. The bit currents and I0 lift tx thro
 so QB1..QB8 carry I0 exp(V(tx)/VT). RT is four units of the PTAT resistor in parallel and
 the LSB is one sixth of the core branch current, so each LSB multiplies the output
 by exp(ln(8)/24) = 1.090 at every temperature and corner.
-Eight HBTs on each side, because the kit draws a 10 % area mismatch per instance.} 0 340 0 0 0.2 0.2 {}
+Eight HBTs on each side, because the kit draws a 10 % area mismatch per instance.
+Self-heating is off (selft=0): at 3 uW or less a device warms by under 0.05 K,
+and its thermal node sent Newton's iterations to NaN at 125 C.} 0 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MI0 l=1.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 590 0 1 {name=l113 lab=xb}
 C {lab_pin.sym} -20 560 0 0 {name=l114 lab=pbias}
 C {lab_pin.sym} 20 530 0 1 {name=l115 lab=vcc}
 C {lab_pin.sym} 20 560 0 1 {name=l116 lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 250 720 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 250 720 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 270 690 0 1 {name=l117 lab=xb}
 C {lab_pin.sym} 230 720 0 0 {name=l118 lab=xb}
 C {lab_pin.sym} 270 750 0 1 {name=l119 lab=tx}
 C {lab_pin.sym} 270 720 0 1 {name=l120 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 380 720 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 380 720 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 400 690 0 1 {name=l121 lab=xb}
 C {lab_pin.sym} 360 720 0 0 {name=l122 lab=xb}
 C {lab_pin.sym} 400 750 0 1 {name=l123 lab=tx}
 C {lab_pin.sym} 400 720 0 1 {name=l124 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 510 720 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 510 720 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 530 690 0 1 {name=l125 lab=xb}
 C {lab_pin.sym} 490 720 0 0 {name=l126 lab=xb}
 C {lab_pin.sym} 530 750 0 1 {name=l127 lab=tx}
 C {lab_pin.sym} 530 720 0 1 {name=l128 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 640 720 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 640 720 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 660 690 0 1 {name=l129 lab=xb}
 C {lab_pin.sym} 620 720 0 0 {name=l130 lab=xb}
 C {lab_pin.sym} 660 750 0 1 {name=l131 lab=tx}
 C {lab_pin.sym} 660 720 0 1 {name=l132 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 770 720 0 0 {name=QA5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 770 720 0 0 {name=QA5 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 790 690 0 1 {name=l133 lab=xb}
 C {lab_pin.sym} 750 720 0 0 {name=l134 lab=xb}
 C {lab_pin.sym} 790 750 0 1 {name=l135 lab=tx}
 C {lab_pin.sym} 790 720 0 1 {name=l136 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 900 720 0 0 {name=QA6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 720 0 0 {name=QA6 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 920 690 0 1 {name=l137 lab=xb}
 C {lab_pin.sym} 880 720 0 0 {name=l138 lab=xb}
 C {lab_pin.sym} 920 750 0 1 {name=l139 lab=tx}
 C {lab_pin.sym} 920 720 0 1 {name=l140 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1030 720 0 0 {name=QA7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1030 720 0 0 {name=QA7 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1050 690 0 1 {name=l141 lab=xb}
 C {lab_pin.sym} 1010 720 0 0 {name=l142 lab=xb}
 C {lab_pin.sym} 1050 750 0 1 {name=l143 lab=tx}
 C {lab_pin.sym} 1050 720 0 1 {name=l144 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1160 720 0 0 {name=QA8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1160 720 0 0 {name=QA8 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1180 690 0 1 {name=l145 lab=xb}
 C {lab_pin.sym} 1140 720 0 0 {name=l146 lab=xb}
 C {lab_pin.sym} 1180 750 0 1 {name=l147 lab=tx}
@@ -253,42 +255,42 @@ C {sg13g2_pr/rhigh.sym} 700 1000 0 0 {name=RTH4 w=2e-6 l=1.48e-6 model=rhigh bod
 C {lab_pin.sym} 700 970 0 1 {name=l170 lab=tmid4}
 C {lab_pin.sym} 700 1030 0 1 {name=l171 lab=gnd}
 C {lab_pin.sym} 680 1000 0 0 {name=l172 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 250 580 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 250 580 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 270 550 0 1 {name=l173 lab=pexp}
 C {lab_pin.sym} 230 580 0 0 {name=l174 lab=xb}
 C {lab_pin.sym} 270 610 0 1 {name=l175 lab=gnd}
 C {lab_pin.sym} 270 580 0 1 {name=l176 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 380 580 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 380 580 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 400 550 0 1 {name=l177 lab=pexp}
 C {lab_pin.sym} 360 580 0 0 {name=l178 lab=xb}
 C {lab_pin.sym} 400 610 0 1 {name=l179 lab=gnd}
 C {lab_pin.sym} 400 580 0 1 {name=l180 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 510 580 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 510 580 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 530 550 0 1 {name=l181 lab=pexp}
 C {lab_pin.sym} 490 580 0 0 {name=l182 lab=xb}
 C {lab_pin.sym} 530 610 0 1 {name=l183 lab=gnd}
 C {lab_pin.sym} 530 580 0 1 {name=l184 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 640 580 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 640 580 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 660 550 0 1 {name=l185 lab=pexp}
 C {lab_pin.sym} 620 580 0 0 {name=l186 lab=xb}
 C {lab_pin.sym} 660 610 0 1 {name=l187 lab=gnd}
 C {lab_pin.sym} 660 580 0 1 {name=l188 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 770 580 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 770 580 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 790 550 0 1 {name=l189 lab=pexp}
 C {lab_pin.sym} 750 580 0 0 {name=l190 lab=xb}
 C {lab_pin.sym} 790 610 0 1 {name=l191 lab=gnd}
 C {lab_pin.sym} 790 580 0 1 {name=l192 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 900 580 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 580 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 920 550 0 1 {name=l193 lab=pexp}
 C {lab_pin.sym} 880 580 0 0 {name=l194 lab=xb}
 C {lab_pin.sym} 920 610 0 1 {name=l195 lab=gnd}
 C {lab_pin.sym} 920 580 0 1 {name=l196 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1030 580 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1030 580 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1050 550 0 1 {name=l197 lab=pexp}
 C {lab_pin.sym} 1010 580 0 0 {name=l198 lab=xb}
 C {lab_pin.sym} 1050 610 0 1 {name=l199 lab=gnd}
 C {lab_pin.sym} 1050 580 0 1 {name=l200 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1160 580 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1160 580 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1180 550 0 1 {name=l201 lab=pexp}
 C {lab_pin.sym} 1140 580 0 0 {name=l202 lab=xb}
 C {lab_pin.sym} 1180 610 0 1 {name=l203 lab=gnd}

@@ -50,10 +50,12 @@ def transistor_deck(title, header, netlist, fixture, code, injections, source_oh
 def dc_deck(title, header, netlist, fixture, code, stages, bases, source_ohm, load_ohm):
     """Amplifier deck with each stage base held at its value in bases."""
     held = " ".join(f"hold{stage.number}={bases[stage.number]!r}" for stage in stages)
+    # With the bases held, gmin stepping by the header's factor of 3 lost
+    # Q3 at ss_hot; a factor of 10 converges at the four corners.
     return "\n".join([
         title,
         f".include {header}",
-        ".option reltol=1e-6 vntol=1e-9",
+        ".option reltol=1e-6 vntol=1e-9 gminfactor=10",
         f".include {netlist}",
         f".param code={code} {held}",
         f".include {fixture}",

@@ -12,7 +12,7 @@ import numpy as np
 
 from ikal import cli, im3, model_fit, noiseshare, rf, trim
 from ikal.decks import dc_deck, model_card, model_deck, transistor_deck
-from ikal.session import Session, VectorError
+from ikal.session import AnalysisError, Session, VectorError
 from ikal.trimbench import (RUN_ERRORS, BenchError, environment, existing, run_from_reset,
                             set_point, supply_current_ma)
 
@@ -38,10 +38,14 @@ SETTLE   = 20e-9
 MAX_STEP = 2e-12
 
 # A .dc sweep whose first point falls back to the transient operating point
-# returns zero at every later point (ngspice 45). The sweeps therefore go back
-# to ngspice's default steps, which converge at every corner once the three
+# returns zero at every later point (ngspice 45). The sweeps therefore use
+# gmin and source stepping, which converge at every corner once the three
 # bases are held, and the centre check rejects a sweep that lost the bias.
-OPTRAN_DC = "optran 1 1 1 100n 10u 0"
+# At ss_cold the first plain Newton iteration sent the sweep into the
+# transient fallback, where Q3 stopped on a time step, and at ss_hot its
+# absence did, so a sweep that stops is run again from a reset with the
+# next profile.
+OPTRAN_DC = ("optran 0 1 1 100n 10u 0", "optran 1 1 1 100n 10u 0")
 
 LADDER_NETS   = ("rfin", "lad", "vb1")
 GROUND_NETS   = ("gnd", "vcc")
@@ -414,11 +418,17 @@ def transfer_curves(session, operating, folder):
     session.command("set wr_vecnames")
     for stage in STAGES:
         centre = operating[stage.base]
-        session.reset()
-        session.command(OPTRAN_DC)
         low, high = centre - SWEEP_HALF_V, centre + SWEEP_HALF_V
         count = int(round(2 * SWEEP_HALF_V / SWEEP_STEP_V))
-        session.run(f"dc vhold{stage.number} {low!r} {high!r} {(high - low) / count!r}")
+        for profile in OPTRAN_DC:
+            session.reset()
+            session.command(profile)
+            try:
+                session.run(f"dc vhold{stage.number} {low!r} {high!r} {(high - low) / count!r}")
+                break
+            except AnalysisError as error:
+                if "Transient op failed" not in str(error) or profile == OPTRAN_DC[-1]:
+                    raise
         path = folder / f"model_dc_stage{stage.number}.txt"
         path.unlink(missing_ok=True)
         session.command(f"wrdata {path} v({stage.dc_out})")
