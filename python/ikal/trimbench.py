@@ -74,10 +74,10 @@ def existing(path, label):
 # analysis once took a Newton point at once in the bias core's zero-current
 # state (S21 -75 dB at ff_cold).
 # Where that power-up itself stops on a time step, the circuit is reset and the
-# next profile is tried. The supply window still rejects a power-up that ends
-# with the core off.
+# next profile is tried. Which step size stops is erratic, so five are kept.
+# The supply window still rejects a power-up that ends with the core off.
 OPTRAN = "optran 1 0 1 200n 100u 10u"
-OPTRAN_RETRIES = ("optran 1 0 1 150n 100u 10u", "optran 1 0 1 700n 100u 10u")
+OPTRAN_RETRIES = tuple(f"optran 1 0 1 {step} 100u 10u" for step in ("150n", "100n", "300n", "500n", "700n"))
 
 
 def set_point(session, temperature, vdd, vdig, code):
