@@ -134,7 +134,10 @@ returns: netlists layout
 #  Datasheet plots
 # ------------------------------------------------------------------------------
 # Each run folder of build/plots keeps the signoff sim command that filled it
-# in command.txt, and each plot names that command in its caption.
+# in command.txt, and each plot names that command in its caption. signoff sim
+# exits 1 when a row misses at a corner (trim_code_range at ss is on
+# signoff/pending), so only a higher status stops the plots; a run that gave
+# no figures stops the plot script that reads it.
 
 PLOTS      := sparameters_corners noise_corners gain_code trim_spread twotone
 CORNERS    := tt ss_cold ss_hot ff_cold
@@ -143,7 +146,8 @@ PLOT_RUNS  := sparameters noise gain_code twotone model $(CORNERS:%=trim_%)
 PLOT_INPUT := $(NETLISTS) build/layout/ikal_core.gds build/model/ikal_stage.osdi data/trim_table.csv \
               $(wildcard benches/*.sp benches/*.inc benches/*.toml spice/*.spice signoff/*.toml python/ikal/*.py)
 PLOT_SIM    = plot_sim() { name=$$1; shift; command="signoff sim $(CONFIG) $$* -j 2 --out build/plots/$$name"; \
-                echo "$$command"; $$command && echo "$$command" > build/plots/$$name/command.txt; }; plot_sim
+                echo "$$command"; $$command; status=$$?; test $$status -le 1 || return $$status; \
+                echo "$$command" > build/plots/$$name/command.txt; }; plot_sim
 
 plots: plot-data
 	$(PYTHON) doc/plots/sparameters_corners.py build/plots/sparameters doc/plots/sparameters_corners.png

@@ -10,8 +10,8 @@
 
 ikal_bias is a PTAT delta-VBE core whose loop is closed through an NMOS gain
 device, so no PMOS diode is stacked on a VBE. Two equal PMOS sources, MA and
-MB, feed the node base, where sixteen diode-connected npn13G2 units (QN1 to
-QN16) sit above RPTAT, and the node collector, where two units (QU1, QU2)
+MB, feed the node base, where 32 diode-connected npn13G2 units (QN1 to
+QN32) sit above RPTAT, and the node collector, where four units (QU1 to QU4)
 have their bases on base and their emitters on ground. The pair settles
 where RPTAT and RPTATH in series carry VT ln 8, which is 54 mV at 27 C, so
 each side carries 15 uA at tt. RPTATH is rhigh and takes 30 % of the
@@ -26,17 +26,20 @@ and the current grows.
 The highest stack is VSG of MD on the saturation of MN, 1.08 V at ss and
 -40 C, against 1.39 V for a PMOS diode on a VBE. MN runs in strong inversion,
 so collector sits at 0.84 to 0.95 V across the corners, 0.05 to 0.33 V above
-base, and QU1 and QU2 never approach saturation.
+base, and QU1 to QU4 never approach saturation.
 
 The collector node is the dominant pole (CC of 8.4 pF through RZ of
-6.0 kohm). The pbias node carries the gates of 787 unit fingers, about
-29 pF, against the 1/gm of MD, and the RZ zero at 3.1 MHz sits against that
-pole. MD carries four times the current of one side of the pair to keep the
-pbias pole high.
+6.0 kohm). The pbias node carries the gates of 204 unit fingers and CP1 and
+CP2 (10 pF to vcc), against the 1/gm of MD. MD carries four times the
+current of one side of the pair to keep the pbias pole high. The phase
+margin is 97 to 101 degrees at the four corners (bias_loop_pm).
 
 The kit draws the area of every npn13G2 instance with 10 % sigma whatever its
-Nx. Two units against sixteen give a sigma of 3.6 % on the PTAT current,
-against 5.1 % for one unit against eight, for ten more instances.
+Nx. Four units against 32 give a sigma of 2.6 % on the PTAT current, against
+3.6 % for two against sixteen, which set 0.38 dB of the gain spread at tt
+(doc/failures.rst, entry 32). The pair runs without self-heating (selft=0):
+at 3 uW or less a unit warms by under 0.05 K, and its thermal node sent
+Newton's iterations to NaN at 125 C.
 
 1.2 Start-up
 ~~~~~~~~~~~~
@@ -46,7 +49,10 @@ long NMOS that sinks about 1 uA. While the core is off, sense sits at ground,
 the inverter MKP and MKN holds kick at vcc, and MKICK pulls 16 to 29 uA out
 of pbias. As soon as MSENSE outruns MSINK, sense rises to vcc, kick
 falls to ground and MKICK is off. The circuit acts at DC, so an operating
-point cannot rest at zero current. Once the core runs, the start-up draws
+point cannot rest at zero current. Below about 1 V at -40 C the core cannot
+hold itself on, so during a cold supply ramp the kick fires and releases
+until the supply is high enough. CK (0.6 pF) slows its edges, which had
+stopped the start-up transients on a time step (doc/failures.rst, entry 31). Once the core runs, the start-up draws
 only the MSINK current (0.8 to 1.8 uA across the corners), and MKICK leaks
 less than 3 pA into pbias.
 
@@ -55,8 +61,8 @@ less than 3 pA into pbias.
 
 Every PMOS on pbias is built from one unit finger, sg13_hv_pmos with 8 um
 per finger and l = 1.5 um, which carries 2.5 uA at tt. A ratio is changed by
-editing ng and w together (w = 8 um times ng). The outputs have 134, 18 and
-53 fingers for 335, 45 and 132.5 uA. The density was chosen at ss and 125 C,
+editing ng and w together (w = 8 um times ng). MREF1 has 118 fingers for
+295 uA of iref1, to which the DAC adds its stage-1 share. The density was chosen at ss and 125 C,
 the corner with the least headroom for a 1.15 V output on a 1.425 V supply:
 with 0.275 V across the source it loses 1.1 % of its current against a
 0.675 V drop, where l = 1 um loses 1.4 % and a half-width finger 2.3 %.
@@ -64,23 +70,29 @@ with 0.275 V across the source it loses 1.1 % of its current against a
 1.4 Trim DAC
 ~~~~~~~~~~~~
 
-ikal_dac steers binary-weighted groups of unit fingers. Bit k has 18 x 2^k
-fingers for itrim2 (a 45 uA LSB at tt) and 10 x 2^k for itrim3 (25 uA). Each
-group MU feeds a tail, from which MO (3 um of l = 0.4 um per finger) passes
-the current to the output and MX (4 um per finger) dumps it to ground, so
-the DAC draws 1.05 mA at tt at every code. The trim pins drive only two hv
-inverters per bit on vcc, so the pins draw no static current and the switch
-gates swing from rail to rail. A 1.08 V high leaves the first inverter's
-PMOS with 0.35 to 0.5 V of gate drive, so its output stays within a few mV of
-ground, and that inverter draws 0.2 uA from vcc at ss, 125 C and 1.575 V,
-the worst case run.
+ikal_dac sets the stage references through an exponential law. Bit k steers
+2^k unit fingers (MU0 to MU3, an LSB of 2.5 uA at tt) through MO into the
+node tx, or through MX to ground. Node tx holds the emitters of QA1 to QA8,
+diode-connected and fed 5 uA by MI0, and sits on four units of the PTAT
+resistor in parallel (RT1 to RT4 with RTH1 to RTH4, a quarter of RPTAT plus
+RPTATH). QB1 to QB8 have their bases on the diode and their emitters on
+ground, so they carry I0 exp(V(tx)/VT). One LSB lifts tx by a sixth of the
+core's branch current times a quarter of its resistor, which is VT ln(8)/24,
+so every LSB multiplies the QB current by 1.090 at every temperature and
+process corner. Eight HBTs on each side hold that pair's part of the spread
+to 5 %, and they run without self-heating as in the core.
 
-The switch bulks sit on vcc. With the bulk on the tail, an off switch
-forward-biases its drain junction whenever the output stands above the
-dumping tail, which raised the code-1 compliance error to 2.9 % at ff, bcs
-and 125 C in the first cut. On vcc the bulk costs body effect, and an on
-switch drops 30 to 100 mV at the operating point (most at ss, 125 C and
-1.575 V), where the source has headroom to spare.
+MD (10 unit fingers) takes the QB current, 2.2 uA per finger at code 15, and
+mirrors it into MREF2 (256 fingers), MREF3 (210) and MREF1 (34). MF2 (28)
+and MF3 (24) on pbias add a fixed share, about 18 % of ref2 and ref3 at code
+8, which shortens the lowest steps, where the stage gains are steepest
+against their current. At tt and code 8 the outputs are 40 uA into vb1 (with
+295 uA from ikal_bias), 375 uA into ref2 and 310 uA into ref3, and ref2 and
+ref3 span about 2.8 to 1 from code 15 to code 0.
+
+The trim pins drive only two hv inverters per bit on vcc, so the pins draw
+no static current and the switch gates swing from rail to rail. The switch
+bulks sit on vcc, so an off switch never forward-biases its drain junction.
 
 2. Ports
 --------
@@ -105,13 +117,7 @@ The bias core has the following ports.
      - common PMOS gate, also biases the DAC unit sources
    * - iref1
      - output
-     - 335 uA at tt into the stage-1 reference diode
-   * - iref2
-     - output
-     - 45 uA at tt into the stage-2 reference
-   * - iref3
-     - output
-     - 132.5 uA at tt into the stage-3 reference
+     - 295 uA at tt into the stage-1 reference diode
 
 The trim DAC has the following ports.
 
@@ -134,12 +140,15 @@ The trim DAC has the following ports.
    * - trim0 to trim3
      - input
      - static code from 1.2 V logic (high 1.08 to 1.32 V), a higher code adds current
-   * - itrim2
+   * - iref1
      - output
-     - 45 uA per LSB at tt, joined to iref2
-   * - itrim3
+     - stage-1 share, 40 uA at tt and code 8, joined to iref1 of ikal_bias
+   * - iref2
      - output
-     - 25 uA per LSB at tt, joined to iref3
+     - stage-2 reference, 375 uA at tt and code 8
+   * - iref3
+     - output
+     - stage-3 reference, 310 uA at tt and code 8
 
 3. Device sizes
 ---------------
@@ -164,8 +173,8 @@ terminals during power-up.
    * - MN
      - hv NMOS, w 16 um, l 1 um, 2 fingers
      - loop gain device
-   * - QN1 to QN16, QU1, QU2
-     - npn13G2, Nx = 1 each
+   * - QN1 to QN32, QU1 to QU4
+     - npn13G2, Nx = 1 each, selft = 0
      - delta-VBE pair, N = 8
    * - RPTAT
      - rppd, w 2 um, l 19.66 um (2.58 kohm)
@@ -179,6 +188,9 @@ terminals during power-up.
    * - CC1
      - cap_cmim, 75 x 75 um (8.4 pF)
      - compensation capacitor
+   * - CP1, CP2
+     - cap_cmim, 57.7 x 57.7 um (5 pF each)
+     - pbias to vcc
    * - MSENSE
      - 2 unit fingers
      - start-up sense
@@ -191,18 +203,36 @@ terminals during power-up.
    * - MKICK
      - hv NMOS, w 1 um, l 2 um
      - start-up kick
-   * - MREF1, MREF2, MREF3
-     - 134, 18 and 53 unit fingers
-     - reference outputs
-   * - MU2_k, MU3_k
-     - 18 x 2^k and 10 x 2^k unit fingers
-     - DAC sources of bit k
-   * - MO2_k, MO3_k
+   * - CK
+     - cap_cmim, 20 x 20 um (0.6 pF)
+     - kick edge
+   * - MREF1 (ikal_bias)
+     - 118 unit fingers
+     - iref1 output
+   * - MUk
+     - 2^k unit fingers
+     - DAC source of bit k
+   * - MOk, MXk
      - l 0.4 um, 3 um per unit finger
-     - output switches
-   * - MX2_k, MX3_k
-     - l 0.4 um, 4 um per finger, about a quarter of the MU fingers
-     - dump switches
+     - output and dump switches of bit k
+   * - MI0
+     - 2 unit fingers
+     - I0 of the diode side
+   * - QA1 to QA8, QB1 to QB8
+     - npn13G2, Nx = 1 each, selft = 0
+     - diode and output sides of the exponential pair
+   * - RT1 to RT4, RTH1 to RTH4
+     - rppd w 2 / l 19.66 um and rhigh w 2 / l 1.48 um each
+     - four units of the PTAT resistor in parallel
+   * - MD
+     - 10 unit fingers
+     - exponential mirror diode
+   * - MREF1, MREF2, MREF3 (ikal_dac)
+     - 34, 256 and 210 unit fingers
+     - exponential shares of iref1, iref2 and iref3
+   * - MF2, MF3
+     - 28 and 24 unit fingers on pbias
+     - fixed shares of iref2 and iref3
    * - MIPkA, MINkA, MIPkB, MINkB
      - PMOS w 2 / l 0.4 um, NMOS w 1 / l 0.45 um
      - gate drive of bit k
@@ -229,9 +259,9 @@ vdig through 1 kohm. The benches print the following figures.
    * - benches/bias_startup.sp
      - Supply ramp from 0 V to vdd in 50 us and transient to 400 us, with
        the trim pins rising in 100 ps as the ramp ends.
-     - startup_iref1_ua (10 us after the ramp), settle_pct, ripple_pct (300
-       to 400 us), iref1_ua to iref3_ua, itrim2_ua, itrim3_ua and core_ua
-       (core and start-up), 300 us after the ramp
+     - startup_iref1_ua and startup_iref2_ua (10 us after the ramp),
+       settle_pct, ripple_pct (300 to 400 us), iref1_ua to iref3_ua and
+       core_ua (core and start-up), 300 us after the ramp
    * - benches/bias_loop.sp
      - The loop is broken for AC at pbias by a 1 F capacitor to vcc. The
        loop gain follows from the impedance at the collector node with and
@@ -241,10 +271,12 @@ vdig through 1 kohm. The benches print the following figures.
    * - benches/dac_codes.sp
      - Every code is settled from a 20 us supply ramp. A second pair has its
        outputs held on a source swept from 0.75 to 1.15 V.
-     - itrim2_ua_N and itrim3_ua_N for N = 0 to 15, lsb_itrim2_ua,
-       lsb_itrim3_ua, step_max_lsb, step_min_lsb, monotonic,
-       dac_supply_span_pct, trim_input_na, compliance_itrim_pct (codes 1 to
-       15), compliance_iref_pct
+     - iref1_ua_N, iref2_ua_N and iref3_ua_N for N = 0 to 15, lsb_np (the
+       end-point ratio of ref2 over 15 codes, in neper), step_max_np and
+       step_min_np (ln of each adjacent ratio of ref2 and ref3), the same in
+       LSB, monotonic, range_ratio, share_span_pct (spread of ref3/ref2 over
+       the codes), trim_input_na, compliance_iref_pct (ref2 and ref3 at every
+       code) and compliance_iref1_pct (code 0)
 
 The impedance method was checked against a voltage break at the MN gate (a
 1 MH coil and a 1 F capacitor in a copy of the netlist). At the four corners
@@ -260,10 +292,9 @@ for the same reason.
 The figures of this block at the four corners come from the signoff
 configuration (bias_loop_pm row) and from the recorded runs in doc/runs
 (bias_dac.txt at the four corners, crossings.txt at the four crossings),
-which tools/runs.py makes with signoff sim. The first sizing of the block
-(outputs of 300, 120 and 190 uA, LSBs of 30 and 50 uA, an all-rppd RPTAT)
-was also run at the corners and crossings, but its tables are not kept here
-because the sizes have since changed.
+which tools/runs.py makes with signoff sim. The linear DAC that came before
+(LSBs of 45 and 25 uA on fixed references) is described in
+doc/failures.rst, entry 29; its tables are not kept here.
 
 6. Not run
 ----------
@@ -276,7 +307,3 @@ The following were not run:
 - start-up from supply ramps other than 50 us
 - the crossing at ss, 125 C and 1.575 V with a 1.32 V trim-pin high (only
   1.08 V was run)
-
-The DAC, the reference outputs and the core draw 1.64 mA at tt at every
-code (supply current less the collector currents of Q1, Q2 and Q3, from an
-operating point of the sp deck on the extracted core at codes 0 and 8).

@@ -11,15 +11,15 @@ removed most of its degeneration exactly in the band. The budget below
 re-divides the work of stages 2 and 3. Stage 2 is degenerated for linearity
 and carries the band tilt with a small peaking capacitor, stage 3 runs at a
 higher current with a light emitter resistor so that its collector keeps
-headroom at 125 C, and the trim DAC is weighted toward stage 2, where a dB of
-trim costs the least current. Stage 1 and its match and noise are unchanged
-apart from RL1, cut to 150 ohm for headroom.
+headroom at 125 C, and the trim DAC steps all three stage references by a
+fixed ratio per code. Stage 1 and its match and noise are unchanged apart
+from RL1, cut to 150 ohm for headroom.
 
 The figures come from the drawn core as extracted, with ikal_bias and
 ikal_dac from their schematics. The trimmed-gain figures are from `make
-signoff` on the commit that set the fallback's steps to 0.7 us
-(doc/failures.rst, entry 20), the currents from an operating point of the sp deck at tt, and the
-code table from data/trim_table.csv. doc/runs/schematic_extracted.txt sets
+signoff` on the commit that moved the trim DAC to its exponential law, the
+currents from the headroom bench at tt and code 8, and the code table from
+data/trim_table.csv. doc/runs/schematic_extracted.txt sets
 every row's worst value on the schematic beside the extracted one.
 
 2. Linearity
@@ -53,27 +53,27 @@ The stage values below hold at tt and code 8.
      - 0
      - 15.6 dB ahead of stage 2, IM3 at c1 -74 dBc at -40 dBm per tone
    * - 2
-     - 3.01 mA
+     - 2.79 mA
      - 64 ohm with 0.43 pF
      - about 5
      - IM3 at c2 -58 dBc at -40 dBm per tone
    * - 3
-     - 6.41 mA
+     - 5.96 mA
      - 9.8 ohm with 2.65 pF
      - about 1
      - sets the output intercept (OIP3 near +3.5 dBm), IM3 at rfout -51 dBc
 
-The IM3 column comes from a two-tone run on the schematic with probes at c1
-and c2, outside the project's benches. The two-tone bench
-(benches/twotone.sp, tt, code 8, -45 and -40 dBm per tone) gives -14.47 dBm
-IIP3 on the extracted core, against the -16 dBm of row iip3_tt.
+The IM3 column comes from a two-tone run on the schematic of the linear-DAC
+design with probes at c1 and c2, outside the project's benches, at the
+stage currents of that design's code 8 (3.01 and 6.41 mA). The two-tone
+bench (benches/twotone.sp, tt, code 8, -45 and -40 dBm per tone) gives
+-14.38 dBm IIP3 on the extracted core, against the -16 dBm of row iip3_tt.
 
 Because the intercept is referred to the input, it follows the gain ahead of
-stage 3 and the current in stages 2 and 3. The trim seldom chooses code 8. A
-typical part trims to code 5 and a fast one to code 3 or 4, where both
-stages run at less current, so the IIP3 in use is lower than at code 8.
-doc/runs/iip3_trimmed.txt gives it at each corner at the code its trim
-chooses. Only code 8 at tt is held by a row.
+stage 3 and the current in stages 2 and 3. A typical part now trims to code
+8, a slow one to codes 8 to 15 and a fast one to codes 1 to 8, where stages
+2 and 3 run at less current. doc/runs/iip3_trimmed.txt gives IIP3 at each
+corner at the code its trim chooses. Only code 8 at tt is held by a row.
 
 3. Band shape
 -------------
@@ -87,7 +87,7 @@ the intercept.
 The droop grows as the code falls, because stages 2 and 3 then carry less
 of the tilt. The table below gives the largest droop after trim (gain at
 6.5 GHz less the least gain from 3.1 to 9 GHz) over 20 mismatch samples per
-corner.
+corner, from the trim runs of `make plots`.
 
 .. list-table::
    :header-rows: 1
@@ -98,92 +98,101 @@ corner.
      - Largest droop
      - At
    * - tt
-     - 4 to 7
-     - 0.97 dB
-     - sample 14, code 4
+     - 4 to 13
+     - 0.75 dB
+     - sample 3, code 4
    * - ss_cold
-     - 5 to 12
-     - 1.09 dB
-     - sample 3, code 5
+     - 8 to 15
+     - 0.81 dB
+     - sample 14, code 9
    * - ss_hot
-     - 5 to 12
-     - 1.16 dB
-     - sample 3, code 5
+     - 8 to 15
+     - 0.89 dB
+     - sample 14, code 9
    * - ff_cold
-     - 3 to 4
-     - 0.92 dB
-     - sample 17, code 3
+     - 1 to 8
+     - 0.75 dB
+     - sample 3, code 1
 
-The least gain over the band after trim is 15.36 dB (ss_hot, sample 3),
-0.36 dB above the row.
+The least gain over the band after trim is 15.65 dB (ss_hot, sample 10),
+0.65 dB above the row.
 
 4. Trim
 -------
 
-The DAC adds binary-weighted current to both mirror references. The table
-below gives the reference and stage currents at tt.
+The DAC sets the stage references through an exponential law with a small
+fixed share, so the stage currents rise by a fixed ratio of 1.090 per code
+above the fixed part. The table below gives the currents at tt, from the
+emitter and collector voltages of the headroom bench in the signoff run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 12 12 16 16 16
+   :widths: 12 16 12 20 20 20
 
    * - Stage
      - Fixed part
-     - LSB
      - Mirror
      - Code 0
      - Code 8
      - Code 15
+   * - 1
+     - 295 uA
+     - 1:10
+     - 3.20 mA
+     - 3.40 mA
+     - 3.72 mA
    * - 2
-     - 44 uA
-     - 44 uA
+     - 70 uA
      - 1:7.8
-     - 0.35 mA
-     - 3.01 mA
-     - 5.26 mA
+     - 1.68 mA
+     - 2.79 mA
+     - 4.60 mA
    * - 3
-     - 129 uA
-     - 24 uA
+     - 60 uA
      - 1:20
-     - 2.53 mA
-     - 6.41 mA
-     - 9.74 mA
+     - 3.55 mA
+     - 5.96 mA
+     - 9.88 mA
 
 Each stage moves its gain by r_e' / (r_e' + |ZE|) of a dB for each dB of
-current, so the degeneration that buys linearity also limits how far a code
-above 8 can raise the gain. At tt the gain at 6.5 GHz runs from 8.73 dB at
-code 0 through 18.95 dB at code 8 to 20.36 dB at code 15, so the trim
-reaches 1.41 dB up and 10.2 dB down from code 8. The steps shrink as the
-code rises. They are 4.08 dB from code 0 to 1, 0.89 dB from 3 to 4, 0.36 dB
-from 7 to 8 and 0.13 dB from 14 to 15. The codes that fast parts use (3 and
-4) therefore land within about 0.45 dB of the target, and those of slow
-parts (5 to 12) within about 0.3 dB.
+current, so the degeneration that buys linearity also flattens the gain
+against current at the top codes. The lowest steps are shortened by the
+fixed share instead. At tt the gain at 6.5 GHz runs from 14.71 dB at code 0
+through 17.48 dB at code 8 to 19.39 dB at code 15, so the trim reaches
+1.91 dB up and 2.77 dB down from code 8, in steps that shrink from 0.39 dB
+(code 0 to 1) to 0.24 dB (code 14 to 15).
 
-The untrimmed gain at 6.5 GHz has a sigma of 0.52 dB at tt over 20 mismatch
-samples (trim point, 27 C and 1.5 V), nearly all from the undegenerated 1:10
-stage-1 mirror. The process spread at the trim point is -1.26 dB (ss) to
-+1.25 dB (ff) from tt. A typical part trims to code 5, so code 8 keeps
-about 1.4 dB of upward trim for slow parts. After trim the gain at 6.5 GHz
-spans 16.52 dB (ss_hot) to 18.50 dB (ff_cold) over the four corners and 80
-samples.
+The untrimmed gain at 6.5 GHz has a sigma of 0.61 dB at tt over 20 mismatch
+samples (trim point, 27 C and 1.5 V). Runs with mismatch on one group of
+devices at a time put 0.37 dB of it on the 1:10 stage-1 mirror, which has no
+emitter resistor, and 0.38 dB on the delta-VBE pair of the first exponential
+design, whose pair has since grown from 2 against 16 to 4 against 32 units
+(doc/failures.rst, entry 32). The process offset at the trim point is about
+-1.3 dB (ss) and +1.3 dB (ff) from tt. The slowest samples need more than
+the 1.91 dB above code 8 that the power budget leaves, so 2 of 20 ss samples
+take code 15. After trim the gain at 6.5 GHz spans 16.46 dB (ss_hot) to
+17.95 dB (ff_cold) over the four
+corners and 80 samples.
 
 5. Power
 --------
 
-The supply current at tt and 1.5 V is 7.92 mA at code 0, 14.46 mA at code 8
-and 20.04 mA at code 15. The power row reads 30.06 mW at code 15 from its
-transient, against the 32 mW limit. The current holds stage 1 (3.40 mA with
-its 0.33 mA reference), stages 2 and 3 with their references, the bias core
-and the DAC. Stage 3 takes the largest share because its output current
-swing sets the output intercept.
+The supply current at tt and 1.5 V is 9.28 mA at code 0, 13.28 mA at code 8
+and 19.80 mA at code 15 (doc/runs/trim_sweep.txt). The power row reads
+29.70 mW at code 15 from its transient, within the 30 mW budget and against
+the 32 mW limit. The current holds stage 1 (3.40 mA at code 8 with its
+0.34 mA reference), stages 2 and 3 with their references, the bias core and
+the DAC. Stage 3 takes the largest share because its output current swing
+sets the output intercept. The code-0 current at ss_cold is 5.94 mA, 0.94 mA
+above the locked start-up row.
 
 6. Headroom
 -----------
 
 The least headroom is at ss_hot (1.425 V, 125 C) at code 15, where the PTAT
 current is 1.33 times its 27 C value. There the collector-base junction of
-Q2 is forward-biased by 0.24 V, of Q3 by 0.06 V and of Q1 by 0.001 V,
-against the 0.3 V bound of the headroom row. RL1 of 150 ohm keeps Q1 out of
+Q2 is forward-biased by 0.084 V, of Q1 by 0.065 V and of Q3 by 0.059 V,
+against the 0.3 V bound of the headroom row (signoff run). RL1 of 150 ohm keeps Q1 out of
 saturation under mismatch at 125 C. RE3 is kept at 9.8 ohm so that the base
 of Q3 stays below its collector, since a 19.6 ohm RE3 gave Q3 +0.23 V there
 and cost 0.55 dB of stage-3 gain at code 15.

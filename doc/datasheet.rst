@@ -9,9 +9,10 @@ IKAL is a three-stage SiGe low-noise amplifier hard macro for the UWB anchor
 receiver of an automotive digital-key chip. It covers UWB channels 5 and 9
 (3.1 to 9 GHz) with 17.5 dB of trimmed gain into the 50 ohm input of the
 mixer, from a 1.425 to 1.575 V supply and from -40 to 125 C. A 4-bit code on
-static pins trims the bias of stages 2 and 3 once, at 27 C and 1.5 V, from a
+static pins trims the bias of the three stages once, at 27 C and 1.5 V, from a
 single gain reading at 6.5 GHz, and the code is then held over supply and
-temperature.
+temperature. Each code step multiplies the trimmed currents by a fixed ratio,
+so the gain steps by 0.24 to 0.39 dB at tt.
 
 The input match is an LC ladder with capacitive shunt-shunt feedback. CB and
 the coil L1 form its high-pass half and set the lower band edge. The pad, C1,
@@ -32,7 +33,7 @@ The signal path and the bias are shown below.
               |         | vb1 (20 pF)                    ref2                          ref3
              gnd   QR1 1:10 <-- iref1 --+                QR2 1:7.8                     QR3 1:20
                                         +-- ikal_bias (PTAT core, start-up, pbias)
-   trim[3:0] --> ikal_dac --------------+--> itrim2 into ref2, itrim3 into ref3
+   trim[3:0] --> ikal_dac (exponential) +--> iref1 share into vb1, iref2 into ref2, iref3 into ref3
 
 Each figure below says whether it comes from the drawn core as extracted
 (capacitance only, with ikal_bias and ikal_dac from their schematics) or from
@@ -369,26 +370,36 @@ at 6.5 GHz from the source's available voltage to its collector.
 5.2 Stages 2 and 3
 ~~~~~~~~~~~~~~~~~~
 
-Q2 (Nx = 8, 3.01 mA at code 8) has RE2 of 64 ohm bypassed by CE2 (0.43 pF)
-and a 77 ohm load. Q3 is two Nx = 9 devices (6.41 mA at code 8) on RE3 of
+Q2 (Nx = 8, 2.79 mA at code 8) has RE2 of 64 ohm bypassed by CE2 (0.43 pF)
+and a 66 ohm load. Q3 is two Nx = 9 devices (5.96 mA at code 8) on RE3 of
 9.8 ohm bypassed by CE3 (2.65 pF), with the 50 ohm rppd load that is the
 output match. Each stage is biased from a Nx = 1 diode with an rppd emitter
 resistor in ratio with RE2 or RE3 (501 and 211 ohm), so the mirrors stay
 within a few percent under the kit's 10 % area mismatch, and the ref2 and
-ref3 nodes take the fixed reference currents and the DAC outputs. The
-linearity, power and trim budget is given in doc/budget.rst.
+ref3 nodes take the DAC outputs. The linearity, power and trim budget is
+given in doc/budget.rst.
 
 5.3 Bias core and trim DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias core is a delta-VBE pair of 2 against 16 unit HBTs whose loop
+The bias core is a delta-VBE pair of 4 against 32 unit HBTs whose loop
 closes through an NMOS gain device, so no PMOS diode stacks on a VBE. Its
 resistor is 70 % rppd and 30 % rhigh, so the current rises slightly faster
 than PTAT and cancels the gain loss of the HBTs at 125 C. The start-up
-circuit acts at DC. The references are 335, 45 and 132.5 uA at tt. The DAC
-steers binary groups of the same unit PMOS (a 45 uA LSB into ref2 and a
-25 uA LSB into ref3) between the references and a dump, so its supply current
-does not move with the code. The bias and DAC notes (doc/bias_dac.rst) give
+circuit acts at DC, and 10 pF on pbias with 0.6 pF on the kick node keep its
+kick slow during a cold supply ramp. The core gives 295 uA of iref1 at tt.
+
+The DAC steers binary groups of the unit PMOS (1, 2, 4 and 8 fingers of
+2.5 uA at tt) into the emitter node of eight diode-connected HBTs, which sits
+on four units of the PTAT resistor in parallel. Eight matched HBTs with their
+bases on that diode carry I0 exp(V/VT), so each LSB multiplies their current
+by exp(ln(8)/24) = 1.090 at every temperature and process corner, because the
+LSB current times the resistor is a resistor ratio times VT ln 8. PMOS
+mirrors copy that current into ref2 and ref3 beside a fixed share of about
+18 % from pbias, which shortens the lowest steps, and into vb1 as 40 uA of
+the 335 uA of iref1 at code 8. The stage-1 current therefore moves from
+-6 % at code 0 to +10 % at code 15, and the stage-2 and stage-3 currents
+span about 2.8 to 1 over the codes. The bias and DAC notes (doc/bias_dac.rst) give
 the sizes and block benches.
 
 6. Trim
@@ -398,8 +409,9 @@ The trim procedure (python/ikal/trim.py) takes the gain measured at 6.5 GHz,
 27 C, 1.5 V and code 8, adds to it the difference of the typical table
 between each code and code 8, and returns the code whose predicted gain is
 nearest 17.5 dB, the lower code on a tie. It refuses a non-finite or invalid
-reading (such as 9.91E37), a garbled table, and a target that the end code
-misses by more than half a step. The table data/trim_table.csv is simulated
+reading (such as 9.91E37) and a garbled table. A part that the end code
+misses by more than half a step keeps that end code, as on a tester, and row
+trim_code_range counts such parts. The table data/trim_table.csv is simulated
 at typical on the extracted core by `make trim-table` and held equal to a
 fresh build in CI.
 
@@ -418,14 +430,14 @@ The typical table gives the following gains at 6.5 GHz.
      - 6
      - 7
    * - Gain (dB)
-     - 8.73
-     - 12.81
-     - 14.82
-     - 16.08
-     - 16.97
-     - 17.64
-     - 18.17
-     - 18.60
+     - 14.71
+     - 15.10
+     - 15.46
+     - 15.81
+     - 16.16
+     - 16.50
+     - 16.84
+     - 17.16
 
 .. list-table::
    :header-rows: 1
@@ -440,18 +452,19 @@ The typical table gives the following gains at 6.5 GHz.
      - 14
      - 15
    * - Gain (dB)
-     - 18.95
-     - 19.25
-     - 19.51
-     - 19.73
-     - 19.92
-     - 20.09
-     - 20.23
-     - 20.36
+     - 17.48
+     - 17.78
+     - 18.08
+     - 18.36
+     - 18.64
+     - 18.90
+     - 19.14
+     - 19.39
 
-The steps shrink from 4.08 dB (code 0 to 1) to 0.13 dB (code 14 to 15). In
-the signoff run the tt samples trimmed to codes 4 to 7, the ss samples to
-codes 5 to 12 and the ff samples to codes 3 and 4.
+The steps shrink from 0.39 dB (code 0 to 1) to 0.24 dB (code 14 to 15), and
+the range is 4.68 dB. In the trim runs of `make plots` the tt samples trimmed to
+codes 4 to 13, the ss samples to codes 8 to 15 and the ff samples to codes 1
+to 8.
 
 The gain at 6.5 GHz against code at 27 C and 1.5 V is plotted below for tt,
 ss and ff, from the code sweep of `make plots` on the extracted core.
@@ -467,10 +480,12 @@ corner, from `signoff sim signoff/ikal.toml trim --corner C --samples 20` in
 
 `make spread` (python/ikal/spread.py) prints the gain spread at 6.5 GHz
 before and after trim from the trim runs of the last signoff run, and `make
-check` prints it after `signoff run`. The table below gives it for the clean
-copy of `signoff run signoff/ikal.toml --only faults` (the nominal run and 20
-mismatch samples per corner). The untrimmed gain is read at the trim point
-(27 C, 1.5 V), so ss_cold and ss_hot share it.
+check` prints it after `signoff run`. The table below gives it for the trim
+runs of `make plots` (`signoff sim signoff/ikal.toml trim --corner C --samples
+20`, the nominal part and 20 mismatch samples per corner). The untrimmed gain
+is read at the trim point (27 C, 1.5 V), so ss_cold and ss_hot share it. The
+trimmed spread is within the 17.5 +- 0.75 dB aim at tt and ff_cold and
+reaches 16.46 dB at ss_hot, where sample 10 keeps code 15 (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -484,34 +499,34 @@ mismatch samples per corner). The untrimmed gain is read at the trim point
      - Trimmed spread
    * - tt
      - 21
-     - 17.90 to 19.78 dB
-     - 1.88 dB
-     - 17.30 to 17.81 dB
-     - 0.51 dB
+     - 16.13 to 18.67 dB
+     - 2.54 dB
+     - 17.32 to 17.68 dB
+     - 0.36 dB
    * - ss_cold
      - 21
-     - 16.56 to 18.59 dB
-     - 2.03 dB
-     - 17.09 to 17.67 dB
-     - 0.58 dB
+     - 14.70 to 17.50 dB
+     - 2.80 dB
+     - 16.94 to 17.77 dB
+     - 0.83 dB
    * - ss_hot
      - 21
-     - 16.56 to 18.59 dB
-     - 2.03 dB
-     - 16.52 to 17.34 dB
-     - 0.83 dB
+     - 14.70 to 17.50 dB
+     - 2.80 dB
+     - 16.46 to 17.24 dB
+     - 0.78 dB
    * - ff_cold
      - 21
-     - 19.24 to 20.93 dB
-     - 1.69 dB
-     - 17.43 to 18.50 dB
-     - 1.07 dB
+     - 17.56 to 19.84 dB
+     - 2.28 dB
+     - 17.54 to 17.95 dB
+     - 0.41 dB
    * - all
      - 84
-     - 16.56 to 20.93 dB
-     - 4.38 dB
-     - 16.52 to 18.50 dB
-     - 1.99 dB
+     - 14.70 to 19.84 dB
+     - 5.14 dB
+     - 16.46 to 17.95 dB
+     - 1.49 dB
 
 7. Model
 --------
@@ -655,6 +670,8 @@ port and the load is 50 ohm in parallel with 100 fF.
      - tones at 6.5 and 6.6 GHz at -45 and -40 dBm each after power-up, IM3 and IIP3 (python/ikal/im3.py)
    * - trim
      - trim point at 27 C and 1.5 V, the trim procedure, then .sp at the corner in the same ngspice session
+   * - trim_steps
+     - 6.5 GHz gain at all 16 codes from one run at 27 C and 1.5 V, its largest and least step and its range
    * - sp
      - .sp from 0.1 to 40 GHz, S11 in band, Rollett K and B1 (python/ikal/post.py)
    * - noise
@@ -680,9 +697,9 @@ and writes no data otherwise, because a dead core is passive and would pass
 K and B1. ngspice falls back to a transient operating point when Newton and
 source stepping fail, as they do at 125 C, and this cannot be turned off.
 Every small-signal analysis therefore starts from a reset, and the fallback
-runs as a power-up with steps of at most 0.7 us, because the analysis takes
-the matrix of the fallback's last time step (doc/failures.rst, entries 19
-and 20).
+runs as a power-up with steps of at most 0.2 us, because the analysis takes
+the matrix of the fallback's last time step (doc/failures.rst, entries 19,
+20 and 30).
 
 9.3 Planted faults
 ~~~~~~~~~~~~~~~~~~
@@ -711,8 +728,8 @@ below gives the item that must fail.
 The second and third figures come from `signoff run signoff/ikal.toml --only
 faults`. The RE2 slip also moves the stage-2 gain that the model bench fits
 (1.88 dB clean, -2.61 dB with the slip, at 6.5 GHz and tt, from the stages
-bench), and the trim cannot make it up, so the trim bench stops with the
-target out of reach.
+bench), and the trim cannot make it up, so the part keeps code 15 and its
+tone gain at code 8 misses the row.
 
 9.4 Recorded runs
 ~~~~~~~~~~~~~~~~~
@@ -733,7 +750,7 @@ signoff sim commands that made it.
    * - noise_breakdown.txt
      - the noise shares at tt and ss_hot
    * - stage_temperature.txt
-     - the stage gains at -40, 27 and 125 C
+     - the stage gains at -40, 27 and 125 C at the trimmed code of tt, ss_hot and ff_cold
    * - transients.txt
      - the power-up benches at tt, ss_cold and ff_cold
    * - bias_dac.txt
@@ -743,13 +760,15 @@ signoff sim commands that made it.
    * - supply_feed.txt
      - K and B1 at ff_cold, codes 0 and 15, with 1 nH and 1 ohm in the supply feed
    * - iip3_trimmed.txt
-     - the two-tone at each corner at the code its trim chooses
+     - the two-tone at each corner at the code its trim chooses, with breakpoints every 5 and every 2.5 ps
    * - schematic_extracted.txt
      - every row's worst value on the schematic and on the extracted core
    * - model_compare.txt
      - the model against the transistors over the band and in IIP3 at tt
    * - powerup.txt
      - power-up from three ramps and after a supply dip at the four corners
+   * - returns.txt
+     - the schematic core with and without its drawn return inductance at tt, ss_cold and ff_cold, codes 0 and 15 (`make returns`)
 
 `make touchstone` writes build/touchstone/ikal_<corner>_code<N>.s2p for the
 four corners and codes 0, 8 and 15 from the sp bench on the extracted core,
@@ -758,14 +777,38 @@ for simulation of the receiver. The files are built, not committed.
 10. Limits of the design
 ------------------------
 
-The IIP3 at the trimmed codes is below the -16 dBm stretch at tt (code 5),
-ss_cold and ff_cold (section 4), and the model's IIP3 reads about 3 dB above
-the transistors' (section 7). The droop from 6.5 GHz to the band edge after
-trim reaches 1.16 dB at ss_hot against the plan's 0.8 dB budget, which the
-band row (15 dB) still meets with 0.36 dB to spare. The trimmed spread under
-mismatch is 0.51 dB at tt and up to 1.07 dB at ff_cold, against the plan's
-0.2 dB for mismatch after trim, because the steps of the low codes that fast
-parts use are coarse (section 6). The tone gain at tt and code 8 is 18.90 dB
-against its 19 dB ceiling. Above 85 C no operating point of the HBT model
+The trim range is held by power. The stage gain rises only about 3 dB per
+neper of current near code 15, and code 15 already draws 29.7 mW at tt, so
+2 of 20 ss samples take the end code (trim_code_range, on signoff/pending)
+and trim to 16.46 dB at ss_hot, below the 17.5 +- 0.75 dB aim. The code-0
+current at ss_cold is 5.94 mA, 0.94 mA above the locked start-up row rather
+than the 1 mA of the plan's budget (startup_budget, on signoff/pending). The
+stage-1 mirror (QR1 against Q1) and the delta-VBE pair set most of the
+untrimmed spread, because the kit draws a 10 % area mismatch for every HBT
+instance (doc/failures.rst, entry 32).
+
+The trim moves the stage-1 current by -6 % (code 0) to +10 % (code 15), so
+the input match and the noise figure shift a little with the code. The
+S11 and noise rows are held at code 8, and the stability rows at codes 0
+and 15.
+
+IIP3_LIMITS_PLACEHOLDER
+
+The extracted core hangs the capacitance of each rppd body on a node of its
+own, tied off by 1e15 ohm, so it does not reach the resistor's terminals.
+There are nine such nodes, and the largest carries 5.7 fF to gnd and 1.2 fF
+to x3_e3 under RE3, where CE3 holds 2.65 pF. Every other coupling of a body
+node to a signal node is below 0.5 fF (0.49 fF to x3_c3, 0.20 fF to c2 and
+0.19 fF to c1), read from build/extracted/ikal_core.spice. Magic extracts no inductance
+either. doc/runs/returns.txt estimates every drawn gnd and vcc return from
+its length and width and runs the schematic core with them (section 8).
+
+The bias core's start-up has no hysteresis. Below about 1 V at -40 C the
+core cannot hold itself on, so its kick fires and releases during a cold
+supply ramp until the supply is high enough; the supply current settles
+within the start-up row once the ramp ends. The HBTs of the delta-VBE pair
+and the DAC run without self-heating in the models (selft = 0), because at
+125 C their thermal nodes stopped Newton's iterations, and at 3 uW or less
+they warm by under 0.05 K. Above 85 C no operating point of the HBT model
 converges by Newton or source stepping in ngspice 45, so every small-signal
 figure there comes from the transient fallback (section 9.2).

@@ -10,7 +10,12 @@ test or recorded run that covers it. Findings R13 to R15 come from the second
 reading, R16 to R20 from a review of the first cut's landing (operating points
 at the four corners and a two-tone at tt), and R21 to R26 from one reviewer,
 who had no part in the design, reading doc/budget.rst against the
-specification after stages 2 and 3 were re-budgeted for linearity.
+specification after stages 2 and 3 were re-budgeted for linearity. R27 to
+R31 come from a review of the drawn core's landing (operating points at the
+four corners, two-tone runs on the extracted core, supply ramps and
+brown-outs), and R33 to R35 from one reviewer's hand calculation on the plan
+of the even trim step. R32, R36 and R37 belong to the bypass mode and the
+drawn macro, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +247,72 @@ specification after stages 2 and 3 were re-budgeted for linearity.
        the untrimmed gain at code 8, and gain_6g5 and gain_6g5_mismatch hold
        the trimmed gain.
      - doc/budget.rst
+   * - R27
+     - The linear DAC gave a coarse trim off centre: code 8 at 18.95 dB
+       against 17.5 dB at tt, steps from 4.1 dB (code 0 to 1) to 0.13 dB
+       (code 14 to 15), and ff_cold trimmed to code 3, where a step is
+       1.1 dB.
+     - serious
+     - The DAC sets the stage currents through an exponential law
+       (doc/failures.rst, entry 29). On the extracted core at tt, 27 C, code
+       8 gives 17.48 dB and the steps run from 0.39 dB (code 0 to 1) down to
+       0.24 dB (code 14 to 15), every one positive.
+     - trim_center_tt, trim_step_tt, trim_step_positive; doc/runs/trim_sweep.txt
+   * - R28
+     - Three locked rows sat on thin margins: function_typical 18.90 dB
+       against 19 dB, startup 5.078 mA against 5 mA, power 30.06 mW
+       against 32 mW.
+     - serious
+     - function_typical reads 17.43 dB, power 29.70 mW (within the 30 mW
+       budget) and startup 5.94 mA. The 6 mA budget on the start-up current
+       is not met and stands on signoff/pending (doc/failures.rst, entry 32).
+     - function_typical, power, power_budget, startup, startup_budget
+   * - R29
+     - The trim chose code 5 at tt, where IIP3 was -16.7 dBm, under the
+       -16 dBm of iip3_tt, and a second two-tone read -15.4 dBm at -45 dBm
+       per tone, so that level depended on the time steps.
+     - minor
+     - Code 8 is now the typical trimmed code and draws 13.3 mA against the
+       former code 8's 14.5 mA, with RL2 lowered from 77 to 66 ohm to centre
+       the gain, so iip3_tt reads -14.38 dBm. IIP3 at every
+       corner's trimmed code is recorded with breakpoints every 5 ps and
+       every 2.5 ps.
+     - iip3_tt; doc/runs/iip3_trimmed.txt
+   * - R30
+     - Magic extracts no inductance, and 50 to 200 pH in Q1's emitter moved
+       S11 from -18.7 dB to as high as -8.1 dB on the schematic.
+     - serious
+     - tools/returns.py estimates every drawn ground and supply return from
+       its length and width and runs the schematic core with them. The first
+       layout's shared returns gave S11 -5.1 dB and K below 1, so each stage
+       now has its own tracks (doc/failures.rst, entry 34).
+     - doc/runs/returns.txt (make returns)
+   * - R31
+     - The extracted core holds nine floating rppd body nodes, the largest
+       with 5.7 fF to gnd and 1.2 fF to x3_e3.
+     - minor
+     - Stated among the limits of the design in the datasheet (section 10).
+     - none needed
+   * - R33
+     - A fixed share plus equal current steps is not an even step in dB.
+     - serious
+     - The DAC steps the current by a fixed ratio (1.09 per LSB) with a
+       small fixed share, and doc/runs/bias_dac.txt shows the law at the four
+       corners.
+     - trim_step_tt; doc/runs/trim_sweep.txt; doc/runs/bias_dac.txt
+   * - R34
+     - 28 mW cannot hold a range that covers the slowest sample.
+     - minor
+     - Code 15 draws 29.70 mW at tt. The stage gain rises only about 3 dB
+       per neper of current near code 15, so the range above code 8 is held
+       by power; 2 of 20 ss samples take code 15 (trim_code_range stands on
+       signoff/pending with six attempts).
+     - power, power_budget, trim_code_range
+   * - R35
+     - With a 0.75 dB trim residual and the measured drift, ss at 125 C could
+       fall to 15.95 dB.
+     - minor
+     - The trimmed gain at 6.5 GHz spans 16.46 to 17.99 dB over the four
+       corners and 20 samples, and doc/runs/stage_temperature.txt gives each
+       stage's gain over temperature at the trimmed code.
+     - gain_6g5_mismatch; doc/runs/stage_temperature.txt

@@ -39,10 +39,6 @@ RUNS = {
         ("signoff/ikal.toml", ["tone", "startup", "power"], ["--corner", corner])
         for corner in ("tt", "ss_cold", "ff_cold")
     ],
-    "bias_dac": [
-        ("signoff/ikal.toml", ["bias_startup", "dac_codes", "bias_loop"], ["--corner", corner])
-        for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")
-    ],
     "crossings": CROSSINGS,
     "crossings_schematic": [(config, benches, [*extra, "--schematic"]) for config, benches, extra in CROSSINGS],
     "supply_feed": [
@@ -61,7 +57,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COMPARE_GHZ = (3.1, 4.0, 5.0, 6.5, 8.0, 9.0)
 
 # benches that carry the rows of signoff/ikal.toml
-ROW_BENCHES = ["tone", "trim", "sp", "noise", "startup", "power", "bias_loop", "twotone", "headroom"]
+ROW_BENCHES = ["tone", "trim", "trim_steps", "sp", "noise", "startup", "power", "bias_loop", "twotone", "headroom"]
 
 # notes under a run's header
 NOTES = {
@@ -208,7 +204,38 @@ def model_against_transistors(lines):
     return failed
 
 
-SPECIAL = {"iip3_trimmed": trimmed_two_tone, "stage_temperature": trimmed_stage_temperature,
+def dac_law(lines):
+    """Bias and DAC benches at the four corners, and the DAC's code-to-current law."""
+    folder = Path("build/runs/bias_dac")
+    _, failed = simulate("signoff/ikal.toml", ["bias_startup", "dac_codes", "bias_loop"],
+                         ["--corner", ",".join(CORNERS), "--out", str(folder)], lines)
+    figures = {}
+    for corner in CORNERS:
+        log = folder / "spec" / "dac_codes" / corner / "run.log"
+        found = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)) if log.is_file() else {}
+        if "lsb_np" not in found:
+            lines += [f"no DAC figures at {corner} in {log}", ""]
+            failed = True
+            continue
+        figures[corner] = found
+    if not figures:
+        return True
+
+    lines += ["Reference currents (uA) against code, from dac_codes:", "",
+              "| Code | " + " | ".join(f"{corner} iref1 | iref2 | iref3" for corner in figures) + " |",
+              "|---|" + "---|---|---|" * len(figures)]
+    for code in range(16):
+        cells = [f"{float(found[f'iref{n}_ua_{code}']):.1f}" for found in figures.values() for n in (1, 2, 3)]
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    lines += ["", "Law of iref2 and iref3 (ln of each adjacent ratio, neper):", "",
+              "| Corner | lsb_np | step_min_np | step_max_np | range_ratio | monotonic |", "|---|---|---|---|---|---|"]
+    for corner, found in figures.items():
+        lines.append(f"| {corner} | {found['lsb_np']} | {found['step_min_np']} | {found['step_max_np']} | "
+                     f"{found['range_ratio']} | {found['monotonic']} |")
+    lines.append("")
+    return failed
+
+SPECIAL = {"bias_dac": dac_law, "iip3_trimmed": trimmed_two_tone, "stage_temperature": trimmed_stage_temperature,
            "schematic_extracted": schematic_against_extracted,
            "model_compare": model_against_transistors}
 

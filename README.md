@@ -4,8 +4,10 @@ IKAL is a 3.1 to 9 GHz low-noise amplifier hard macro on IHP SG13G2 for the
 UWB anchor receiver of an automotive digital-key chip. It gives 17.5 dB of
 trimmed gain across UWB channels 5 and 9 from a 1.425 to 1.575 V supply and
 from -40 to 125 C. Three common-emitter npn13G2 stages are biased from a PTAT
-delta-VBE core, and a 4-bit current-steering DAC trims the bias of stages 2
-and 3 once, on the test floor, from a single 6.5 GHz gain reading.
+delta-VBE core, and a 4-bit DAC trims their bias once, on the test floor,
+from a single 6.5 GHz gain reading. The DAC sets the stage currents through
+an exponential law, so every code step multiplies them by the same ratio and
+the gain steps evenly.
 
 The input match is an LC ladder whose last shunt element is the Miller
 capacitance of the stage-1 feedback capacitor CF. The series CB and the shunt
@@ -21,8 +23,8 @@ roll-off of stage 1.
  (pad)      C1       [L1]                                  │ RB2                     │ RB3
             │         │ vb1 (20 pF to ground)              ref2                      ref3
            gnd   QR1 1:10 <── iref1 ──┐                    QR2 1:7.8                 QR3 1:20
-                                      ├── ikal_bias  PTAT core (2:16 units), start-up, pbias
- trim[3:0] ──> ikal_dac ──────────────┴──> itrim2 into ref2, itrim3 into ref3
+                                      ├── ikal_bias  PTAT core (4:32 units), start-up, pbias
+ trim[3:0] ──> ikal_dac (exponential) ┴──> share of iref1, iref2 into ref2, iref3 into ref3
 ```
 
 ## Results
@@ -36,15 +38,19 @@ from its schematic. Both columns come from doc/runs/schematic_extracted.txt
 (`signoff sim signoff/ikal.toml model` at the four corners); `signoff run
 signoff/ikal.toml` judges the same extracted core and the model.
 The status words are signoff's, and "met" means met on the transistors. The
-schematic has none of the drawn parasitics, so its tone gain at code 8 lies
-above the 19 dB ceiling that the extracted core meets. The headroom bench
+schematic has none of the drawn parasitics, so its gain at code 8 lies about
+1.5 dB above that of the extracted core. The headroom bench
 probes the extracted core's flat node names, so it has no schematic figure.
 `signoff run signoff/ikal_core.toml` passes DRC, LVS, extraction and
 core_gain_6g5 on the drawn core (331 x 258 um,
-doc/plots/ikal_core_layout.png). In `.ci/run` on a clean clone both
-configurations end with SIGNOFF PASS, the faults check catches the layout
-fault and both circuit faults, and signoff/pending, which `make check`
-prints, holds no open row. doc/datasheet.rst gives the ranges, the IIP3 at
+doc/plots/ikal_core_layout.png). In `.ci/run` on a clean clone that
+configuration ends with SIGNOFF PASS and signoff/ikal.toml with SIGNOFF
+OPEN, the faults check catches the layout fault and both circuit faults, and
+signoff/pending, which `make check` prints, holds two open rows of the trim
+budget: 2 of 20 ss samples take the end code 15 (trim_code_range), and the
+code-0 current at ss_cold is 5.94 mA against the 6 mA budget that keeps the
+locked start-up row 1 mA above its limit (startup_budget). doc/failures.rst,
+entry 32, records the attempts. doc/datasheet.rst gives the ranges, the IIP3 at
 the trimmed codes and the trim table.
 
 | Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
