@@ -303,45 +303,49 @@ tt,ss_cold,ss_hot,ff_cold --at code=8` and the same call of the noise bench.
 .. image:: plots/noise_corners.png
 
 The table below gives IIP3 at 6.5 GHz at each corner at the code its trim
-chooses, from the two-tone bench on the extracted core
-(doc/runs/iip3_trimmed.txt), and for code 8 at tt from the same bench in
-doc/runs/schematic_extracted.txt. Only
-code 8 at tt is held by a row (iip3_tt).
+chooses, from the two-tone bench on the extracted core at -45 and -40 dBm per
+tone, once with breakpoints every 5 ps and once every 2.5 ps
+(doc/runs/iip3_trimmed.txt). Only code 8 at tt is held by a row (iip3_tt).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 16 18 18 18
 
    * - Corner
      - Trimmed code
      - Gain at -45 dBm
      - IM3 at -45 dBm
-     - IIP3
+     - IIP3, 5 ps
+     - IIP3, 2.5 ps
    * - tt
-     - 5
-     - 17.57 dB
-     - -56.5 dBc
-     - -16.7 dBm
-   * - ss_cold
-     - 7
-     - 17.14 dB
-     - -54.3 dBc
-     - -17.9 dBm
-   * - ss_hot
-     - 7
-     - 16.86 dB
-     - -64.5 dBc
-     - -12.7 dBm
-   * - ff_cold
-     - 3
-     - 17.54 dB
-     - -47.6 dBc
-     - -21.2 dBm
-   * - tt (row iip3_tt)
      - 8
-     - 18.89 dB
-     - -61.1 dBc
+     - 17.42 dB
+     - -61.2 dBc
+     - -14.4 dBm
      - -14.5 dBm
+   * - ss_cold
+     - 13
+     - 17.73 dB
+     - -60.4 dBc
+     - -14.8 dBm
+     - -14.9 dBm
+   * - ss_hot
+     - 13
+     - 17.21 dB
+     - -69.0 dBc
+     - refused (a)
+     - -10.5 dBm
+   * - ff_cold
+     - 4
+     - 17.56 dB
+     - -53.2 dBc
+     - -18.4 dBm
+     - -18.4 dBm
+
+(a) At ss_hot IM3 lies near -69 dBc, and with 5 ps breakpoints it rose
+3.35 dB per dB between the two levels, outside the 3 +- 0.2 that
+python/ikal/im3.py accepts, so that run gives no intercept. With 2.5 ps the
+slope is 2.97. The gain and IM3 columns of ss_hot are from the 2.5 ps run.
 
 The output powers of the fundamental and of IM3 at tt and code 8 are
 plotted below for the extracted core (twotone bench) and for the Verilog-A
@@ -527,6 +531,34 @@ reaches 16.46 dB at ss_hot, where sample 10 keeps code 15 (section 10).
      - 5.14 dB
      - 16.46 to 17.95 dB
      - 1.49 dB
+
+The drift after trim comes mostly from stage 3. At each corner's trimmed
+code the stages bench (doc/runs/stage_temperature.txt) gives the stage gains
+at 6.5 GHz below, from -40 to 125 C on the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner, code
+     - Stage 1 (dB)
+     - Stage 2 (dB)
+     - Stage 3 (dB)
+   * - tt, 8
+     - 15.20, 15.24, 15.16
+     - 0.67, 0.69, 0.68
+     - 1.60, 1.55, 1.39
+   * - ss_hot, 13
+     - 13.82, 13.87, 13.75
+     - 1.65, 1.63, 1.56
+     - 2.32, 2.21, 1.93
+   * - ff_cold, 4
+     - 16.80, 16.81, 16.70
+     - -0.21, -0.19, -0.18
+     - 1.05, 1.01, 0.89
+
+Each cell gives -40, 27 and 125 C. From 27 to 125 C stage 3 loses 0.12 to
+0.28 dB and stages 1 and 2 together at most 0.19 dB.
 
 7. Model
 --------
@@ -792,7 +824,10 @@ the input match and the noise figure shift a little with the code. The
 S11 and noise rows are held at code 8, and the stability rows at codes 0
 and 15.
 
-IIP3_LIMITS_PLACEHOLDER
+At the trimmed codes IIP3 is -14.4 dBm (tt), -14.8 dBm (ss_cold) and
+-10.5 dBm (ss_hot), and -18.4 dBm at ff_cold, where the trim chooses code 4
+and stages 2 and 3 run at 76 % of their code-8 current; only tt, code 8
+is held by a row (section 4).
 
 The extracted core hangs the capacitance of each rppd body on a node of its
 own, tied off by 1e15 ohm, so it does not reach the resistor's terminals.

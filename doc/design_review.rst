@@ -276,7 +276,9 @@ drawn macro, which are not built yet.
        former code 8's 14.5 mA, with RL2 lowered from 77 to 66 ohm to centre
        the gain, so iip3_tt reads -14.38 dBm. IIP3 at every
        corner's trimmed code is recorded with breakpoints every 5 ps and
-       every 2.5 ps.
+       every 2.5 ps: -14.4 and -14.5 dBm at tt (code 8), -18.4 dBm at both
+       at ff_cold (code 4), and at ss_hot the 5 ps run is refused for an IM3
+       slope of 3.35 while the 2.5 ps run reads -10.5 dBm.
      - iip3_tt; doc/runs/iip3_trimmed.txt
    * - R30
      - Magic extracts no inductance, and 50 to 200 pH in Q1's emitter moved
@@ -312,7 +314,8 @@ drawn macro, which are not built yet.
      - With a 0.75 dB trim residual and the measured drift, ss at 125 C could
        fall to 15.95 dB.
      - minor
-     - The trimmed gain at 6.5 GHz spans 16.46 to 17.99 dB over the four
-       corners and 20 samples, and doc/runs/stage_temperature.txt gives each
-       stage's gain over temperature at the trimmed code.
+     - The trimmed gain at 6.5 GHz spans 16.46 to 17.95 dB over the four
+       corners and 20 samples (trim runs of `make plots`), and
+       doc/runs/stage_temperature.txt gives each stage's gain over
+       temperature at the trimmed code.
      - gain_6g5_mismatch; doc/runs/stage_temperature.txt

@@ -511,9 +511,9 @@ mismatch for every HBT instance, whatever its size.
 Attempt 6, the present design: the delta-VBE pair has 32 and 4 devices, the
 DAC pair 8 and 8, and the DAC also steers 40 uA of iref1, so the stage-1
 current moves from -6 % to +10 % over the codes. Every sample now trims to
-between 16.46 and 17.99 dB at 6.5 GHz, but 2 of 20 ss samples take code 15
-(trim_code_range), and the code-0 current at ss_cold is 5.93 mA
-(startup_budget). Both stay on signoff/pending. The stage-1 mirror is the
+between 16.46 and 17.95 dB at 6.5 GHz (trim runs of `make plots`), but 2
+of 20 ss samples take code 15 (trim_code_range), and the code-0 current at
+ss_cold is 5.94 mA (startup_budget). Both stay on signoff/pending. The stage-1 mirror is the
 largest part left: splitting Q1 and QR1 into several instances, or a bias
 loop that sets Ic1 from a resistor ratio, belongs to the drawing of stage 1
 and its reference.
@@ -548,3 +548,24 @@ Fix: ikal_core.tcl gives each stage its own gnd and vcc track in each channel
 and puts the gnd and vcc ports on the stage-1 tracks below row A, so the
 stages' returns meet only on the verticals within 10 um of the ports. The
 core grew from 238 to 258 um in height.
+
+35. The plots stopped on a row held as pending
+-----------------------------------------------
+
+`make plots` stopped after the ss_cold trim run, because signoff sim exits 1
+when a row misses at a corner it runs, and trim_code_range misses there.
+The plot rule now goes on past exit status 1 and stops on a higher one; a run
+that gave no figures still stops the plot script that reads it.
+
+36. One power-up step size for every AC bench
+----------------------------------------------
+
+The bias loop bench lost its operating point at ss_hot once the bias core
+had 36 HBTs, and the model bench's dc sweeps stopped at ss_cold and ss_hot.
+A transient fallback cannot serve the loop bench, whose open-loop run adds
+1 F from pbias to vcc that a power-up never charges (the loop gain read
+-117 dB). The HBTs of the core and the DAC now run without self-heating, the
+model's dc sweeps use a gmin factor of 10 and a second profile, and the
+trim bench keeps five power-up profiles after its first. The AC decks keep
+one profile, and at one crossing on the extracted core (doc/runs/crossings.txt)
+it still stopped on a time step; that case stands on signoff/pending.
