@@ -169,125 +169,158 @@ same extracted core.
      - Schematic, worst
    * - 6.5 GHz tone gain from power-up, mid code (8), typical
      - at least 16, at most 19 dB
-     - 18.902 dB
+     - 17.43 dB
      - tt code=8
-     - 20.178 dB
+     - 18.751 dB
    * - 6.5 GHz tone gain from power-up, mid code (8), untrimmed
      - at least 13, at most 22 dB
-     - 17.244 to 20.248 dB
-     - ff_cold code=8
-     - 21.588 dB
+     - 15.774 to 18.795 dB
+     - ss_hot code=8
+     - 20.192 dB
    * - gain at 6.5 GHz after trim
      - at least 16, at most 19 dB
-     - 16.917 to 17.677 dB
-     - ss_hot
-     - 17.896 dB
+     - 17.235 to 17.784 dB
+     - ss_cold
+     - 17.073 dB
    * - gain at 6.5 GHz after trim, mismatch samples
      - at least 16, at most 19 dB
-     - 16.515 to 18.5 dB
-     - ff_cold sample 3
-     - 18.676 dB
+     - 16.46 to 17.95 dB
+     - ss_hot sample 10
+     - 20.287 dB
    * - least gain from 3.1 to 9 GHz after trim
      - at least 15 dB
-     - 15.889 to 16.812 dB
+     - 16.502 to 17.151 dB
      - ss_hot
-     - 16.14 dB
+     - 16.341 dB
    * - least gain from 3.1 to 9 GHz after trim, mismatch samples
      - at least 15 dB
-     - 15.36 to 17.654 dB
-     - ss_hot sample 3
-     - 15.332 dB
+     - 15.65 to 17.288 dB
+     - ss_hot sample 10
+     - 15.599 dB
    * - greatest S11 from 3.1 to 9 GHz, mid code
      - at most -7 dB
-     - -17.273 to -13.511 dB
+     - -16.772 to -12.881 dB
      - ss_cold code=8
-     - -16.233 dB
+     - -16.157 dB
    * - greatest noise figure from 3.1 to 9 GHz, from .noise, mid code
      - at most 6 dB
-     - 2.5663 to 4.6795 dB
+     - 2.6637 to 4.8392 dB
      - ss_hot code=8
-     - 4.6112 dB
-   * - greatest noise figure from 3.1 to 9 GHz at typical, from .noise (stretch)
+     - 4.7407 dB
+   * - greatest noise figure from 3.1 to 9 GHz at typical, from .noise
      - at most 4.5 dB
-     - 3.4611 dB
+     - 3.594 dB
      - tt code=8
-     - 3.4121 dB
+     - 3.5105 dB
    * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes
      - at least 1
-     - 69.356 to 619.91
+     - 80.453 to 217.21
      - ff_cold code=15
-     - 48.281
+     - 55.339
    * - least B1 from 0.1 to 40 GHz, lowest and highest codes
      - at least 0
-     - 0.0873 to 0.1507
+     - 0.0872 to 0.1508
      - ff_cold code=0
      - 0.0871
    * - supply current 10 us after a 50 us supply ramp, lowest code
      - at least 5 mA
-     - 5.0783 to 9.3987 mA
+     - 5.9369 to 10.815 mA
      - ss_cold code=0
-     - 5.0787 mA
+     - 5.937 mA
    * - supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference
      - at most 2 %
-     - 9.7319e-09 to 2.8936e-08 %
+     - 1.0545e-08 to 1.7068e-08 %
      - ss_cold code=0
-     - 6.3106e-09 %
+     - 2.5192e-09 %
    * - supply power at the highest code (15), from a transient
      - at most 32 mW
-     - 30.055 mW
+     - 29.698 mW
      - tt code=15
-     - 30.056 mW
+     - 29.7 mW
    * - model against transistors, magnitude of the gain difference at 6.5 GHz (model against extracted core)
      - at most 0.5 dB
-     - 0.033 to 0.036 dB
+     - 0.034 to 0.0373 dB
      - ff_cold
      - not run (b)
-   * - IIP3 at 6.5 GHz on the model (model, stretch)
+   * - IIP3 at 6.5 GHz on the model (model against extracted core)
      - at least -16 dBm
-     - -13.9 to -8.3 dBm
+     - -13.549 to -7.995 dBm
      - ff_cold
      - not run (b)
    * - phase margin of the bias core's loop with its real loads
      - at least 45 deg
-     - 86.709 to 95.592 deg
+     - 96.946 to 101.43 deg
      - ff_cold
-     - 86.709 deg
+     - 96.946 deg
    * - peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code
      - at most 1 %
-     - 4.4844e-09 to 2.5927e-08 %
+     - 9.8291e-09 to 2.9829e-08 %
      - ff_cold code=0
-     - 1.9871e-08 %
+     - 2.2045e-08 %
    * - IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors
      - at least -16 dBm
-     - -14.467 dBm
+     - -14.383 dBm
      - tt code=8
-     - -15.239 dBm
+     - -15.141 dBm
    * - greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes
      - at most 0.3 V
-     - -0.28647 to 0.23767 V
+     - -0.31245 to 0.08445 V
      - ss_hot code=15
      - not measured (a)
+   * - 6.5 GHz gain at the mid code (8), typical, 27 C, 1.5 V
+     - at least 17, at most 18 dB
+     - 17.476 dB
+     - tt
+     - 18.804 dB
+   * - greatest gain step between adjacent codes at 6.5 GHz, typical, 27 C
+     - at most 0.5 dB
+     - 0.39196 dB
+     - tt
+     - 0.36039 dB
+   * - least gain step between adjacent codes at 6.5 GHz, typical, 27 C
+     - at least 0 dB
+     - 0.24335 dB
+     - tt
+     - 0.23583 dB
+   * - trim code chosen at 27 C and 1.5 V, mismatch samples, so a step is left at each end
+     - at least 1, at most 14
+     - 1 to 15
+     - ss_cold sample 10
+     - 0
+   * - supply power at the highest code (15), typical
+     - at most 30 mW
+     - 29.698 mW
+     - tt code=15
+     - 29.7 mW
+   * - supply current 10 us after a 50 us supply ramp, lowest code, ss at -40 C
+     - at least 6 mA
+     - 5.9369 mA
+     - ss_cold code=0
+     - 5.937 mA
    * - greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V
      - at most -7 dB
-     - -15.625 dB
+     - -14.854 dB
      - ss_hot code=8 vdd=1.575 vdig=1.32
-     - -19.285 dB
+     - -19.391 dB
    * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
      - at least 1
-     - 84.503 to 611.45
+     - 103.93 to 218.27
      - ss_hot code=15 vdd=1.575 vdig=1.32
-     - 64.33
+     - 78.144
    * - least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
      - at least 0
-     - 0.15 to 0.1506
+     - 0.1502 to 0.1505
      - ss_hot code=0 vdd=1.575 vdig=1.32
-     - 0.1498
+     - 0.15
 
 (a) The headroom bench probes the flat node names of the extracted core,
 which the hierarchical schematic does not have. The schematic column is the
 stage netlists without wire loads, with the trim table of the extracted core,
-so its tone gain at code 8 lies above the ceiling that the extracted core
-meets.
+so its gain lies about 1.3 dB above the extracted core's at code 8, and its
+trimmed samples reach 20.3 dB and code 0.
+
+The rows trim_code_range (2 of 20 ss samples at code 15) and startup_budget
+(5.94 mA against 6 mA) are missed and stand on signoff/pending (section 10).
 
 (b) The model bench fits the stage models to the extracted core and refuses
 a schematic core. Its figures come from the model bench at each corner
@@ -580,7 +613,7 @@ output noise referred to its input, and a .dc sweep of each base over
 then run between the same coils, pad, CB, C1, ladder capacitors and load,
 and the bench prints the gain difference from the transistors at 6.5 GHz and
 the IIP3 of a two-tone on the model. The table below gives the model rows at
-the four corners.
+the four corners, from the model bench at code 8.
 
 .. list-table::
    :header-rows: 1
@@ -592,31 +625,31 @@ the four corners.
      - Gain difference
      - IIP3, model
    * - tt
-     - 18.95 dB
-     - 18.92 dB
-     - 0.035 dB
-     - -11.2 dBm
-   * - ss_cold
-     - 17.64 dB
-     - 17.60 dB
-     - 0.035 dB
-     - -12.5 dBm
-   * - ss_hot
-     - 17.29 dB
-     - 17.25 dB
-     - 0.033 dB
-     - -8.3 dBm
-   * - ff_cold
-     - 20.31 dB
-     - 20.28 dB
+     - 17.48 dB
+     - 17.44 dB
      - 0.036 dB
-     - -13.9 dBm
+     - -10.9 dBm
+   * - ss_cold
+     - 16.14 dB
+     - 16.10 dB
+     - 0.036 dB
+     - -12.2 dBm
+   * - ss_hot
+     - 15.82 dB
+     - 15.78 dB
+     - 0.034 dB
+     - -8.0 dBm
+   * - ff_cold
+     - 18.86 dB
+     - 18.82 dB
+     - 0.037 dB
+     - -13.5 dBm
 
 The agreement at 6.5 GHz is close because the model is fitted from the same
 circuit at that frequency. Over the band the fixed admittances part from the
-transistors, by up to 1.34 dB in S21 at 3.1 GHz and 0.16 dB in NF at tt
-(doc/runs/model_compare.txt). The model's IIP3 reads 3.3 dB above the
-transistor two-tone at tt (-11.2 against -14.5 dBm), because a3 is fitted to
+transistors, by up to 1.41 dB in S21 at 3.1 GHz and 0.15 dB in NF at tt
+(doc/runs/model_compare.txt). The model's IIP3 reads 3.5 dB above the
+transistor two-tone at tt (-10.9 against -14.4 dBm), because a3 is fitted to
 .dc curves, where CE2 is open so stage 2 keeps its whole degeneration and
 self-heating acts. The model's IIP3 is therefore an upper bound, and the
 transistor figures of section 4 are the ones to design with.
@@ -752,16 +785,14 @@ below gives the item that must fail.
      - lvs of ikal_core
    * - ikal_bias_kick_drain
      - drain of the start-up device MKICK on collector in place of pbias, so the core rests at zero current
-     - startup (4.1e-5 mA at ff_cold, below 5 mA at every corner)
+     - startup (4.5e-5 mA at ff_cold, below 5 mA at every corner)
    * - ikal_stage2_re2_length
      - RE2 drawn 10.16 um long in place of 1.016 um (520 for 64 ohm) in schematic and layout, so DRC and LVS pass
-     - function_typical (14.31 dB at tt)
+     - function_typical (12.60 dB at tt)
 
-The second and third figures come from `signoff run signoff/ikal.toml --only
-faults`. The RE2 slip also moves the stage-2 gain that the model bench fits
-(1.88 dB clean, -2.61 dB with the slip, at 6.5 GHz and tt, from the stages
-bench), and the trim cannot make it up, so the part keeps code 15 and its
-tone gain at code 8 misses the row.
+The second and third figures come from the faults check of `make signoff`
+on the present design. The RE2 slip lowers the tone gain at code 8 by
+4.8 dB, more than the 1.9 dB that the trim reaches above code 8.
 
 9.4 Recorded runs
 ~~~~~~~~~~~~~~~~~

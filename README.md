@@ -55,29 +55,35 @@ the trimmed codes and the trim table.
 
 | Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
 |---|---|---|---|---|---|
-| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 dB | 18.902 dB | tt code=8 | met | 20.178 dB |
-| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 dB | 20.248 dB | ff_cold code=8 | met | 21.588 dB |
-| gain at 6.5 GHz after trim | at least 16, at most 19 dB | 16.917 dB | ss_hot | met | 17.896 dB |
-| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 dB | 18.5 dB | ff_cold sample 3 | met | 18.676 dB |
-| least gain from 3.1 to 9 GHz after trim | at least 15 dB | 15.889 dB | ss_hot | met | 16.14 dB |
-| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 dB | 15.36 dB | ss_hot sample 3 | met | 15.332 dB |
-| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 dB | -13.511 dB | ss_cold code=8 | met | -16.233 dB |
-| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 dB | 4.6795 dB | ss_hot code=8 | met | 4.6112 dB |
-| greatest noise figure from 3.1 to 9 GHz at typical, from .noise | at most 4.5 dB | 3.4611 dB | tt code=8 | met (stretch) | 3.4121 dB |
-| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 69.356 | ff_cold code=15 | met | 48.281 |
-| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0873 | ff_cold code=0 | met | 0.0871 |
-| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 mA | 5.0783 mA | ss_cold code=0 | met | 5.0787 mA |
-| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 % | 2.8936e-08 % | ss_cold code=0 | met | 6.3106e-09 % |
-| supply power at the highest code (15), from a transient | at most 32 mW | 30.055 mW | tt code=15 | met | 30.056 mW |
-| model against transistors, magnitude of the gain difference at 6.5 GHz (model) | at most 0.5 dB | 0.0363 dB | ff_cold | met | not run (the model is fitted to the extracted core) |
-| IIP3 at 6.5 GHz on the model (model) | at least -16 dBm | -13.854 dBm | ff_cold | met (stretch) | not run |
-| phase margin of the bias core's loop with its real loads | at least 45 deg | 86.709 deg | ff_cold | met | 86.709 deg |
-| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 % | 2.5927e-08 % | ff_cold code=0 | met | 1.9871e-08 % |
-| IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors | at least -16 dBm | -14.467 dBm | tt code=8 | met | -15.239 dBm |
-| greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes | at most 0.3 V | 0.23767 V | ss_hot code=15 | met | not measured |
-| greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V | at most -7 dB | -15.625 dB | ss_hot code=8 vdd=1.575 vdig=1.32 | met | -19.285 dB |
-| least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 1 | 84.503 | ss_hot code=15 vdd=1.575 vdig=1.32 | met | 64.33 |
-| least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 0 | 0.15 | ss_hot code=0 vdd=1.575 vdig=1.32 | met | 0.1498 |
+| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 dB | 17.43 dB | tt code=8 | met | 18.751 dB |
+| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 dB | 15.774 dB | ss_hot code=8 | met | 20.192 dB |
+| gain at 6.5 GHz after trim | at least 16, at most 19 dB | 17.784 dB | ss_cold | met | 17.073 dB |
+| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 dB | 16.46 dB | ss_hot sample 10 | met | 20.287 dB |
+| least gain from 3.1 to 9 GHz after trim | at least 15 dB | 16.502 dB | ss_hot | met | 16.341 dB |
+| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 dB | 15.65 dB | ss_hot sample 10 | met | 15.599 dB |
+| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 dB | -12.881 dB | ss_cold code=8 | met | -16.157 dB |
+| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 dB | 4.8392 dB | ss_hot code=8 | met | 4.7407 dB |
+| greatest noise figure from 3.1 to 9 GHz at typical, from .noise | at most 4.5 dB | 3.594 dB | tt code=8 | met (stretch) | 3.5105 dB |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 80.453 | ff_cold code=15 | met | 55.339 |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0872 | ff_cold code=0 | met | 0.0871 |
+| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 mA | 5.9369 mA | ss_cold code=0 | met | 5.937 mA |
+| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 % | 1.7068e-08 % | ss_cold code=0 | met | 2.5192e-09 % |
+| supply power at the highest code (15), from a transient | at most 32 mW | 29.698 mW | tt code=15 | met | 29.7 mW |
+| model against transistors, magnitude of the gain difference at 6.5 GHz (model) | at most 0.5 dB | 0.0373 dB | ff_cold | met | not run (the model is fitted to the extracted core) |
+| IIP3 at 6.5 GHz on the model (model) | at least -16 dBm | -13.549 dBm | ff_cold | met (stretch) | not run |
+| phase margin of the bias core's loop with its real loads | at least 45 deg | 96.946 deg | ff_cold | met | 96.946 deg |
+| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 % | 2.9829e-08 % | ff_cold code=0 | met | 2.2045e-08 % |
+| IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors | at least -16 dBm | -14.383 dBm | tt code=8 | met | -15.141 dBm |
+| greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes | at most 0.3 V | 0.08445 V | ss_hot code=15 | met | not measured |
+| 6.5 GHz gain at the mid code (8), typical, 27 C, 1.5 V | at least 17, at most 18 dB | 17.476 dB | tt | met | 18.804 dB |
+| greatest gain step between adjacent codes at 6.5 GHz, typical, 27 C | at most 0.5 dB | 0.39196 dB | tt | met | 0.36039 dB |
+| least gain step between adjacent codes at 6.5 GHz, typical, 27 C | at least 0 dB | 0.24335 dB | tt | met | 0.23583 dB |
+| trim code chosen at 27 C and 1.5 V, mismatch samples, so a step is left at each end | at least 1, at most 14 | 15 | ss_cold sample 10 | missed | 0 |
+| supply power at the highest code (15), typical | at most 30 mW | 29.698 mW | tt code=15 | met | 29.7 mW |
+| supply current 10 us after a 50 us supply ramp, lowest code, ss at -40 C | at least 6 mA | 5.9369 mA | ss_cold code=0 | missed | 5.937 mA |
+| greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V | at most -7 dB | -14.854 dB | ss_hot code=8 vdd=1.575 vdig=1.32 | met | -19.391 dB |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 1 | 103.93 | ss_hot code=15 vdd=1.575 vdig=1.32 | met | 78.144 |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 0 | 0.1502 | ss_hot code=0 vdd=1.575 vdig=1.32 | met | 0.15 |
 
 ## Use
 
