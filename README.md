@@ -50,7 +50,9 @@ signoff/pending, which `make check` prints, holds two open rows of the trim
 budget: 2 of 20 ss samples take the end code 15 (trim_code_range), and the
 code-0 current at ss_cold is 5.94 mA against the 6 mA budget that keeps the
 locked start-up row 1 mA above its limit (startup_budget). doc/failures.rst,
-entry 32, records the attempts. doc/datasheet.rst gives the ranges, the IIP3 at
+entry 32, records the attempts. The list also names one crossing run outside
+CI whose operating point stopped on a time step, and the parts not built yet
+(the drawn bias core and DAC, the macro top and the bypass range). doc/datasheet.rst gives the ranges, the IIP3 at
 the trimmed codes and the trim table.
 
 | Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
