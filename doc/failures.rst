@@ -472,8 +472,8 @@ the chatter had become faster. It passed with 50, 100 and 300 ns step limits
 and stopped with 200 ns, and with 10 pF on pbias it stopped at ff_cold instead.
 
 Fix: CP1 and CP2 (10 pF) hold pbias to vcc and CK (0.6 pF) slows the kick
-edges. The kick still fires 17 times on the ss_cold ramp, but the start-up
-bench and the bias start-up bench run at the four corners. A start-up with
+edges. The kick still fires and releases during the cold ramp, but the
+start-up bench and the bias start-up bench run at the four corners. A start-up with
 hysteresis would end the chatter; it belongs to the drawing of the bias core.
 
 32. The trim range does not cover the mismatch tail
