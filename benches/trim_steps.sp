@@ -13,9 +13,9 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 * read, leaves the run without figures.
 setplot new
 set results = $curplot
-let gain = vector(16)
-let icc = vector(16)
-let bad = 0
+* An analysis that fails leaves its -1e30 in place.
+let gain = vector(16)*0 - 1e30
+let icc = vector(16)*0 - 1e30
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$c
   reset
@@ -33,14 +33,14 @@ setplot $results
 let codes = vector(16)
 let low = icc lt (4.0e-3 + 0.10e-3*codes)
 let high = icc gt (16.0e-3 + 1.30e-3*codes)
-let bad = vecmax(low) + vecmax(high)
+let bad = vecmax(low) + vecmax(high) + (vecmin(gain) lt -1e29)
 let steps = gain[1,15] - gain[0,14]
 let step_max_db = vecmax(steps)
 let step_min_db = vecmin(steps)
 let range_db = gain[15] - gain[0]
 let gain_8_db = gain[8]
 if bad gt 0
-  echo guard: supply current outside its window at some code
+  echo guard: supply current outside its window or gain not read at some code
 else
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let value = gain[$c]

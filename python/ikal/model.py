@@ -12,7 +12,7 @@ import numpy as np
 
 from ikal import cli, im3, model_fit, noiseshare, rf, trim
 from ikal.decks import dc_deck, model_card, model_deck, transistor_deck
-from ikal.session import AnalysisError, Session, VectorError
+from ikal.session import Session, VectorError
 from ikal.trimbench import (RUN_ERRORS, BenchError, environment, existing, run_from_reset,
                             set_point, supply_current_ma)
 
@@ -420,15 +420,7 @@ def transfer_curves(session, operating, folder):
         centre = operating[stage.base]
         low, high = centre - SWEEP_HALF_V, centre + SWEEP_HALF_V
         count = int(round(2 * SWEEP_HALF_V / SWEEP_STEP_V))
-        for profile in OPTRAN_DC:
-            session.reset()
-            session.command(profile)
-            try:
-                session.run(f"dc vhold{stage.number} {low!r} {high!r} {(high - low) / count!r}")
-                break
-            except AnalysisError as error:
-                if "Transient op failed" not in str(error) or profile == OPTRAN_DC[-1]:
-                    raise
+        run_from_reset(session, f"dc vhold{stage.number} {low!r} {high!r} {(high - low) / count!r}", OPTRAN_DC)
         path = folder / f"model_dc_stage{stage.number}.txt"
         path.unlink(missing_ok=True)
         session.command(f"wrdata {path} v({stage.dc_out})")

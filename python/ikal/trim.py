@@ -126,14 +126,14 @@ def choose_code(table, measured_db, target_db=TARGET_DB, clamp=False):
     low, high = CODES[0], CODES[-1]
     low_step = table[low + 1] - table[low]
     high_step = table[high] - table[high - 1]
-    if clamp and target < predicted[low] - low_step / 2:
-        return low, predicted[low]
-    if clamp and target > predicted[high] + high_step / 2:
-        return high, predicted[high]
     if target < predicted[low] - low_step / 2:
+        if clamp:
+            return low, predicted[low]
         raise TrimError(f"target {target:g} dB is below the reach of code {low} "
                         f"({predicted[low]:.3f} dB predicted, step {low_step:.3f} dB)")
     if target > predicted[high] + high_step / 2:
+        if clamp:
+            return high, predicted[high]
         raise TrimError(f"target {target:g} dB is above the reach of code {high} "
                         f"({predicted[high]:.3f} dB predicted, step {high_step:.3f} dB)")
 

@@ -87,9 +87,9 @@ def set_point(session, temperature, vdd, vdig, code):
     session.alter_parameter("code", code)
 
 
-def run_from_reset(session, command):
+def run_from_reset(session, command, profiles=(OPTRAN, *OPTRAN_RETRIES)):
     """One analysis after a reset, with the next power-up profile on a failure."""
-    for profile in (OPTRAN, *OPTRAN_RETRIES):
+    for profile in profiles:
         # A failed power-up leaves its state behind, and a retry from it once
         # ended with the core off, so every try starts from a reset.
         session.reset()
@@ -98,7 +98,7 @@ def run_from_reset(session, command):
             session.run(command)
             return
         except AnalysisError as error:
-            if "Transient op failed" not in str(error) or profile == OPTRAN_RETRIES[-1]:
+            if "Transient op failed" not in str(error) or profile == profiles[-1]:
                 raise
 
 
