@@ -52,8 +52,9 @@ falls to ground and MKICK is off. The circuit acts at DC, so an operating
 point cannot rest at zero current. Below about 1 V at -40 C the core cannot
 hold itself on, so during a cold supply ramp the kick fires and releases
 until the supply is high enough. CK (0.6 pF) slows its edges, which had
-stopped the start-up transients on a time step (doc/failures.rst, entry 31). Once the core runs, the start-up draws
-only the MSINK current (0.8 to 1.8 uA across the corners), and MKICK leaks
+stopped the start-up transients on a time step (doc/failures.rst, entry
+31). Once the core runs, the start-up draws only the MSINK current (0.8 to
+1.8 uA across the corners, measured with the earlier DAC), and MKICK leaks
 less than 3 pA into pbias.
 
 1.3 Reference outputs
@@ -86,9 +87,10 @@ MD (10 unit fingers) takes the QB current, 2.2 uA per finger at code 15, and
 mirrors it into MREF2 (256 fingers), MREF3 (210) and MREF1 (34). MF2 (28)
 and MF3 (24) on pbias add a fixed share, about 18 % of ref2 and ref3 at code
 8, which shortens the lowest steps, where the stage gains are steepest
-against their current. At tt and code 8 the outputs are 40 uA into vb1 (with
-295 uA from ikal_bias), 375 uA into ref2 and 310 uA into ref3, and ref2 and
-ref3 span about 2.8 to 1 from code 15 to code 0.
+against their current. At tt and code 8 (doc/runs/bias_dac.txt) iref1 is
+337 uA, of which about 40 uA comes from the DAC, and the outputs into ref2
+and ref3 are 374 and 310 uA. Over the codes ref2 and ref3 span 2.73 to 2.82
+to 1 at the four corners.
 
 The trim pins drive only two hv inverters per bit on vcc, so the pins draw
 no static current and the switch gates swing from rail to rail. The switch
@@ -145,7 +147,7 @@ The trim DAC has the following ports.
      - stage-1 share, 40 uA at tt and code 8, joined to iref1 of ikal_bias
    * - iref2
      - output
-     - stage-2 reference, 375 uA at tt and code 8
+     - stage-2 reference, 374 uA at tt and code 8
    * - iref3
      - output
      - stage-3 reference, 310 uA at tt and code 8

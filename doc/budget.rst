@@ -16,10 +16,10 @@ fixed ratio per code. Stage 1 and its match and noise are unchanged apart
 from RL1, cut to 150 ohm for headroom.
 
 The figures come from the drawn core as extracted, with ikal_bias and
-ikal_dac from their schematics. The trimmed-gain figures are from `make
-signoff` on the commit that moved the trim DAC to its exponential law, the
-currents from the headroom bench at tt and code 8, and the code table from
-data/trim_table.csv. doc/runs/schematic_extracted.txt sets
+ikal_dac from their schematics. The trimmed-gain figures and the droop are
+from the trim runs of `make plots` (20 samples per corner), the stage
+currents from the headroom bench of the signoff run at tt, the steps from
+the trim_steps bench, and the code table from data/trim_table.csv. doc/runs/schematic_extracted.txt sets
 every row's worst value on the schematic beside the extracted one.
 
 2. Linearity

@@ -12,7 +12,7 @@ mixer, from a 1.425 to 1.575 V supply and from -40 to 125 C. A 4-bit code on
 static pins trims the bias of the three stages once, at 27 C and 1.5 V, from a
 single gain reading at 6.5 GHz, and the code is then held over supply and
 temperature. Each code step multiplies the trimmed currents by a fixed ratio,
-so the gain steps by 0.24 to 0.39 dB at tt.
+so the gain steps by 0.24 to 0.39 dB at tt (trim_steps bench, section 6).
 
 The input match is an LC ladder with capacitive shunt-shunt feedback. CB and
 the coil L1 form its high-pass half and set the lower band edge. The pad, C1,
@@ -407,8 +407,9 @@ at 6.5 GHz from the source's available voltage to its collector.
 5.2 Stages 2 and 3
 ~~~~~~~~~~~~~~~~~~
 
-Q2 (Nx = 8, 2.79 mA at code 8) has RE2 of 64 ohm bypassed by CE2 (0.43 pF)
-and a 66 ohm load. Q3 is two Nx = 9 devices (5.96 mA at code 8) on RE3 of
+Q2 (Nx = 8, 2.79 mA at code 8 from the headroom bench at tt) has RE2 of
+64 ohm bypassed by CE2 (0.43 pF) and a 66 ohm load. Q3 is two Nx = 9
+devices (5.96 mA at code 8) on RE3 of
 9.8 ohm bypassed by CE3 (2.65 pF), with the 50 ohm rppd load that is the
 output match. Each stage is biased from a Nx = 1 diode with an rppd emitter
 resistor in ratio with RE2 or RE3 (501 and 211 ohm), so the mirrors stay
@@ -424,7 +425,8 @@ closes through an NMOS gain device, so no PMOS diode stacks on a VBE. Its
 resistor is 70 % rppd and 30 % rhigh, so the current rises slightly faster
 than PTAT and cancels the gain loss of the HBTs at 125 C. The start-up
 circuit acts at DC, and 10 pF on pbias with 0.6 pF on the kick node keep its
-kick slow during a cold supply ramp. The core gives 295 uA of iref1 at tt.
+kick slow during a cold supply ramp. The core gives 295 uA of iref1 at tt (doc/runs/bias_dac.txt gives the
+sum with the DAC's share at every code and corner).
 
 The DAC steers binary groups of the unit PMOS (1, 2, 4 and 8 fingers of
 2.5 uA at tt) into the emitter node of eight diode-connected HBTs, which sits
