@@ -1,8 +1,8 @@
 * ==============================================================================
 *  ikal_core.spice  --  drawn core: three gain stages and decoupling
 * ==============================================================================
-.subckt ikal_core vcc gnd rfin lad vb1 b1 ref2 ref3 rfout
-x1 vcc gnd rfin lad vb1 b1 c1 ikal_stage1
+.subckt ikal_core vcc gnd rfin lad vb1 b1 ref2 ref3 rfout iref1 itail
+x1 vcc gnd rfin lad vb1 b1 c1 iref1 itail ikal_stage1
 x2 vcc gnd c1 c2 ref2 ikal_stage2
 x3 vcc gnd c2 rfout ref3 ikal_stage3
 
