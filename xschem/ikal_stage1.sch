@@ -74,8 +74,10 @@ T {RSN 30 kohm: sense tap, pole above 10 MHz with the gate of M2} -400 495 0 0 0
 T {M1, M2 hv 40/4 x4: 0.5 uA each, weak inversion, 160 um2 for offset} -400 520 0 0 0.2 0.2 {}
 T {MP1, MP2 hv 20/4: mirror load, weak inversion for headroom at 1.425 V} -400 545 0 0 0.2 0.2 {}
 T {MT 8/4 against MTD 20/4: tail 1 uA from the 2.5 uA of itail} -400 570 0 0 0.2 0.2 {}
-T {CC1..CC4 20 pF on amp: dominant pole near 0.5 to 2 kHz, loop crossover
-0.1 to 0.4 MHz, below the vb1 pole (about 1 MHz) and the sense tap} -400 595 0 0 0.2 0.2 {}
+T {CC1..CC4 20 pF from amp to vcc: dominant pole near 0.5 to 2 kHz, crossover
+0.1 to 0.4 MHz, below the vb1 pole (about 1 MHz) and the sense tap.
+Tied to vcc, so amp rises with the supply and the loop starts with Q1 off:
+it then slews only about 0.3 V down at 1 uA / 20 pF instead of 1.2 V up.} -400 595 0 0 0.2 0.2 {}
 T {MN3 hv 80/1 x4 with RSS 6.6 kohm: output stage, degenerated to slow the loop} -400 650 0 0 0.2 0.2 {}
 T {RLO 7.5 kohm, QD Nx=1 with RED 3.5 kohm: pull-up and diode load, under 100 uA;
 QD tracks VBE of Q1, so the output impedance stays low at every corner} -400 675 0 0 0.2 0.2 {}
@@ -148,16 +150,16 @@ C {lab_pin.sym} 570 620 0 1 {name=l71 lab=vcc}
 C {lab_pin.sym} 570 650 0 1 {name=l72 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=CC1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 770 0 1 {name=l73 lab=amp}
-C {lab_pin.sym} 700 830 0 1 {name=l74 lab=gnd}
+C {lab_pin.sym} 700 830 0 1 {name=l74 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 780 800 0 0 {name=CC2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 770 0 1 {name=l75 lab=amp}
-C {lab_pin.sym} 780 830 0 1 {name=l76 lab=gnd}
+C {lab_pin.sym} 780 830 0 1 {name=l76 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 860 800 0 0 {name=CC3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 770 0 1 {name=l77 lab=amp}
-C {lab_pin.sym} 860 830 0 1 {name=l78 lab=gnd}
+C {lab_pin.sym} 860 830 0 1 {name=l78 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 940 800 0 0 {name=CC4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 770 0 1 {name=l79 lab=amp}
-C {lab_pin.sym} 940 830 0 1 {name=l80 lab=gnd}
+C {lab_pin.sym} 940 830 0 1 {name=l80 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 800 0 0 {name=MN3 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 770 0 1 {name=l81 lab=drv}
 C {lab_pin.sym} 1080 800 0 0 {name=l82 lab=amp}
