@@ -17,8 +17,8 @@ T {CF 40 fF: Miller shunt, real part gm CF/Ct} 40 -315 0 0 0.2 0.2 {}
 T {RL1 150 ohm: 0.6 V at 4 mA hot, Q1 out of saturation under mismatch} 40 -290 0 0 0.2 0.2 {}
 T {CL1 250 fF: Ct for 50 ohm match, 16 dB at 6.5 GHz} 40 -265 0 0 0.2 0.2 {}
 T {vb1 bypass} 440 -380 0 0 0.25 0.25 {}
-T {CD1 5 pF beside Q1 on its own ground tap: vb1 below 5 ohm in band} 440 -340 0 0 0.2 0.2 {}
-T {CD2..CD4 15 pF behind RDMP 5 ohm: low at 3.1 GHz, damped against the track} 440 -315 0 0 0.2 0.2 {}
+T {CD1..CD3 15 pF, CD1 beside Q1 on its own ground tap: vb1 under 4 ohm in band} 440 -340 0 0 0.2 0.2 {}
+T {CD4 5 pF behind RDMP 5 ohm: damps the bank against its track inductance} 440 -315 0 0 0.2 0.2 {}
 T {Every cap_cmim here is under 75 x 75 um.} -400 245 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -460 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -440 0 0 {name=p2 lab=gnd}
@@ -56,10 +56,10 @@ C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RDMP w=40e-6 l=0.5e-6 model=rppd body=
 C {lab_pin.sym} 700 -230 0 1 {name=l17 lab=vb1}
 C {lab_pin.sym} 700 -170 0 1 {name=l18 lab=vbd}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CD2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 1 {name=l19 lab=vbd}
+C {lab_pin.sym} 800 -230 0 1 {name=l19 lab=vb1}
 C {lab_pin.sym} 800 -170 0 1 {name=l20 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 880 -200 0 0 {name=CD3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 -230 0 1 {name=l21 lab=vbd}
+C {lab_pin.sym} 880 -230 0 1 {name=l21 lab=vb1}
 C {lab_pin.sym} 880 -170 0 1 {name=l22 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 960 -200 0 0 {name=CD4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -230 0 1 {name=l23 lab=vbd}
