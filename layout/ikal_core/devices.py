@@ -29,7 +29,8 @@ def draw_one(out, name, pcell, pairs):
         pya.Technology.create_technology("sg13g2").load(os.path.join(KIT, "tech/sg13g2.lyt"))
     import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
-    params = {key: (int(value) if key == "Nx" else value) for key, value in (pair.split("=", 1) for pair in pairs)}
+    pairs = (pair.split("=", 1) for pair in pairs)
+    params = {key: (int(value) if key in ("Nx", "ng") else value) for key, value in pairs}
     layout = pya.Layout()
     layout.dbu = 0.001
     variant = layout.create_cell(pcell, "SG13_dev", params)
@@ -40,6 +41,83 @@ def draw_one(out, name, pcell, pairs):
     top.flatten(True)
     layout.delete_cells([cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()])
     layout.write(out)
+
+
+# ------------------------------------------------------------------------------
+#  MOS straps
+# ------------------------------------------------------------------------------
+# The kit's MOS PCells leave every finger open: a Metal1 strip on each source
+# and drain and a bare poly gate. The straps join the sources in a Metal1 bar
+# below the active area, the drains in one above it, and the gates in a poly
+# bar under the drain strips with a contact pad on the left. The body tap
+# (ptap1, or ntap1 in one NWell with a PMOS) runs along the right side.
+
+STRAP_BAR   = 0.3  # Metal1 bars of the sources and drains
+STRAP_GAP   = 0.3  # from a strip's end to the bar of the other terminal
+DRAIN_LEVEL = 0.8  # drain bar above the active area, clear of the poly bar
+TAP_SPACE   = 0.3  # tap active outside the thick-gate oxide (TGO.b)
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "contact": (6, 0), "metal1": (8, 0), "nwell": (31, 0),
+          "buried": (32, 0), "oxide": (44, 0)}
+
+
+def strap_mos(path, tap):
+    layout = pya.Layout()
+    layout.read(path)
+    cell = layout.top_cell()
+    index = {name: layout.layer(*layer) for name, layer in LAYERS.items()}
+
+    def boxes(name):
+        return [shape.dbbox() for shape in cell.shapes(index[name]).each() if not shape.is_text()]
+
+    def add(name, left, bottom, right, top):
+        cell.shapes(index[name]).insert(pya.DBox(left, bottom, right, top))
+
+    gates = sorted(boxes("poly"), key=lambda box: box.left)
+    active = max((box for box in boxes("activ") if box.overlaps(gates[0])), key=lambda box: box.area())
+    strips = sorted((box for box in boxes("metal1") if box.height() >= active.height() - 1e-6),
+                    key=lambda box: box.left)
+    oxide = max(boxes("oxide"), key=lambda box: box.area())
+    wells = boxes("nwell")
+    low, high = strips[0].left, strips[-1].right
+
+    # sources down, drains up
+    source_top = active.bottom - STRAP_GAP
+    add("metal1", low, source_top - STRAP_BAR, high, source_top)
+    for strip in strips[0::2]:
+        add("metal1", strip.left, source_top - STRAP_BAR, strip.right, strip.bottom)
+    drain_bottom = active.top + DRAIN_LEVEL
+    add("metal1", low, drain_bottom, high, drain_bottom + STRAP_BAR)
+    for strip in strips[1::2]:
+        add("metal1", strip.left, strip.top, strip.right, drain_bottom + STRAP_BAR)
+
+    # gates and their pad
+    add("poly", active.left - 1.0, active.top + 0.1, gates[-1].right, active.top + 0.5)
+    add("contact", active.left - 0.8, active.top + 0.22, active.left - 0.64, active.top + 0.38)
+    add("metal1", active.left - 0.95, active.top + 0.12, active.left - 0.49, active.top + 0.48)
+
+    # body tap
+    tap_layout = pya.Layout()
+    tap_layout.read(tap)
+    tap_cell = tap_layout.top_cell()
+    tap_active = max((shape.dbbox() for shape in tap_cell.shapes(tap_layout.layer(*LAYERS["activ"])).each()
+                      if not shape.is_text()), key=lambda box: box.area())
+    shift = pya.DVector(oxide.right + TAP_SPACE - tap_active.left, active.bottom - tap_active.bottom)
+    placed = layout.create_cell("tap")
+    placed.copy_tree(tap_cell)
+    for layer in layout.layer_indexes():
+        for shape in [shape for shape in placed.shapes(layer).each() if shape.is_text()]:
+            placed.shapes(layer).erase(shape)
+    cell.insert(pya.DCellInstArray(placed.cell_index(), pya.DTrans(shift)))
+    cell.flatten(True)
+    # A wide NWell generates its own nBuLay, and the tap's drawn one beside it
+    # would leave a notch (NBL.a).
+    cell.shapes(index["buried"]).clear()
+    if wells:
+        every = boxes("nwell")
+        add("nwell", min(box.left for box in every), min(box.bottom for box in every),
+            max(box.right for box in every), max(box.top for box in every))
+    layout.write(path)
 
 
 # ------------------------------------------------------------------------------
@@ -102,7 +180,14 @@ def microns(value):
     return f"{round(value * 1e6 / 0.005) * 0.005:.4g}u"
 
 
+MOS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
 def pcell_of(model, params):
+    if model in MOS:
+        width, length, fingers = microns(number(params["w"])), microns(number(params["l"])), params.get("ng", "1")
+        tag = f"w{width[:-1]}_l{length[:-1]}_ng{fingers}".replace(".", "p")
+        return f"{MOS[model].lower()}_{tag}", MOS[model], [f"w={width}", f"l={length}", f"ng={fingers}"]
     if model == "npn13G2":
         if not 1 <= int(params["nx"]) <= 10:
             sys.exit(f"npn13G2 Nx={params['nx']}: the kit's PCell draws 1 to 10, so split the device")
@@ -116,6 +201,13 @@ def pcell_of(model, params):
     if model == "rppd":
         return f"rppd_{tag}", "rppd", [f"w={width}", f"l={length}", f"b={params.get('b', '0')}"]
     return f"cmim_{tag}", "cmim", [f"w={width}", f"l={length}"]
+
+
+def tap_of(model, params):
+    """Body tap of a MOS device, as long as one finger is wide."""
+    finger = microns(number(params["w"]) / int(params.get("ng", "1")))
+    kind = "ntap1" if model == "sg13_hv_pmos" else "ptap1"
+    return f"{kind}_w1_l{finger[:-1]}".replace(".", "p"), kind, ["w=1u", f"l={finger}"]
 
 
 def terminals(gds, model, nodes):
@@ -133,10 +225,19 @@ def terminals(gds, model, nodes):
         found = [("m1", metal1[-1]), ("m1", metal1[0]), ("m2", max(boxes(10), key=lambda box: box.area()))]
     elif model == "rppd":
         found = [("m1", box) for box in sorted(boxes(8), key=lambda box: box.bottom)]
+    elif model in MOS:
+        # drain bar on top, gate pad on the left, source bar at the bottom, body tap on the right
+        metal1 = boxes(8)
+        found = [("m1", max(metal1, key=lambda box: (box.top, box.width()))),
+                 ("m1", min(metal1, key=lambda box: box.left)),
+                 ("m1", min(metal1, key=lambda box: (box.bottom, -box.width()))),
+                 ("m1", max(metal1, key=lambda box: box.right))]
     elif model == "ptap1":
         found = [("m1", max(boxes(8), key=lambda box: box.area()))]
-    else:
+    elif model == "cap_cmim":
         found = [("m6", max(boxes(126), key=lambda box: box.area())), ("m5", max(boxes(67), key=lambda box: box.area()))]
+    else:
+        sys.exit(f"no terminals known for {model}")
     return cell.dbbox(), [(net, layer, box) for net, (layer, box) in zip(nodes, found)]
 
 
@@ -160,10 +261,12 @@ def main(netlist, outdir, top="ikal_core"):
     subckts = read_netlist(netlist)
     drawn, lines = set(), []
 
-    def draw(cell, pcell, args):
+    def draw(cell, pcell, args, tap=None):
         gds = os.path.join(outdir, cell + ".gds")
         if cell not in drawn:
             subprocess.run([sys.executable, __file__, "--one", gds, cell, pcell, *args], check=True)
+            if tap:
+                strap_mos(gds, draw(*tap))
             drawn.add(cell)
         return gds
 
@@ -171,7 +274,8 @@ def main(netlist, outdir, top="ikal_core"):
         if params.get("m", "1") != "1":
             sys.exit(f"{path}: m={params['m']}, so draw it as separate devices")
         cell, pcell, args = pcell_of(model, params)
-        lines.append(f"dict set dev {path} {entry(model, cell, draw(cell, pcell, args), nodes)}")
+        gds = draw(cell, pcell, args, tap_of(model, params) if model in MOS else None)
+        lines.append(f"dict set dev {path} {entry(model, cell, gds, nodes)}")
 
     # one substrate tap, placed wherever the rows ask for it
     gds = draw("ptap1_w1_l1", "ptap1", ["w=1u", "l=1u"])
