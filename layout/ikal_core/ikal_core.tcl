@@ -20,45 +20,62 @@ source build/layout/devices/devices.tcl
 #  Floorplan
 # ------------------------------------------------------------------------------
 
-set stack {V channel A channel B channel D}
+# The replica string of stage 1's bias loop sits beside RL1, in its
+# orientation. The rest of the loop carries no RF, so it has row L to itself
+# and adds no length to the stages' returns. The vb1 bypass CD1 hangs under Q1
+# on row B with a tap of its own, and the damped part of the bank (RDMP, CD2
+# to CD4) starts row D.
+set stack {L channel A channel B channel D}
 
-set rows(V) {x1_xcd1 x1_xcd2 x1_xcd3 x1_xcd4}
+set rows(L) {
+    x1_xm1 x1_xm2 x1_xmt x1_xmtd x1_xmp1 x1_xmp2 x1_xmn3 x1_xrss tap x1_xrlo x1_xqd x1_xred x1_xrs
+    x1_xcc1 x1_xcc2 x1_xcc3 x1_xcc4
+}
 set rows(A) {
-    tap x1_xqr1 x1_xq1 x1_xcf x1_xrl1 x1_xcl1 x1_xc1 |
+    x1_xc1 x1_xcl1 tap x1_xq1 x1_xcf x1_xrl1
+    x1_xrrep1 x1_xrrep2 x1_xrrep3 x1_xrrep4 x1_xrrep5 x1_xrrep6 x1_xrrep7 x1_xrrep8 x1_xrrep9 x1_xrrep10 x1_xrrep11 |
     x2_xrb2 tap x2_xrer2 x2_xqr2 x2_xq2 x2_xrl2 x3_xcc23 |
     x3_xrb3 tap x3_xrer3 x3_xqr3 x3_xq3a x3_xq3b x3_xrl3
 }
 set rows(B) {
-    x1_xcb x2_xcc12 |
+    x1_xcd1 tap x1_xcb x1_xrsn x2_xcc12 |
     x2_xre2 x2_xce2 x3_xcr3 |
     x3_xre3 x3_xce3 x3_xco
 }
-set rows(D) {xcd1 xcd2 xcd3 xcd4}
+set rows(D) {x1_xrdmp x1_xcd2 x1_xcd3 x1_xcd4 xcd1 xcd2 xcd3 xcd4}
 
-set side(V) down
+# internal nets that the benches probe
+set probes {x1_sns x1_amp x1_d1 x1_tail x1_drv x1_ss x1_ed x1_vbd}
+
+set side(L) down
 set side(A) down
 set side(B) up
 set side(D) up
 
 # Exits in terminal order: side, and for up or down the part of the terminal.
 # A cap's top plate leaves on the left, since every coupling cap takes its
-# signal on the top plate from the stage to its left.
-set exits(npn13G2,down)  {{right -} {down left} {left -}}
-set exits(npn13G2,up)    {{up right} {right -} {left -}}
-set exits(rppd,down)     {{down center} {right -}}
-set exits(rppd,up)       {{right -} {up center}}
-set exits(cap_cmim,down) {{down left} {down right}}
-set exits(cap_cmim,up)   {{up left} {up right}}
-set exits(ptap1,down)    {{down center}}
-set exits(ptap1,up)      {{up center}}
-set drop_layer(down) m4
-set drop_layer(up)   m2
+# signal on the top plate from the stage to its left. A MOS device leaves its
+# drain bar on the right and its gate pad on the left, so those drops pass
+# beside it, and its source and body tap below.
+set exits(npn13G2,down)       {{right -} {down left} {left -}}
+set exits(npn13G2,up)         {{up right} {right -} {left -}}
+set exits(rppd,down)          {{down center} {right -}}
+set exits(rppd,up)            {{right -} {up center}}
+set exits(cap_cmim,down)      {{down left} {down right}}
+set exits(cap_cmim,up)        {{up left} {up right}}
+set exits(sg13_hv_nmos,down)  {{right -} {left -} {down center} {down center}}
+set exits(sg13_hv_pmos,down)  {{right -} {left -} {down center} {down center}}
+set exits(ptap1,down)         {{down center}}
+set exits(ptap1,up)           {{up center}}
+set drop_layer(down)          m4
+set drop_layer(up)            m2
 
 # ------------------------------------------------------------------------------
 #  Dimensions (um)
 # ------------------------------------------------------------------------------
 
 set supplies      {vcc gnd}
+set wide_nets     {vb1}
 set drop_width    0.6
 set supply_width  2.0
 set top_width     2.0
@@ -74,9 +91,11 @@ set label_room    2.0
 # A supply's port sits on the vertical at the stage-1 track of the channel
 # below row A, where the gain stages' returns meet. On the vb1 channel the gnd
 # port left 40 um of vertical common to Q1's emitter and stages 2 and 3, and
-# with the drawn return inductance (tools/returns.py) K fell below 1.
+# with the drawn return inductance (tools/returns.py) K fell below 1. The vb1
+# port sits at the track of its bypass cap beside Q1.
 set port_track(gnd) {1 gnd/x1}
 set port_track(vcc) {1 vcc/x1}
+set port_track(vb1) {1 vb1}
 
 # ------------------------------------------------------------------------------
 #  Drawing helpers
@@ -106,6 +125,11 @@ proc is_supply {net} {
     return [expr {[lsearch $supplies [base $net]] >= 0}]
 }
 
+proc is_wide {net} {
+    global wide_nets
+    return [expr {[is_supply $net] || [lsearch $wide_nets $net] >= 0}]
+}
+
 # Stage of a device from its netlist name; a tap takes the stage of the next device in its group
 proc stage_of {names} {
     foreach name $names {
@@ -130,11 +154,11 @@ proc stack {from to x1 y1 x2 y2} {
 
 # Stub and via stack of one terminal, in the device's own coordinates
 proc exit_of {pin outline side part} {
-    global supplies drop_width supply_width top_width clearance
+    global drop_width supply_width top_width clearance
     lassign $pin net layer terminal
     lassign $terminal tx1 ty1 tx2 ty2
     lassign $outline bx1 by1 bx2 by2
-    set w [expr {[lsearch $supplies $net] >= 0 ? $supply_width : $drop_width}]
+    set w [expr {[is_wide $net] ? $supply_width : $drop_width}]
     if {$layer eq "m6"} { set w [expr {max($w, $top_width)}] }
     if {$side eq "down" || $side eq "up"} {
         # A TopMetal1 stack sits 0.1 inside the plate, and its stub is as wide as
@@ -316,7 +340,7 @@ foreach row $row_names {
 set edge_left  [expr {-$label_room - $track_space}]
 foreach net $nets {
     set supply [is_supply $net]
-    set net_width($net) [expr {$supply ? $supply_track : $track_width}]
+    set net_width($net) [expr {[is_wide $net] ? $supply_track : $track_width}]
     if {$supply || [llength $in_channels($net)] > 1} {
         set joins($net) [base $net]
         if {![info exists vertical([base $net])]} {
@@ -344,15 +368,21 @@ foreach key [array names span] {
 }
 
 # Each supply gets a wide track of its own for each stage, below the signal
-# tracks so that the drops from row A stay short. Signal segments share tracks
-# where they do not overlap, taken from the left.
+# tracks so that the drops from row A stay short. A wide signal (vb1) goes
+# lowest, so the bypass cap on row B reaches it on a short strap. Signal
+# segments share tracks where they do not overlap, taken from the left.
+proc lane_rank {net} {
+    if {[is_supply $net]} { return 1 }
+    return [expr {[is_wide $net] ? 2 : 0}]
+}
+
 proc by_left {a b} {
     global segment
     set net_a [lindex [split $a ,] 1]
     set net_b [lindex [split $b ,] 1]
-    set supply_a [is_supply $net_a]
-    set supply_b [is_supply $net_b]
-    if {$supply_a != $supply_b} { return [expr {$supply_a - $supply_b}] }
+    set rank_a [lane_rank $net_a]
+    set rank_b [lane_rank $net_b]
+    if {$rank_a != $rank_b} { return [expr {$rank_a - $rank_b}] }
     set left_a [lindex $segment($a) 0]
     set left_b [lindex $segment($b) 0]
     if {$left_a != $left_b} { return [expr {$left_a < $left_b ? -1 : 1}] }
@@ -488,6 +518,16 @@ foreach port $ports {
         error "port $port has no track"
     }
     port make [incr index]
+}
+
+# Probed nets, labelled so that the extraction keeps their names
+foreach net $probes {
+    if {![info exists in_channels($net)]} { error "probed net $net has no track" }
+    set key [lindex $in_channels($net) 0],$net
+    lassign $segment($key) x1 x2
+    lassign $track($key) t1 t2
+    put_box $x1 $t1 [expr {$x1 + 1.0}] $t2
+    label $net c m3
 }
 
 # ------------------------------------------------------------------------------
