@@ -311,7 +311,7 @@ def write_variant(network, netlist, out):
              f".subckt ikal_core {' '.join(ports)}", "", "* devices"]
     nodes = network.paths
     for name, mapped, model, params in devices.flatten(subckts, "ikal_core"):
-        metal_terminals = {"npn13G2": 3, "rppd": 2, "cap_cmim": 2}[model]
+        metal_terminals = {"npn13G2": 3, "rppd": 2, "cap_cmim": 2, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4}[model]
         terminals = []
         for index, node in enumerate(mapped):
             if node in SUPPLIES and index < metal_terminals:
@@ -338,8 +338,9 @@ def path_table(network, thickness, models):
              "| Vertical l x w (um) | Vertical L (pH) | Path L (pH) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     stage_names = {"x1": "1", "x2": "2", "x3": "3"}
+    mos = ("drain", "gate", "source", "body tap")
     terminal_names = {"npn13G2": ("collector", "base", "emitter"), "rppd": ("end 1", "end 2"),
-                      "cap_cmim": ("top plate", "bottom plate")}
+                      "cap_cmim": ("top plate", "bottom plate"), "sg13_hv_nmos": mos, "sg13_hv_pmos": mos}
     order = sorted(network.paths, key=lambda key: (key[0].split("_")[0] not in stage_names, key[0], key[2]))
     for device, index, net in order:
         walk = [network.pieces[k] for k in network.path(network.paths[(device, index, net)], net)]
