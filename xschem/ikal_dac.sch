@@ -22,7 +22,6 @@ C {ipin.sym} -260 -700 0 0 {name=p4 lab=trim0}
 C {ipin.sym} -260 -680 0 0 {name=p5 lab=trim1}
 C {ipin.sym} -260 -660 0 0 {name=p6 lab=trim2}
 C {ipin.sym} -160 -700 0 0 {name=p7 lab=trim3}
-C {opin.sym} -60 -700 0 0 {name=p8 lab=iref1}
 C {opin.sym} -160 -680 0 0 {name=p9 lab=iref2}
 C {opin.sym} -160 -660 0 0 {name=p10 lab=iref3}
 T {Bit 0} 0 -380 0 0 0.25 0.25 {}
@@ -171,11 +170,13 @@ C {lab_pin.sym} 3220 70 0 1 {name=l111 lab=tail3}
 C {lab_pin.sym} 3220 100 0 1 {name=l112 lab=vcc}
 T {MU0..MU3: 1, 2, 4 and 8 unit fingers (2.5 uA LSB at tt) into tx while the bit is high, to gnd while low} 0 200 0 0 0.2 0.2 {}
 T {Exponential cell} 0 300 0 0 0.25 0.25 {}
-T {MI0 (two fingers, 5 uA) biases QA1..QA8. The bit currents and I0 lift tx through RT,
-so QB1..QB8 carry I0 exp(V(tx)/VT). RT is four units of the PTAT resistor in parallel and
+T {MI0 (two fingers, 5 uA) biases QA1..QA16. The bit currents and I0 lift tx through RT,
+so QB1..QB16 carry I0 exp(V(tx)/VT). RT is four units of the PTAT resistor in parallel and
 the LSB is one sixth of the core branch current, so each LSB multiplies the output
 by exp(ln(8)/24) = 1.090 at every temperature and corner.
-Eight HBTs on each side, because the kit draws a 10 % area mismatch per instance.
+RTH1..RTH4 are drawn 6 um wide like RPTATH in ikal_bias, so the law stays a resistor ratio.
+Sixteen HBTs on each side hold the pair's ratio to about 3.5 % sigma, because the kit
+draws a 10 % area mismatch per instance.
 Self-heating is off (selft=0): at 3 uW or less a device warms by under 0.05 K,
 and its thermal node sent Newton's iterations to NaN at 125 C.} 0 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MI0 l=1.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -223,11 +224,91 @@ C {lab_pin.sym} 1180 690 0 1 {name=l145 lab=xb}
 C {lab_pin.sym} 1140 720 0 0 {name=l146 lab=xb}
 C {lab_pin.sym} 1180 750 0 1 {name=l147 lab=tx}
 C {lab_pin.sym} 1180 720 0 1 {name=l148 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1290 900 0 0 {name=QA9 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1310 870 0 1 {name=l300 lab=xb}
+C {lab_pin.sym} 1270 900 0 0 {name=l301 lab=xb}
+C {lab_pin.sym} 1310 930 0 1 {name=l302 lab=tx}
+C {lab_pin.sym} 1310 900 0 1 {name=l303 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1420 900 0 0 {name=QA10 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1440 870 0 1 {name=l304 lab=xb}
+C {lab_pin.sym} 1400 900 0 0 {name=l305 lab=xb}
+C {lab_pin.sym} 1440 930 0 1 {name=l306 lab=tx}
+C {lab_pin.sym} 1440 900 0 1 {name=l307 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1550 900 0 0 {name=QA11 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1570 870 0 1 {name=l308 lab=xb}
+C {lab_pin.sym} 1530 900 0 0 {name=l309 lab=xb}
+C {lab_pin.sym} 1570 930 0 1 {name=l310 lab=tx}
+C {lab_pin.sym} 1570 900 0 1 {name=l311 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1680 900 0 0 {name=QA12 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1700 870 0 1 {name=l312 lab=xb}
+C {lab_pin.sym} 1660 900 0 0 {name=l313 lab=xb}
+C {lab_pin.sym} 1700 930 0 1 {name=l314 lab=tx}
+C {lab_pin.sym} 1700 900 0 1 {name=l315 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1810 900 0 0 {name=QA13 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1830 870 0 1 {name=l316 lab=xb}
+C {lab_pin.sym} 1790 900 0 0 {name=l317 lab=xb}
+C {lab_pin.sym} 1830 930 0 1 {name=l318 lab=tx}
+C {lab_pin.sym} 1830 900 0 1 {name=l319 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1940 900 0 0 {name=QA14 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1960 870 0 1 {name=l320 lab=xb}
+C {lab_pin.sym} 1920 900 0 0 {name=l321 lab=xb}
+C {lab_pin.sym} 1960 930 0 1 {name=l322 lab=tx}
+C {lab_pin.sym} 1960 900 0 1 {name=l323 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2070 900 0 0 {name=QA15 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2090 870 0 1 {name=l324 lab=xb}
+C {lab_pin.sym} 2050 900 0 0 {name=l325 lab=xb}
+C {lab_pin.sym} 2090 930 0 1 {name=l326 lab=tx}
+C {lab_pin.sym} 2090 900 0 1 {name=l327 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2200 900 0 0 {name=QA16 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2220 870 0 1 {name=l328 lab=xb}
+C {lab_pin.sym} 2180 900 0 0 {name=l329 lab=xb}
+C {lab_pin.sym} 2220 930 0 1 {name=l330 lab=tx}
+C {lab_pin.sym} 2220 900 0 1 {name=l331 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1290 440 0 0 {name=QB9 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1310 410 0 1 {name=l332 lab=pexp}
+C {lab_pin.sym} 1270 440 0 0 {name=l333 lab=xb}
+C {lab_pin.sym} 1310 470 0 1 {name=l334 lab=gnd}
+C {lab_pin.sym} 1310 440 0 1 {name=l335 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1420 440 0 0 {name=QB10 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1440 410 0 1 {name=l336 lab=pexp}
+C {lab_pin.sym} 1400 440 0 0 {name=l337 lab=xb}
+C {lab_pin.sym} 1440 470 0 1 {name=l338 lab=gnd}
+C {lab_pin.sym} 1440 440 0 1 {name=l339 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1550 440 0 0 {name=QB11 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1570 410 0 1 {name=l340 lab=pexp}
+C {lab_pin.sym} 1530 440 0 0 {name=l341 lab=xb}
+C {lab_pin.sym} 1570 470 0 1 {name=l342 lab=gnd}
+C {lab_pin.sym} 1570 440 0 1 {name=l343 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1680 440 0 0 {name=QB12 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1700 410 0 1 {name=l344 lab=pexp}
+C {lab_pin.sym} 1660 440 0 0 {name=l345 lab=xb}
+C {lab_pin.sym} 1700 470 0 1 {name=l346 lab=gnd}
+C {lab_pin.sym} 1700 440 0 1 {name=l347 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1810 440 0 0 {name=QB13 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1830 410 0 1 {name=l348 lab=pexp}
+C {lab_pin.sym} 1790 440 0 0 {name=l349 lab=xb}
+C {lab_pin.sym} 1830 470 0 1 {name=l350 lab=gnd}
+C {lab_pin.sym} 1830 440 0 1 {name=l351 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1940 440 0 0 {name=QB14 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1960 410 0 1 {name=l352 lab=pexp}
+C {lab_pin.sym} 1920 440 0 0 {name=l353 lab=xb}
+C {lab_pin.sym} 1960 470 0 1 {name=l354 lab=gnd}
+C {lab_pin.sym} 1960 440 0 1 {name=l355 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2070 440 0 0 {name=QB15 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2090 410 0 1 {name=l356 lab=pexp}
+C {lab_pin.sym} 2050 440 0 0 {name=l357 lab=xb}
+C {lab_pin.sym} 2090 470 0 1 {name=l358 lab=gnd}
+C {lab_pin.sym} 2090 440 0 1 {name=l359 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2200 440 0 0 {name=QB16 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2220 410 0 1 {name=l360 lab=pexp}
+C {lab_pin.sym} 2180 440 0 0 {name=l361 lab=xb}
+C {lab_pin.sym} 2220 470 0 1 {name=l362 lab=gnd}
+C {lab_pin.sym} 2220 440 0 1 {name=l363 lab=gnd}
 C {sg13g2_pr/rppd.sym} 250 870 0 0 {name=RT1 w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 840 0 1 {name=l149 lab=tx}
 C {lab_pin.sym} 250 900 0 1 {name=l150 lab=tmid1}
 C {lab_pin.sym} 230 870 0 0 {name=l151 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 250 1000 0 0 {name=RTH1 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 250 1000 0 0 {name=RTH1 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 970 0 1 {name=l152 lab=tmid1}
 C {lab_pin.sym} 250 1030 0 1 {name=l153 lab=gnd}
 C {lab_pin.sym} 230 1000 0 0 {name=l154 lab=gnd}
@@ -235,7 +316,7 @@ C {sg13g2_pr/rppd.sym} 400 870 0 0 {name=RT2 w=2e-6 l=19.66e-6 model=rppd body=g
 C {lab_pin.sym} 400 840 0 1 {name=l155 lab=tx}
 C {lab_pin.sym} 400 900 0 1 {name=l156 lab=tmid2}
 C {lab_pin.sym} 380 870 0 0 {name=l157 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=RTH2 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=RTH2 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 970 0 1 {name=l158 lab=tmid2}
 C {lab_pin.sym} 400 1030 0 1 {name=l159 lab=gnd}
 C {lab_pin.sym} 380 1000 0 0 {name=l160 lab=gnd}
@@ -243,7 +324,7 @@ C {sg13g2_pr/rppd.sym} 550 870 0 0 {name=RT3 w=2e-6 l=19.66e-6 model=rppd body=g
 C {lab_pin.sym} 550 840 0 1 {name=l161 lab=tx}
 C {lab_pin.sym} 550 900 0 1 {name=l162 lab=tmid3}
 C {lab_pin.sym} 530 870 0 0 {name=l163 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 550 1000 0 0 {name=RTH3 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 550 1000 0 0 {name=RTH3 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 550 970 0 1 {name=l164 lab=tmid3}
 C {lab_pin.sym} 550 1030 0 1 {name=l165 lab=gnd}
 C {lab_pin.sym} 530 1000 0 0 {name=l166 lab=gnd}
@@ -251,7 +332,7 @@ C {sg13g2_pr/rppd.sym} 700 870 0 0 {name=RT4 w=2e-6 l=19.66e-6 model=rppd body=g
 C {lab_pin.sym} 700 840 0 1 {name=l167 lab=tx}
 C {lab_pin.sym} 700 900 0 1 {name=l168 lab=tmid4}
 C {lab_pin.sym} 680 870 0 0 {name=l169 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 700 1000 0 0 {name=RTH4 w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 1000 0 0 {name=RTH4 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 970 0 1 {name=l170 lab=tmid4}
 C {lab_pin.sym} 700 1030 0 1 {name=l171 lab=gnd}
 C {lab_pin.sym} 680 1000 0 0 {name=l172 lab=gnd}
@@ -300,9 +381,7 @@ ikal_bias unit, so every mirror finger keeps its headroom at ss_cold.
 MREF2 256 and MREF3 210 fingers take the exponential share (305 and 250 uA at code 8, tt),
 MF2 28 and MF3 24 fingers on pbias a fixed share of about 18 % (70 and 60 uA). The fixed share
 shortens the lowest steps, where the stage gain is steepest against current.
-MREF1 34 fingers add 40 uA at code 8 to the 295 uA of ikal_bias into QR1, so the
-trim also moves the stage-1 current from -6 % (code 0) to +10 % (code 15). Stage 1 sets
-most of the mismatch spread, and its gain is the steepest against current.} 1400 340 0 0 0.2 0.2 {}
+Stage 1 is held by its own loop from iref1 of ikal_bias and takes no share of the trim.} 1400 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 560 0 0 {name=MD l=1.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 590 0 1 {name=l205 lab=pexp}
 C {lab_pin.sym} 1380 560 0 0 {name=l206 lab=pexp}
@@ -318,11 +397,6 @@ C {lab_pin.sym} 1920 590 0 1 {name=l213 lab=iref3}
 C {lab_pin.sym} 1880 560 0 0 {name=l214 lab=pexp}
 C {lab_pin.sym} 1920 530 0 1 {name=l215 lab=vcc}
 C {lab_pin.sym} 1920 560 0 1 {name=l216 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2150 560 0 0 {name=MREF1 l=1.5u w=272u ng=34 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2170 590 0 1 {name=l217 lab=iref1}
-C {lab_pin.sym} 2130 560 0 0 {name=l218 lab=pexp}
-C {lab_pin.sym} 2170 530 0 1 {name=l219 lab=vcc}
-C {lab_pin.sym} 2170 560 0 1 {name=l220 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1650 760 0 0 {name=MF2 l=1.5u w=224u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1670 790 0 1 {name=l221 lab=iref2}
 C {lab_pin.sym} 1630 760 0 0 {name=l222 lab=pbias}
@@ -406,9 +480,6 @@ C {lab_pin.sym} 1200 1390 0 1 {name=l274 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1320 1360 0 0 {name=CW24 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1320 1330 0 1 {name=l275 lab=trim3}
 C {lab_pin.sym} 1320 1390 0 1 {name=l276 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 0 1520 0 0 {name=CW25 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1490 0 1 {name=l277 lab=iref1}
-C {lab_pin.sym} 0 1550 0 1 {name=l278 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 120 1520 0 0 {name=CW26 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 120 1490 0 1 {name=l279 lab=iref2}
 C {lab_pin.sym} 120 1550 0 1 {name=l280 lab=gnd}
