@@ -17,15 +17,18 @@ T {MA, MB 6 fingers: 15 uA into each side of the pair
 MD 24 fingers: sets pbias, 60 uA from MN
 MN: gate on the high-impedance collector node} 0 -520 0 0 0.2 0.2 {}
 T {Delta-VBE pair} 0 -220 0 0 0.25 0.25 {}
-T {QN1..QN32 against QU1..QU4: N = 8, every device one Nx=1 instance.
-The kit draws a 10 % area mismatch per instance, so four devices on the
-small side hold the current's spread to about 2.6 %
-Self-heating is off (selft=0): at 3 uW or less a device warms by under 0.05 K,
-and its thermal node sent Newton's iterations to NaN at 125 C
+T {QN1..QN64 against QU1..QU8: N = 8, every device one Nx=1 instance.
+The kit draws a 10 % area mismatch per instance, so eight devices on the
+small side hold the current's spread to about 1.8 %.
+Self-heating is off (selft=0): at 2 uW or less a device warms by under 0.05 K,
+and its thermal node sent Newton's iterations to NaN at 125 C.
 RPTAT carries VT ln(N), 54 mV at 27 C.
-RPTAT (rppd, 2.58 kohm) in series with RPTATH (rhigh, 1.11 kohm): the
-rhigh share gives about -570 ppm/K, so the current rises a little faster than
-PTAT and offsets the HBT gain loss at 125 C.} 0 -180 0 0 0.2 0.2 {}
+RPTAT (rppd, 2.58 kohm) in series with RPTATH (rhigh, 1.05 kohm): the
+rhigh share gives about -530 ppm/K, so the current rises a little faster than
+PTAT and offsets the HBT gain loss at 125 C.
+RPTATH keeps 0.74 squares but is drawn 6 um wide (26 um2). The kit gives rhigh
+5 % sheet mismatch per square micrometre, so the 2 um piece (3 um2) had about
+3 % sigma. RT1..RT4 of ikal_dac are copies of RPTAT and RPTATH.} 0 -180 0 0 0.2 0.2 {}
 T {Compensation} 1150 -220 0 0 0.25 0.25 {}
 T {RZ 6.0 kohm with CC 8.4 pF: dominant pole on collector,
 zero at 3.1 MHz against the pole of pbias
@@ -40,7 +43,11 @@ CK 0.6 pF slows the kick edges. Below about 1 V at -40 C the core cannot hold
 itself on, so the kick fires and releases until the ramp passes; without CK its
 fast edges stopped the cold start-up transients on a time step.} 0 400 0 0 0.2 0.2 {}
 T {Reference outputs} 0 800 0 0 0.25 0.25 {}
-T {iref1 118 unit fingers: 295 uA at tt, joined by 40 uA from ikal_dac at code 8.
+T {MREF1 118 unit fingers: 295 uA at tt into MND, mirrored 1:1 by MNO.
+iref1 is a sink: the stage-1 loop takes it from vcc through its replica resistor,
+so the port sits between about 0.55 V (ss, 125 C) and 1.2 V (-40 C, 1.575 V).
+MND, MNO 160/3 um (480 um2 each) in strong inversion: the kit's 7 mV um threshold
+mismatch gives the ratio about 0.3 % sigma, and MNO keeps saturation at 0.55 V.
 The stage-2 and stage-3 references come from ikal_dac.} 0 840 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
 C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
@@ -247,10 +254,190 @@ C {lab_pin.sym} 450 200 0 1 {name=l369 lab=collector}
 C {lab_pin.sym} 410 230 0 0 {name=l370 lab=base}
 C {lab_pin.sym} 450 260 0 1 {name=l371 lab=gnd}
 C {lab_pin.sym} 450 230 0 1 {name=l372 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2120 -30 0 0 {name=QN33 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2140 -60 0 1 {name=l400 lab=base}
+C {lab_pin.sym} 2100 -30 0 0 {name=l401 lab=base}
+C {lab_pin.sym} 2140 0 0 1 {name=l402 lab=emitter}
+C {lab_pin.sym} 2140 -30 0 1 {name=l403 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2250 -30 0 0 {name=QN34 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2270 -60 0 1 {name=l404 lab=base}
+C {lab_pin.sym} 2230 -30 0 0 {name=l405 lab=base}
+C {lab_pin.sym} 2270 0 0 1 {name=l406 lab=emitter}
+C {lab_pin.sym} 2270 -30 0 1 {name=l407 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2380 -30 0 0 {name=QN35 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2400 -60 0 1 {name=l408 lab=base}
+C {lab_pin.sym} 2360 -30 0 0 {name=l409 lab=base}
+C {lab_pin.sym} 2400 0 0 1 {name=l410 lab=emitter}
+C {lab_pin.sym} 2400 -30 0 1 {name=l411 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2510 -30 0 0 {name=QN36 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2530 -60 0 1 {name=l412 lab=base}
+C {lab_pin.sym} 2490 -30 0 0 {name=l413 lab=base}
+C {lab_pin.sym} 2530 0 0 1 {name=l414 lab=emitter}
+C {lab_pin.sym} 2530 -30 0 1 {name=l415 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2640 -30 0 0 {name=QN37 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2660 -60 0 1 {name=l416 lab=base}
+C {lab_pin.sym} 2620 -30 0 0 {name=l417 lab=base}
+C {lab_pin.sym} 2660 0 0 1 {name=l418 lab=emitter}
+C {lab_pin.sym} 2660 -30 0 1 {name=l419 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2770 -30 0 0 {name=QN38 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2790 -60 0 1 {name=l420 lab=base}
+C {lab_pin.sym} 2750 -30 0 0 {name=l421 lab=base}
+C {lab_pin.sym} 2790 0 0 1 {name=l422 lab=emitter}
+C {lab_pin.sym} 2790 -30 0 1 {name=l423 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2900 -30 0 0 {name=QN39 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2920 -60 0 1 {name=l424 lab=base}
+C {lab_pin.sym} 2880 -30 0 0 {name=l425 lab=base}
+C {lab_pin.sym} 2920 0 0 1 {name=l426 lab=emitter}
+C {lab_pin.sym} 2920 -30 0 1 {name=l427 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3030 -30 0 0 {name=QN40 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3050 -60 0 1 {name=l428 lab=base}
+C {lab_pin.sym} 3010 -30 0 0 {name=l429 lab=base}
+C {lab_pin.sym} 3050 0 0 1 {name=l430 lab=emitter}
+C {lab_pin.sym} 3050 -30 0 1 {name=l431 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3160 -30 0 0 {name=QN41 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3180 -60 0 1 {name=l432 lab=base}
+C {lab_pin.sym} 3140 -30 0 0 {name=l433 lab=base}
+C {lab_pin.sym} 3180 0 0 1 {name=l434 lab=emitter}
+C {lab_pin.sym} 3180 -30 0 1 {name=l435 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3290 -30 0 0 {name=QN42 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3310 -60 0 1 {name=l436 lab=base}
+C {lab_pin.sym} 3270 -30 0 0 {name=l437 lab=base}
+C {lab_pin.sym} 3310 0 0 1 {name=l438 lab=emitter}
+C {lab_pin.sym} 3310 -30 0 1 {name=l439 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3420 -30 0 0 {name=QN43 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3440 -60 0 1 {name=l440 lab=base}
+C {lab_pin.sym} 3400 -30 0 0 {name=l441 lab=base}
+C {lab_pin.sym} 3440 0 0 1 {name=l442 lab=emitter}
+C {lab_pin.sym} 3440 -30 0 1 {name=l443 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3550 -30 0 0 {name=QN44 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3570 -60 0 1 {name=l444 lab=base}
+C {lab_pin.sym} 3530 -30 0 0 {name=l445 lab=base}
+C {lab_pin.sym} 3570 0 0 1 {name=l446 lab=emitter}
+C {lab_pin.sym} 3570 -30 0 1 {name=l447 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3680 -30 0 0 {name=QN45 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3700 -60 0 1 {name=l448 lab=base}
+C {lab_pin.sym} 3660 -30 0 0 {name=l449 lab=base}
+C {lab_pin.sym} 3700 0 0 1 {name=l450 lab=emitter}
+C {lab_pin.sym} 3700 -30 0 1 {name=l451 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3810 -30 0 0 {name=QN46 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3830 -60 0 1 {name=l452 lab=base}
+C {lab_pin.sym} 3790 -30 0 0 {name=l453 lab=base}
+C {lab_pin.sym} 3830 0 0 1 {name=l454 lab=emitter}
+C {lab_pin.sym} 3830 -30 0 1 {name=l455 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3940 -30 0 0 {name=QN47 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3960 -60 0 1 {name=l456 lab=base}
+C {lab_pin.sym} 3920 -30 0 0 {name=l457 lab=base}
+C {lab_pin.sym} 3960 0 0 1 {name=l458 lab=emitter}
+C {lab_pin.sym} 3960 -30 0 1 {name=l459 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 4070 -30 0 0 {name=QN48 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 4090 -60 0 1 {name=l460 lab=base}
+C {lab_pin.sym} 4050 -30 0 0 {name=l461 lab=base}
+C {lab_pin.sym} 4090 0 0 1 {name=l462 lab=emitter}
+C {lab_pin.sym} 4090 -30 0 1 {name=l463 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2120 100 0 0 {name=QN49 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2140 70 0 1 {name=l464 lab=base}
+C {lab_pin.sym} 2100 100 0 0 {name=l465 lab=base}
+C {lab_pin.sym} 2140 130 0 1 {name=l466 lab=emitter}
+C {lab_pin.sym} 2140 100 0 1 {name=l467 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2250 100 0 0 {name=QN50 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2270 70 0 1 {name=l468 lab=base}
+C {lab_pin.sym} 2230 100 0 0 {name=l469 lab=base}
+C {lab_pin.sym} 2270 130 0 1 {name=l470 lab=emitter}
+C {lab_pin.sym} 2270 100 0 1 {name=l471 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2380 100 0 0 {name=QN51 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2400 70 0 1 {name=l472 lab=base}
+C {lab_pin.sym} 2360 100 0 0 {name=l473 lab=base}
+C {lab_pin.sym} 2400 130 0 1 {name=l474 lab=emitter}
+C {lab_pin.sym} 2400 100 0 1 {name=l475 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2510 100 0 0 {name=QN52 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2530 70 0 1 {name=l476 lab=base}
+C {lab_pin.sym} 2490 100 0 0 {name=l477 lab=base}
+C {lab_pin.sym} 2530 130 0 1 {name=l478 lab=emitter}
+C {lab_pin.sym} 2530 100 0 1 {name=l479 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2640 100 0 0 {name=QN53 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2660 70 0 1 {name=l480 lab=base}
+C {lab_pin.sym} 2620 100 0 0 {name=l481 lab=base}
+C {lab_pin.sym} 2660 130 0 1 {name=l482 lab=emitter}
+C {lab_pin.sym} 2660 100 0 1 {name=l483 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2770 100 0 0 {name=QN54 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2790 70 0 1 {name=l484 lab=base}
+C {lab_pin.sym} 2750 100 0 0 {name=l485 lab=base}
+C {lab_pin.sym} 2790 130 0 1 {name=l486 lab=emitter}
+C {lab_pin.sym} 2790 100 0 1 {name=l487 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2900 100 0 0 {name=QN55 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 2920 70 0 1 {name=l488 lab=base}
+C {lab_pin.sym} 2880 100 0 0 {name=l489 lab=base}
+C {lab_pin.sym} 2920 130 0 1 {name=l490 lab=emitter}
+C {lab_pin.sym} 2920 100 0 1 {name=l491 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3030 100 0 0 {name=QN56 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3050 70 0 1 {name=l492 lab=base}
+C {lab_pin.sym} 3010 100 0 0 {name=l493 lab=base}
+C {lab_pin.sym} 3050 130 0 1 {name=l494 lab=emitter}
+C {lab_pin.sym} 3050 100 0 1 {name=l495 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3160 100 0 0 {name=QN57 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3180 70 0 1 {name=l496 lab=base}
+C {lab_pin.sym} 3140 100 0 0 {name=l497 lab=base}
+C {lab_pin.sym} 3180 130 0 1 {name=l498 lab=emitter}
+C {lab_pin.sym} 3180 100 0 1 {name=l499 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3290 100 0 0 {name=QN58 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3310 70 0 1 {name=l500 lab=base}
+C {lab_pin.sym} 3270 100 0 0 {name=l501 lab=base}
+C {lab_pin.sym} 3310 130 0 1 {name=l502 lab=emitter}
+C {lab_pin.sym} 3310 100 0 1 {name=l503 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3420 100 0 0 {name=QN59 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3440 70 0 1 {name=l504 lab=base}
+C {lab_pin.sym} 3400 100 0 0 {name=l505 lab=base}
+C {lab_pin.sym} 3440 130 0 1 {name=l506 lab=emitter}
+C {lab_pin.sym} 3440 100 0 1 {name=l507 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3550 100 0 0 {name=QN60 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3570 70 0 1 {name=l508 lab=base}
+C {lab_pin.sym} 3530 100 0 0 {name=l509 lab=base}
+C {lab_pin.sym} 3570 130 0 1 {name=l510 lab=emitter}
+C {lab_pin.sym} 3570 100 0 1 {name=l511 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3680 100 0 0 {name=QN61 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3700 70 0 1 {name=l512 lab=base}
+C {lab_pin.sym} 3660 100 0 0 {name=l513 lab=base}
+C {lab_pin.sym} 3700 130 0 1 {name=l514 lab=emitter}
+C {lab_pin.sym} 3700 100 0 1 {name=l515 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3810 100 0 0 {name=QN62 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3830 70 0 1 {name=l516 lab=base}
+C {lab_pin.sym} 3790 100 0 0 {name=l517 lab=base}
+C {lab_pin.sym} 3830 130 0 1 {name=l518 lab=emitter}
+C {lab_pin.sym} 3830 100 0 1 {name=l519 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3940 100 0 0 {name=QN63 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 3960 70 0 1 {name=l520 lab=base}
+C {lab_pin.sym} 3920 100 0 0 {name=l521 lab=base}
+C {lab_pin.sym} 3960 130 0 1 {name=l522 lab=emitter}
+C {lab_pin.sym} 3960 100 0 1 {name=l523 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 4070 100 0 0 {name=QN64 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 4090 70 0 1 {name=l524 lab=base}
+C {lab_pin.sym} 4050 100 0 0 {name=l525 lab=base}
+C {lab_pin.sym} 4090 130 0 1 {name=l526 lab=emitter}
+C {lab_pin.sym} 4090 100 0 1 {name=l527 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 560 230 0 0 {name=QU5 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 580 200 0 1 {name=l528 lab=collector}
+C {lab_pin.sym} 540 230 0 0 {name=l529 lab=base}
+C {lab_pin.sym} 580 260 0 1 {name=l530 lab=gnd}
+C {lab_pin.sym} 580 230 0 1 {name=l531 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 690 230 0 0 {name=QU6 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 710 200 0 1 {name=l532 lab=collector}
+C {lab_pin.sym} 670 230 0 0 {name=l533 lab=base}
+C {lab_pin.sym} 710 260 0 1 {name=l534 lab=gnd}
+C {lab_pin.sym} 710 230 0 1 {name=l535 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 820 230 0 0 {name=QU7 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 840 200 0 1 {name=l536 lab=collector}
+C {lab_pin.sym} 800 230 0 0 {name=l537 lab=base}
+C {lab_pin.sym} 840 260 0 1 {name=l538 lab=gnd}
+C {lab_pin.sym} 840 230 0 1 {name=l539 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 950 230 0 0 {name=QU8 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 970 200 0 1 {name=l540 lab=collector}
+C {lab_pin.sym} 930 230 0 0 {name=l541 lab=base}
+C {lab_pin.sym} 970 260 0 1 {name=l542 lab=gnd}
+C {lab_pin.sym} 970 230 0 1 {name=l543 lab=gnd}
 C {sg13g2_pr/rppd.sym} 440 230 0 0 {name=RPTAT w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 200 0 1 {name=l89 lab=emitter}
 C {lab_pin.sym} 440 260 0 1 {name=l90 lab=ptatmid}
-C {sg13g2_pr/rhigh.sym} 440 330 0 0 {name=RPTATH w=2e-6 l=1.48e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 330 0 0 {name=RPTATH w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 300 0 1 {name=l90a lab=ptatmid}
 C {lab_pin.sym} 440 360 0 1 {name=l90b lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 520 330 0 0 {name=CWPTAT model=cparasitic C=5f spiceprefix=X}
@@ -297,10 +484,20 @@ C {lab_pin.sym} 580 530 0 0 {name=l112 lab=kick}
 C {lab_pin.sym} 620 560 0 1 {name=l113 lab=gnd}
 C {lab_pin.sym} 620 530 0 1 {name=l114 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 930 0 0 {name=MREF1 l=1.5u w=944u ng=118 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 960 0 1 {name=l115 lab=iref1}
+C {lab_pin.sym} 20 960 0 1 {name=l115 lab=ndiode}
 C {lab_pin.sym} -20 930 0 0 {name=l116 lab=pbias}
 C {lab_pin.sym} 20 900 0 1 {name=l117 lab=vcc}
 C {lab_pin.sym} 20 930 0 1 {name=l118 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1010 0 0 {name=MND l=3u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 980 0 1 {name=l500 lab=ndiode}
+C {lab_pin.sym} 180 1010 0 0 {name=l501 lab=ndiode}
+C {lab_pin.sym} 220 1040 0 1 {name=l502 lab=gnd}
+C {lab_pin.sym} 220 1010 0 1 {name=l503 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1010 0 0 {name=MNO l=3u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 980 0 1 {name=l504 lab=iref1}
+C {lab_pin.sym} 380 1010 0 0 {name=l505 lab=ndiode}
+C {lab_pin.sym} 420 1040 0 1 {name=l506 lab=gnd}
+C {lab_pin.sym} 420 1010 0 1 {name=l507 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 0 1230 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 1200 0 1 {name=l127 lab=base}
 C {lab_pin.sym} 0 1260 0 1 {name=l128 lab=gnd}
@@ -325,3 +522,6 @@ C {lab_pin.sym} 720 1260 0 1 {name=l140 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 840 1230 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 840 1200 0 1 {name=l141 lab=iref1}
 C {lab_pin.sym} 840 1260 0 1 {name=l142 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 960 1230 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 960 1200 0 1 {name=l508 lab=ndiode}
+C {lab_pin.sym} 960 1260 0 1 {name=l509 lab=gnd}
