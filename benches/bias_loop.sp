@@ -20,22 +20,20 @@ rtrim3 trimsrc3 trim3 1k
 
 * cells
 xbias vcc 0 pbias iref1 ikal_bias
-xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref1 iref2 iref3 ikal_dac
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 
-* output ammeters
-viref1 iref1 ref1 0
+* output ammeters, iref1 read as the current it sinks
+viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
 
-* stage reference diodes as drawn in ikal_stage1 to ikal_stage3
+* stage-1 loop replica resistor (1.7 kohm) from vcc
+xrrep vcc ref1 0 rppd w=4e-6 l=26e-6 m=1 b=0
+
+* stage-2 and stage-3 reference diodes as drawn in ikal_stage2 and ikal_stage3
 * They run without self-heating: with it, Newton's iterations at 125 C drive
 * their thermal nodes to NaN and the .op fails. At 0.3 to 1 mW the lost VBE
 * shift is below 20 mV, which moves no output current.
-xqr1 ref1 ref1 0 0 npn13G2 Nx=1 selft=0
-xcd1 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
-xcd2 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
-xcd3 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
-xcd4 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1 selft=0
 xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
 xqr3 ref3 ref3 er3 0 npn13G2 Nx=1 selft=0

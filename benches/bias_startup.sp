@@ -1,6 +1,6 @@
 ikal_bias start-up from a 50 us supply ramp
 * ==============================================================================
-*  bias_startup.sp  --  bias core start-up into the stage reference diodes
+*  bias_startup.sp  --  bias core start-up into the stage reference loads
 * ==============================================================================
 .param vdd=1.5 vdig=1.2 code=0
 .param tramp=50u
@@ -24,19 +24,17 @@ rtrim3 trimsrc3 trim3 1k
 
 * cells
 xbias vccbias 0 pbias iref1 ikal_bias
-xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref1 iref2 iref3 ikal_dac
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 
-* output ammeters
-viref1 iref1 ref1 0
+* output ammeters, iref1 read as the current it sinks
+viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
 
-* stage reference diodes as drawn in ikal_stage1 to ikal_stage3
-xqr1 ref1 ref1 0 0 npn13G2 Nx=1
-xcd1 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
-xcd2 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
-xcd3 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
-xcd4 ref1 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+* stage-1 loop replica resistor (1.7 kohm) from vcc
+xrrep vcc ref1 0 rppd w=4e-6 l=26e-6 m=1 b=0
+
+* stage-2 and stage-3 reference diodes as drawn in ikal_stage2 and ikal_stage3
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
 xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
 xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
@@ -54,6 +52,7 @@ xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 .meas tran iref2_late find i(viref2) at={tramp+300u}
 .meas tran iref3_late find i(viref3) at={tramp+300u}
 .meas tran bias_late find i(vbiassup) at={tramp+300u}
+.meas tran ref1_v find v(ref1) at={tramp+300u}
 .meas tran startup_iref1_ua param='1e6*iref1_early'
 .meas tran settle_pct param='100*abs(iref1_early - iref1_late)/iref1_late'
 .meas tran ripple_pct param='100*(iref1_max - iref1_min)/iref1_late'
@@ -61,5 +60,9 @@ xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 .meas tran startup_iref2_ua param='1e6*iref2_early'
 .meas tran iref2_ua param='1e6*iref2_late'
 .meas tran iref3_ua param='1e6*iref3_late'
+* The ikal_bias supply carries the core, the start-up and MREF1, whose current
+* returns to gnd through MND. core_ua subtracts iref1, the current of MNO, which
+* mirrors MREF1 1:1 to within its drain-voltage error (under 2.5 uA at the four
+* corners). The trim DAC has its own supply and is not counted.
 .meas tran core_ua param='1e6*(bias_late - iref1_late)'
 .end

@@ -18,30 +18,33 @@ rtrim1 trimsrc1 trim1 1k
 rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
-* cells on the stage reference diodes
+* cells on the stage-1 replica resistor and the stage reference diodes
 xbias vcc 0 pbias iref1 ikal_bias
-xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref1 iref2 iref3 ikal_dac
-viref1 iref1 ref1 0
+xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
+viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
-xqr1 ref1 ref1 0 0 npn13G2 Nx=1
+xrrep vcc ref1 0 rppd w=4e-6 l=26e-6 m=1 b=0
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
 xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
 xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
 xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 
-* second pair with every output on vhold, swept from 0.75 V to 1.15 V from 40 to 80 us
+* second pair with its outputs held from 40 to 80 us: iref2 and iref3 swept
+* from 0.75 V to 0.15 V under vcc, the iref1 sink from 0.55 V to 1.2 V
 xbiashold vcc 0 pbiashold hold1 ikal_bias
-xdachold vcc 0 pbiashold trim0 trim1 trim2 trim3 hold1 hold2 hold3 ikal_dac
-vhold hold 0 pwl(0 0 20u 0.75 40u 0.75 80u 1.15)
-vhold1 hold1 hold 0
+xdachold vcc 0 pbiashold trim0 trim1 trim2 trim3 hold2 hold3 ikal_dac
+vhold hold 0 pwl(0 0 20u 0.75 40u 0.75 80u {vdd-0.15})
+vsink sink 0 pwl(0 0 20u 0.55 40u 0.55 80u 1.2)
+vhold1 sink hold1 0
 vhold2 hold2 hold 0
 vhold3 hold3 hold 0
 
 * Each code is settled from a supply ramp, not an .op: at 125 C the
 * self-heating of the reference diodes sends Newton's iterations to NaN. The
-* sweep moves the outputs by 10 mV/us, and the 5 nA that charges their
-* junctions reads as less than 0.03 % of an LSB of extra compliance error.
+* sweep moves the outputs by at most 17 mV/us (vdd 1.575 V), and the 9 nA that
+* charges their junctions reads as less than 0.05 % of an LSB of extra
+* compliance error.
 .options method=gear reltol=1e-4
 
 .control
