@@ -10,15 +10,16 @@
 
 ikal_bias is a PTAT delta-VBE core whose loop is closed through an NMOS gain
 device, so no PMOS diode is stacked on a VBE. Two equal PMOS sources, MA and
-MB, feed the node base, where 32 diode-connected npn13G2 units (QN1 to
-QN32) sit above RPTAT, and the node collector, where four units (QU1 to QU4)
+MB, feed the node base, where 64 diode-connected npn13G2 units (QN1 to
+QN64) sit above RPTAT, and the node collector, where eight units (QU1 to QU8)
 have their bases on base and their emitters on ground. The pair settles
 where RPTAT and RPTATH in series carry VT ln 8, which is 54 mV at 27 C, so
-each side carries 15 uA at tt. RPTATH is rhigh and takes 30 % of the
-resistance, which gives the pair about -570 ppm/K, so the current rises
+each side carries 15 uA at tt. RPTATH is rhigh and takes 29 % of the
+resistance, which gives the resistor about -530 ppm/K, so the current rises
 faster than PTAT. This offsets the loss of HBT gain at 125 C (fT and the
-diffusion capacitance of stage 1), and the trimmed gain at 6.5 GHz moves
-about 0.3 dB from -40 to 125 C instead of 1.0 dB with an all-rppd resistor. MN has its gate on collector and sinks 60 uA through the PMOS
+diffusion capacitance of stage 1). With the earlier 2 um wide RPTATH
+(30 %, -570 ppm/K) the trimmed gain at 6.5 GHz moved about 0.3 dB from -40
+to 125 C instead of 1.0 dB with an all-rppd resistor. MN has its gate on collector and sinks 60 uA through the PMOS
 diode MD, which sets pbias for every PMOS source of the core, the outputs and
 the DAC. A current that is too low lets collector rise, MN pulls pbias down,
 and the current grows.
@@ -32,14 +33,21 @@ The collector node is the dominant pole (CC of 8.4 pF through RZ of
 6.0 kohm). The pbias node carries the gates of 204 unit fingers and CP1 and
 CP2 (10 pF to vcc), against the 1/gm of MD. MD carries four times the
 current of one side of the pair to keep the pbias pole high. The phase
-margin is 97 to 101 degrees at the four corners (bias_loop_pm).
+margin is 96 to 100 degrees at the four corners (bias_loop_pm, section 5).
 
 The kit draws the area of every npn13G2 instance with 10 % sigma whatever its
-Nx. Four units against 32 give a sigma of 2.6 % on the PTAT current, against
-3.6 % for two against sixteen, which set 0.38 dB of the gain spread at tt
-(doc/failures.rst, entry 32). The pair runs without self-heating (selft=0):
-at 3 uW or less a unit warms by under 0.05 K, and its thermal node sent
-Newton's iterations to NaN at 125 C.
+Nx. Eight units against 64 give a sigma of 1.8 % on the PTAT current, against
+2.6 % for four against 32 and 3.6 % for two against sixteen, which set
+0.38 dB of the gain spread at tt (doc/failures.rst, entry 32). The pair runs
+without self-heating (selft=0): at 2 uW or less a unit warms by under
+0.05 K, and its thermal node sent Newton's iterations to NaN at 125 C.
+
+RPTATH keeps 0.74 squares but is drawn 6 um wide and 4.44 um long
+(26 um2). The kit gives rhigh a sheet mismatch of 5 % over one square
+micrometre, so the earlier piece of 2 by 1.48 um had about 3 % sigma, and
+the wide one has about 1 %. Its resistance at tt falls from 1.13 to
+1.05 kohm, because the fixed width loss and the end resistance of rhigh
+count for less, so the core current rises by about 2 %.
 
 1.2 Start-up
 ~~~~~~~~~~~~
@@ -62,35 +70,54 @@ less than 3 pA into pbias.
 
 Every PMOS on pbias is built from one unit finger, sg13_hv_pmos with 8 um
 per finger and l = 1.5 um, which carries 2.5 uA at tt. A ratio is changed by
-editing ng and w together (w = 8 um times ng). MREF1 has 118 fingers for
-295 uA of iref1, to which the DAC adds its stage-1 share. The density was chosen at ss and 125 C,
-the corner with the least headroom for a 1.15 V output on a 1.425 V supply:
-with 0.275 V across the source it loses 1.1 % of its current against a
-0.675 V drop, where l = 1 um loses 1.4 % and a half-width finger 2.3 %.
+editing ng and w together (w = 8 um times ng). The density was chosen at ss
+and 125 C, the corner with the least headroom for a 1.15 V output on a
+1.425 V supply: with 0.275 V across the source it loses 1.1 % of its current
+against a 0.675 V drop, where l = 1 um loses 1.4 % and a half-width finger
+2.3 %.
+
+iref1 is a current sink. The stage-1 bias loop compares the drop across RL1
+with the drop of iref1 across a replica rppd resistor of about 1.7 kohm from
+vcc, so iref1 is pulled out of the replica node to ground. MREF1 (118
+fingers, about 300 uA at tt) feeds the diode MND, and MNO mirrors it 1:1
+into the iref1 port. The DAC adds nothing to iref1, so iref1 does not move
+with the code. MND and MNO are sg13_hv_nmos, 160 um by 3 um in
+16 fingers (480 um2 each). The kit's threshold mismatch of 7 mV um over
+their gm/ID of 4.1 to 7.3 per volt gives the ratio 0.2 to 0.3 % sigma.
+
+The iref1 node sits between about 0.55 V (ss, 125 C) and 1.2 V (-40 C,
+1.575 V). In the operating points of ikal_bias and ikal_dac on the bench
+loads, MNO runs with 0.28 to 0.47 V of overdrive and its vdsat is 0.23 to
+0.37 V at the four corners and 0.40 V at ff, 125 C, 1.425 V with bcs
+resistors, so it keeps at least 0.15 V of margin at 0.55 V. Its current
+moves by 1.7 to 2.2 % over that range through its output conductance
+(compliance_iref1_pct). MREF1 drives the MND diode at 0.94 V at ss_cold,
+which leaves it 0.48 V across source and drain against a vdsat of 0.12 V.
 
 1.4 Trim DAC
 ~~~~~~~~~~~~
 
 ikal_dac sets the stage references through an exponential law. Bit k steers
 2^k unit fingers (MU0 to MU3, an LSB of 2.5 uA at tt) through MO into the
-node tx, or through MX to ground. Node tx holds the emitters of QA1 to QA8,
+node tx, or through MX to ground. Node tx holds the emitters of QA1 to QA16,
 diode-connected and fed 5 uA by MI0, and sits on four units of the PTAT
 resistor in parallel (RT1 to RT4 with RTH1 to RTH4, a quarter of RPTAT plus
-RPTATH). QB1 to QB8 have their bases on the diode and their emitters on
+RPTATH). QB1 to QB16 have their bases on the diode and their emitters on
 ground, so they carry I0 exp(V(tx)/VT). One LSB lifts tx by a sixth of the
 core's branch current times a quarter of its resistor, which is VT ln(8)/24,
 so every LSB multiplies the QB current by 1.090 at every temperature and
-process corner. Eight HBTs on each side hold that pair's part of the spread
-to 5 %, and they run without self-heating as in the core.
+process corner. Sixteen HBTs on each side hold that pair's part of the
+spread to 3.5 %, and they run without self-heating
+as in the core. RTH1 to RTH4 are drawn 6 um wide like RPTATH, so the law
+remains a resistor ratio.
 
 MD (10 unit fingers) takes the QB current, 2.2 uA per finger at code 15, and
-mirrors it into MREF2 (256 fingers), MREF3 (210) and MREF1 (34). MF2 (28)
-and MF3 (24) on pbias add a fixed share, about 18 % of ref2 and ref3 at code
-8, which shortens the lowest steps, where the stage gains are steepest
-against their current. At tt and code 8 (doc/runs/bias_dac.txt) iref1 is
-337 uA, of which about 40 uA comes from the DAC, and the outputs into ref2
-and ref3 are 374 and 310 uA. Over the codes ref2 and ref3 span 2.73 to 2.82
-to 1 at the four corners.
+mirrors it into MREF2 (256 fingers) and MREF3 (210). MF2 (28) and MF3 (24)
+on pbias add a fixed share, about 18 % of ref2 and ref3 at code 8, which
+shortens the lowest steps, where the stage gains are steepest against their
+current. At tt and code 8 the outputs into ref2 and ref3 are 382 and 317 uA,
+and over the codes they span 2.75 to 2.85 to 1 at the four corners
+(section 5).
 
 The trim pins drive only two hv inverters per bit on vcc, so the pins draw
 no static current and the switch gates swing from rail to rail. The switch
@@ -118,8 +145,8 @@ The bias core has the following ports.
      - output
      - common PMOS gate, also biases the DAC unit sources
    * - iref1
-     - output
-     - 295 uA at tt into the stage-1 reference diode
+     - sink
+     - about 300 uA at tt out of the stage-1 replica resistor, 0.55 to 1.2 V
 
 The trim DAC has the following ports.
 
@@ -142,15 +169,12 @@ The trim DAC has the following ports.
    * - trim0 to trim3
      - input
      - static code from 1.2 V logic (high 1.08 to 1.32 V), a higher code adds current
-   * - iref1
-     - output
-     - stage-1 share, 40 uA at tt and code 8, joined to iref1 of ikal_bias
    * - iref2
      - output
-     - stage-2 reference, 374 uA at tt and code 8
+     - stage-2 reference, 382 uA at tt and code 8
    * - iref3
      - output
-     - stage-3 reference, 310 uA at tt and code 8
+     - stage-3 reference, 317 uA at tt and code 8
 
 3. Device sizes
 ---------------
@@ -175,14 +199,14 @@ terminals during power-up.
    * - MN
      - hv NMOS, w 16 um, l 1 um, 2 fingers
      - loop gain device
-   * - QN1 to QN32, QU1 to QU4
+   * - QN1 to QN64, QU1 to QU8
      - npn13G2, Nx = 1 each, selft = 0
      - delta-VBE pair, N = 8
    * - RPTAT
      - rppd, w 2 um, l 19.66 um (2.58 kohm)
      - PTAT resistor, positive part
    * - RPTATH
-     - rhigh, w 2 um, l 1.48 um (1.11 kohm)
+     - rhigh, w 6 um, l 4.44 um (1.05 kohm)
      - PTAT resistor, negative-tempco part
    * - RZ
      - rppd, w 1 um, l 23 um (6.0 kohm)
@@ -208,9 +232,12 @@ terminals during power-up.
    * - CK
      - cap_cmim, 20 x 20 um (0.6 pF)
      - kick edge
-   * - MREF1 (ikal_bias)
+   * - MREF1
      - 118 unit fingers
-     - iref1 output
+     - stage-1 reference current
+   * - MND, MNO
+     - hv NMOS, w 160 um, l 3 um, 16 fingers each
+     - 1:1 sink mirror of iref1
    * - MUk
      - 2^k unit fingers
      - DAC source of bit k
@@ -220,18 +247,18 @@ terminals during power-up.
    * - MI0
      - 2 unit fingers
      - I0 of the diode side
-   * - QA1 to QA8, QB1 to QB8
+   * - QA1 to QA16, QB1 to QB16
      - npn13G2, Nx = 1 each, selft = 0
      - diode and output sides of the exponential pair
    * - RT1 to RT4, RTH1 to RTH4
-     - rppd w 2 / l 19.66 um and rhigh w 2 / l 1.48 um each
+     - rppd w 2 / l 19.66 um and rhigh w 6 / l 4.44 um each
      - four units of the PTAT resistor in parallel
    * - MD
      - 10 unit fingers
      - exponential mirror diode
-   * - MREF1, MREF2, MREF3 (ikal_dac)
-     - 34, 256 and 210 unit fingers
-     - exponential shares of iref1, iref2 and iref3
+   * - MREF2, MREF3
+     - 256 and 210 unit fingers
+     - exponential shares of iref2 and iref3
    * - MF2, MF3
      - 28 and 24 unit fingers on pbias
      - fixed shares of iref2 and iref3
@@ -246,10 +273,11 @@ pre_layout default of the kit subcircuits).
 4. Benches
 ----------
 
-Each bench loads the outputs with the stage reference devices as drawn in
-ikal_stage1 to ikal_stage3 (QR1 with its four 57.7 um cap_cmim bypasses,
-QR2 on RER2 of 501 ohm, QR3 on RER3 of 211 ohm) and drives the trim pins from
-vdig through 1 kohm. The benches print the following figures.
+Each bench loads iref1 with the stage-1 loop's replica, an rppd resistor of
+w 4 um and l 26 um (1.70 kohm at tt) from vcc, and iref2 and iref3 with the
+stage reference devices as drawn in ikal_stage2 and ikal_stage3 (QR2 on RER2
+of 501 ohm, QR3 on RER3 of 211 ohm). The trim pins are driven from vdig
+through 1 kohm. The benches print the following figures.
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +290,9 @@ vdig through 1 kohm. The benches print the following figures.
      - Supply ramp from 0 V to vdd in 50 us and transient to 400 us, with
        the trim pins rising in 100 ps as the ramp ends.
      - startup_iref1_ua and startup_iref2_ua (10 us after the ramp),
-       settle_pct, ripple_pct (300 to 400 us), iref1_ua to iref3_ua and
-       core_ua (core and start-up), 300 us after the ramp
+       settle_pct, ripple_pct (300 to 400 us), and 300 us after the ramp
+       iref1_ua to iref3_ua, ref1_v (the iref1 node) and core_ua (the
+       ikal_bias supply less iref1, so core and start-up)
    * - benches/bias_loop.sp
      - The loop is broken for AC at pbias by a 1 F capacitor to vcc. The
        loop gain follows from the impedance at the collector node with and
@@ -272,13 +301,14 @@ vdig through 1 kohm. The benches print the following figures.
        lies outside 100 to 700 uA
    * - benches/dac_codes.sp
      - Every code is settled from a 20 us supply ramp. A second pair has its
-       outputs held on a source swept from 0.75 to 1.15 V.
+       outputs held from 40 to 80 us, iref2 and iref3 on a source swept from
+       0.75 V to vdd - 0.15 V, and iref1 on one swept from 0.55 to 1.2 V.
      - iref1_ua_N, iref2_ua_N and iref3_ua_N for N = 0 to 15, lsb_np (the
        end-point ratio of ref2 over 15 codes, in neper), step_max_np and
        step_min_np (ln of each adjacent ratio of ref2 and ref3), the same in
        LSB, monotonic, range_ratio, share_span_pct (spread of ref3/ref2 over
        the codes), trim_input_na, compliance_iref_pct (ref2 and ref3 at every
-       code) and compliance_iref1_pct (code 0)
+       code) and compliance_iref1_pct (the iref1 sink, code 0)
 
 The impedance method was checked against a voltage break at the MN gate (a
 1 MH coil and a 1 F capacitor in a copy of the netlist). At the four corners
@@ -288,22 +318,238 @@ self-heating, because at 125 C their thermal nodes sent the .op to NaN in
 gmin and source stepping. The DAC bench takes every code from a transient
 for the same reason.
 
+QR2 and QR3 of bias_startup and dac_codes run with self-heating, and
+ngspice 45 passes the temperature of a self-heated npn13G2 to the other
+npn13G2 instances of the netlist, those of the bias core included. In
+these two benches iref1 and core_ua therefore read about 1.5 % higher at
+code 15 than at code 0 at tt. With selft = 0 on QR2 and QR3 the emitter voltage of
+the core is the same at both codes to ten digits. A lone npn13G2 carrying
+1 mA with self-heating beside the core raises its PTAT voltage by 3.5 %, as
+if the core were 10 K warmer.
+
 5. Results
 ----------
 
-The figures of this block at the four corners come from the signoff
-configuration (bias_loop_pm row) and from the recorded runs in doc/runs
-(bias_dac.txt at the four corners, crossings.txt at the four crossings),
-which tools/runs.py makes with signoff sim. The linear DAC that came before
-(LSBs of 45 and 25 uA on fixed references) is described in
-doc/failures.rst, entry 29; its tables are not kept here.
+The figures below come from the schematics of this block. The start-up
+figures at codes 0 and 15 come from `signoff sim signoff/ikal.toml
+bias_startup --corner tt,ss_cold,ss_hot,ff_cold --at code=0,15`. Every
+current had settled 10 us after the ramp (settle_pct at most 2e-7 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 14 14 14 14
+
+   * - Corner
+     - Code
+     - iref1 (uA)
+     - iref2 (uA)
+     - iref3 (uA)
+     - core_ua (uA)
+     - ref1_v (V)
+   * - tt
+     - 0
+     - 301.3
+     - 226.6
+     - 188.7
+     - 92.8
+     - 0.987
+   * - tt
+     - 15
+     - 305.6
+     - 641.8
+     - 531.2
+     - 94.2
+     - 0.980
+   * - ss_cold
+     - 0
+     - 194.5
+     - 145.5
+     - 121.1
+     - 59.5
+     - 1.064
+   * - ss_cold
+     - 15
+     - 196.8
+     - 411.6
+     - 340.4
+     - 60.3
+     - 1.060
+   * - ss_hot
+     - 0
+     - 372.7
+     - 282.3
+     - 235.2
+     - 118.3
+     - 0.714
+   * - ss_hot
+     - 15
+     - 377.2
+     - 775.8
+     - 656.2
+     - 119.9
+     - 0.705
+   * - ff_cold
+     - 0
+     - 262.3
+     - 196.0
+     - 163.2
+     - 79.2
+     - 1.176
+   * - ff_cold
+     - 15
+     - 266.5
+     - 559.5
+     - 462.4
+     - 80.6
+     - 1.170
+
+The change of iref1 and core_ua between the codes is the self-heating
+coupling of the bench described in section 4, not a share of the DAC.
+
+Over 20 mismatch samples at tt and code 0 (`signoff sim signoff/ikal.toml
+bias_startup --corner tt --samples 20 --at code=0`) iref1 runs from 287.4 to
+309.1 uA with a mean of 298.4 uA and a sigma of 6.06 uA (2.0 %), and core_ua
+has 2.1 % sigma.
+
+The loop figures at code 8 come from `signoff sim signoff/ikal.toml
+bias_loop --corner tt,ss_cold,ss_hot,ff_cold`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - iref1 (uA)
+     - Loop gain (dB)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+   * - tt
+     - 299.2
+     - 58.7
+     - 5.39
+     - 97.7
+   * - ss_cold
+     - 193.3
+     - 59.9
+     - 4.06
+     - 98.9
+   * - ss_hot
+     - 370.4
+     - 52.7
+     - 4.64
+     - 99.8
+   * - ff_cold
+     - 260.1
+     - 61.5
+     - 5.92
+     - 95.7
+
+The DAC law comes from `signoff sim signoff/ikal.toml dac_codes --corner
+tt,ss_cold,ss_hot,ff_cold`. Every corner is monotonic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - lsb_np
+     - step_min_np
+     - step_max_np
+     - range_ratio
+     - iref2, code 8 (uA)
+     - compliance_iref_pct
+     - compliance_iref1_pct
+   * - tt
+     - 0.0694
+     - 0.0595
+     - 0.0768
+     - 2.833
+     - 382.1
+     - 3.46
+     - 1.80
+   * - ss_cold
+     - 0.0693
+     - 0.0594
+     - 0.0767
+     - 2.830
+     - 245.2
+     - 1.65
+     - 2.14
+   * - ss_hot
+     - 0.0674
+     - 0.0593
+     - 0.0755
+     - 2.748
+     - 474.4
+     - 8.26
+     - 1.69
+   * - ff_cold
+     - 0.0699
+     - 0.0597
+     - 0.0777
+     - 2.855
+     - 331.4
+     - 2.05
+     - 2.06
+
+compliance_iref_pct is large at ss_hot because the held outputs reach
+0.15 V under vcc, where MREF2 and MREF3 leave saturation.
+
+The crossings of tools/crossings.toml were run with `signoff sim
+tools/crossings.toml bias_startup dac_codes` and the corner and code of each
+crossing as tools/runs.py gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 14 14 14
+
+   * - Crossing
+     - iref1 (uA)
+     - ref1_v (V)
+     - step_min_np
+     - range_ratio
+     - compliance_iref1_pct
+   * - ff_bcs_hot_low
+     - 485.9
+     - 0.665
+     - 0.0537
+     - 2.706
+     - 1.77
+   * - ss_wcs_hot_high
+     - 374.9
+     - 0.860
+     - 0.0593
+     - 2.809
+     - 1.69
+   * - hbt_bcs_passive_wcs_cold_high, code 15
+     - 197.7
+     - 1.209
+     - 0.0595
+     - 2.841
+     - 2.18
+   * - hbt_wcs_passive_bcs_hot_low, code 0
+     - 487.4
+     - 0.663
+     - 0.0440
+     - 2.626
+     - 1.80
+
+At hbt_wcs_passive_bcs_hot_low the last step (code 14 to 15) is 0.044
+neper, because ref2 reaches 1.25 V on the 1.425 V supply and MREF2 leaves
+saturation. An operating point of the earlier design at that crossing, with
+every HBT at selft = 0, gives 0.048 neper for the same step, so the short
+step is not new. The recorded runs in doc/runs (bias_dac.txt and
+crossings.txt) predate the sink mirror and the larger HBT pairs.
 
 6. Not run
 ----------
 
 The following were not run:
 
-- dac_codes and bias_loop under mismatch
+- dac_codes and bias_loop under mismatch, and bias_startup under mismatch
+  at any corner but tt
+- the sp bench at the crossings, which needs the amplifier netlist with the
+  new port lists
 - any bench on an extracted layout, since neither cell is drawn
 - noise and supply rejection of the bias core
 - start-up from supply ramps other than 50 us
