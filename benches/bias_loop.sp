@@ -19,7 +19,7 @@ rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
 * cells
-xbias vcc 0 pbias iref1 ikal_bias
+xbias vcc 0 pbias iref1 itail ikal_bias
 xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 
 * output ammeters, iref1 read as the current it sinks
@@ -27,8 +27,10 @@ viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
 
-* stage-1 loop replica resistor (1.7 kohm) from vcc
-xrrep vcc ref1 0 rppd w=4e-6 l=26e-6 m=1 b=0
+* stage-1 loop replica resistor (11 x 150 ohm) from vcc
+xrrep vcc ref1 0 rppd w=4e-6 l=25.15e-6 m=1 b=0
+* stage-1 loop tail diode on itail
+xmtd itail itail 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
 
 * stage-2 and stage-3 reference diodes as drawn in ikal_stage2 and ikal_stage3
 * They run without self-heating: with it, Newton's iterations at 125 C drive

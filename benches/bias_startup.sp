@@ -23,7 +23,7 @@ rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
 * cells
-xbias vccbias 0 pbias iref1 ikal_bias
+xbias vccbias 0 pbias iref1 itail ikal_bias
 xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 
 * output ammeters, iref1 read as the current it sinks
@@ -31,8 +31,11 @@ viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
 
-* stage-1 loop replica resistor (1.7 kohm) from vcc
-xrrep vcc ref1 0 rppd w=4e-6 l=26e-6 m=1 b=0
+* stage-1 loop replica resistor (11 x 150 ohm) from vcc
+xrrep vcc ref1 0 rppd w=4e-6 l=25.15e-6 m=1 b=0
+* stage-1 loop tail diode on itail
+vitail itail taild 0
+xmtd taild taild 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
 
 * stage-2 and stage-3 reference diodes as drawn in ikal_stage2 and ikal_stage3
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
@@ -52,6 +55,7 @@ xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 .meas tran iref2_late find i(viref2) at={tramp+300u}
 .meas tran iref3_late find i(viref3) at={tramp+300u}
 .meas tran bias_late find i(vbiassup) at={tramp+300u}
+.meas tran itail_late find i(vitail) at={tramp+300u}
 .meas tran ref1_v find v(ref1) at={tramp+300u}
 .meas tran startup_iref1_ua param='1e6*iref1_early'
 .meas tran settle_pct param='100*abs(iref1_early - iref1_late)/iref1_late'
@@ -61,8 +65,10 @@ xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 .meas tran iref2_ua param='1e6*iref2_late'
 .meas tran iref3_ua param='1e6*iref3_late'
 * The ikal_bias supply carries the core, the start-up and MREF1, whose current
-* returns to gnd through MND. core_ua subtracts iref1, the current of MNO, which
-* mirrors MREF1 1:1 to within its drain-voltage error (under 2.5 uA at the four
-* corners). The trim DAC has its own supply and is not counted.
-.meas tran core_ua param='1e6*(bias_late - iref1_late)'
+* returns to gnd through MND, and MTAIL. core_ua subtracts iref1, the current of
+* MNO, which mirrors MREF1 1:1 to within its drain-voltage error (under 2.5 uA at
+* the four corners), and the itail current. The trim DAC has its own supply and
+* is not counted.
+.meas tran itail_ua param='1e6*itail_late'
+.meas tran core_ua param='1e6*(bias_late - iref1_late - itail_late)'
 .end

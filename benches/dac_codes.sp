@@ -19,12 +19,15 @@ rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
 * cells on the stage-1 replica resistor and the stage reference diodes
-xbias vcc 0 pbias iref1 ikal_bias
+xbias vcc 0 pbias iref1 itail ikal_bias
 xdac vcc 0 pbias trim0 trim1 trim2 trim3 iref2 iref3 ikal_dac
 viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
-xrrep vcc ref1 0 rppd w=4e-6 l=26e-6 m=1 b=0
+xrrep vcc ref1 0 rppd w=4e-6 l=25.15e-6 m=1 b=0
+* stage-1 loop tail diode on itail
+xmtd itail itail 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
+xmtdhold itailhold itailhold 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
 xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
 xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
@@ -32,7 +35,7 @@ xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
 
 * second pair with its outputs held from 40 to 80 us: iref2 and iref3 swept
 * from 0.75 V to 0.15 V under vcc, the iref1 sink from 0.55 V to 1.2 V
-xbiashold vcc 0 pbiashold hold1 ikal_bias
+xbiashold vcc 0 pbiashold hold1 itailhold ikal_bias
 xdachold vcc 0 pbiashold trim0 trim1 trim2 trim3 hold2 hold3 ikal_dac
 vhold hold 0 pwl(0 0 20u 0.75 40u 0.75 80u {vdd-0.15})
 vsink sink 0 pwl(0 0 20u 0.55 40u 0.55 80u 1.2)

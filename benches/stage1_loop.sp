@@ -32,7 +32,9 @@ alterparam code=15
 reset
 op
 let drop15 = v(vcc) - v(xdut.xcore.c1)
+let icc15 = -i(vcc)
 set drop15 = $&drop15
+set icc15 = $&icc15
 
 * operating point of the loop at the mid code
 alterparam code=8
@@ -84,9 +86,13 @@ let ic1_ma = 1e3*$drop8/rl1_ohm
 let ic1_shift_pct = 100*abs($drop15/$drop0 - 1)
 let loop_error_pct = 100*abs($drop8/$replica - 1)
 let icc8_ma = 1e3*$icc8
+let icc0_ma = 1e3*$icc0
+let icc15_ma = 1e3*$icc15
 let cm_margin_v = $tail_v - 0.1
 let out_margin_v = $amp_v - $tail_v - 0.1
 echo icc_ma = $&icc8_ma
+echo icc0_ma = $&icc0_ma
+echo icc15_ma = $&icc15_ma
 echo replica_v = $replica
 echo tail_v = $tail_v
 echo amp_v = $amp_v

@@ -48,12 +48,15 @@ iref1 is a sink: the stage-1 loop takes it from vcc through its replica resistor
 so the port sits between about 0.55 V (ss, 125 C) and 1.2 V (-40 C, 1.575 V).
 MND, MNO 160/3 um (480 um2 each) in strong inversion: the kit's 7 mV um threshold
 mismatch gives the ratio about 0.3 % sigma, and MNO keeps saturation at 0.55 V.
+MTAIL one unit finger: 2.5 uA at tt into the tail mirror of the stage-1 loop,
+PTAT, so its weak-inversion input pair keeps one gm over temperature.
 The stage-2 and stage-3 references come from ikal_dac.} 0 840 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1140 0 0 0.25 0.25 {}
 C {iopin.sym} -360 -700 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -360 -680 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -360 -660 0 0 {name=p3 lab=pbias}
 C {opin.sym} -260 -700 0 0 {name=p4 lab=iref1}
+C {opin.sym} -260 -680 0 0 {name=p5 lab=itail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -350 0 0 {name=MA l=1.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -320 0 1 {name=l1 lab=base}
 C {lab_pin.sym} -20 -350 0 0 {name=l2 lab=pbias}
@@ -390,7 +393,7 @@ C {lab_pin.sym} 3400 100 0 0 {name=l505 lab=base}
 C {lab_pin.sym} 3440 130 0 1 {name=l506 lab=emitter}
 C {lab_pin.sym} 3440 100 0 1 {name=l507 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 3550 100 0 0 {name=QN60 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
-C {lab_pin.sym} 3570 70 0 1 {name=l508 lab=base}
+C {lab_pin.sym} 3570 70 0 1 {name=l507b lab=base}
 C {lab_pin.sym} 3530 100 0 0 {name=l509 lab=base}
 C {lab_pin.sym} 3570 130 0 1 {name=l510 lab=emitter}
 C {lab_pin.sym} 3570 100 0 1 {name=l511 lab=gnd}
@@ -525,3 +528,11 @@ C {lab_pin.sym} 840 1260 0 1 {name=l142 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 1230 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 960 1200 0 1 {name=l508 lab=ndiode}
 C {lab_pin.sym} 960 1260 0 1 {name=l509 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 930 0 0 {name=MTAIL l=1.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 960 0 1 {name=l520 lab=itail}
+C {lab_pin.sym} 580 930 0 0 {name=l521 lab=pbias}
+C {lab_pin.sym} 620 900 0 1 {name=l522 lab=vcc}
+C {lab_pin.sym} 620 930 0 1 {name=l523 lab=vcc}
+C {sg13g2_pr/cap_cpara.sym} 1080 1230 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1080 1200 0 1 {name=l524 lab=itail}
+C {lab_pin.sym} 1080 1260 0 1 {name=l525 lab=gnd}
