@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -26,9 +27,6 @@ GAIN_POINTS = (
     ("gain_9g_db",  9.0e9),
 )
 SUPPLY      = "vcc"
-# A core that is on gives at least 6 dB at code 0 and every corner; one left
-# in the bias core's zero-current state gives about -75 dB.
-GAIN_FLOOR_DB = 0.0
 DECK        = "trimbench.sp"
 LOG         = "run.log"
 
@@ -46,6 +44,37 @@ class BenchError(RuntimeError):
 
 # Errors of the benches reported without their type name
 RUN_ERRORS = (BenchError, NgspiceError, trim.TrimError, rf.RfError, OSError, ValueError)
+
+
+# ------------------------------------------------------------------------------
+#  Guard
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Guard:
+    """Supply-current window and 6.5 GHz gain floor against the trim code.
+
+    The window is low + low_step code to high + high_step code mA, and the
+    floor is floor_db, less floor_step_db for each code below the mid code.
+    """
+    low:           float
+    low_step:      float
+    high:          float
+    high_step:     float
+    floor_db:      float
+    floor_step_db: float
+
+    def __post_init__(self):
+        for code in trim.CODES:
+            low, high = self.window(code)
+            if not low < high:
+                raise BenchError(f"supply window at code {code} is empty ({low:g} to {high:g} mA)")
+
+    def window(self, code):
+        return self.low + self.low_step * code, self.high + self.high_step * code
+
+    def floor(self, code):
+        return self.floor_db - self.floor_step_db * max(0, trim.MID_CODE - code)
 
 
 # ------------------------------------------------------------------------------
@@ -103,7 +132,7 @@ def run_from_reset(session, command, profiles=(OPTRAN, *OPTRAN_RETRIES)):
 
 
 def supply_current_ma(session, low, high, where):
-    """Supply current from an operating point, checked against its window."""
+    """Supply current from an operating point, checked against its window (mA)."""
     run_from_reset(session, "op")
     branch = session.vector(f"{SUPPLY}#branch", real=True)
     if branch.size != 1:
@@ -118,8 +147,8 @@ def supply_current_ma(session, low, high, where):
     return current
 
 
-def gain_curve(session, where):
-    """Frequency and |S21| in dB from one sweep."""
+def gain_curve(session, where, floor_db):
+    """Frequency and |S21| in dB from one sweep, refused under the gain floor."""
     run_from_reset(session, SWEEP)
     frequency = session.vector("frequency", real=True)
     s21 = session.vector("S_2_1")
@@ -131,9 +160,9 @@ def gain_curve(session, where):
             raise BenchError(f"{where}: the sweep has no point at {point / 1e9:g} GHz")
     gain = rf.db20(s21)
     at_trim_point = rf.value_at(frequency, gain, TRIM_POINT)
-    if at_trim_point < GAIN_FLOOR_DB:
-        raise BenchError(f"{where}: S21 is {at_trim_point:.2f} dB at 6.5 GHz, below "
-                         f"{GAIN_FLOOR_DB:g} dB: the core is off in the small-signal analysis")
+    if at_trim_point < floor_db:
+        raise BenchError(f"{where}: S21 is {at_trim_point:.2f} dB at 6.5 GHz, below its "
+                         f"floor of {floor_db:g} dB: the core is off or half biased")
     return frequency, gain
 
 
@@ -186,8 +215,8 @@ def bench(args):
 
         # trim point
         set_point(session, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, trim.MID_CODE)
-        supply_current_ma(session, args.icc_min_ma, args.icc_max_ma, "trim point")
-        frequency, gain = gain_curve(session, "trim point")
+        supply_current_ma(session, *args.guard.window(trim.MID_CODE), "trim point")
+        frequency, gain = gain_curve(session, "trim point", args.guard.floor(trim.MID_CODE))
         untrimmed = rf.value_at(frequency, gain, TRIM_POINT)
         # A part beyond the trim range keeps its end code, as on a tester;
         # the code itself is judged by its own row.
@@ -198,8 +227,8 @@ def bench(args):
 
         # corner
         set_point(session, values["SIGNOFF_TEMP"], values["SIGNOFF_VDD"], values["SIGNOFF_VDIG"], code)
-        supply_current_ma(session, args.icc_min_ma, args.icc_max_ma, "corner")
-        frequency, gain = gain_curve(session, "corner")
+        supply_current_ma(session, *args.guard.window(code), "corner")
+        frequency, gain = gain_curve(session, "corner", args.guard.floor(code))
         figures = [(name, rf.value_at(frequency, gain, point)) for name, point in GAIN_POINTS]
         least, least_at = rf.worst_min(frequency, gain, *BAND)
         figures += [("gain_min_db", least), ("gain_min_at_ghz", least_at / 1e9)]
@@ -214,11 +243,18 @@ def main(argv=None):
                         description="Gain trim at 27 C and 1.5 V, then gain at the sign-off corner.")
     parser.add_argument("--fixture", required=True, help="fixture netlist around ikal_lna")
     parser.add_argument("--table", required=True, help="code,gain_db CSV file")
-    parser.add_argument("--icc-min-ma", type=window, required=True, help="least supply current, mA")
-    parser.add_argument("--icc-max-ma", type=window, required=True, help="greatest supply current, mA")
+    parser.add_argument("--icc-min-ma", type=window, required=True, help="least supply current at code 0, mA")
+    parser.add_argument("--icc-min-step-ma", type=window, default=0.0, help="added to it per code, mA")
+    parser.add_argument("--icc-max-ma", type=window, required=True, help="greatest supply current at code 0, mA")
+    parser.add_argument("--icc-max-step-ma", type=window, default=0.0, help="added to it per code, mA")
+    parser.add_argument("--floor-db", type=window, required=True, help="least |S21| at 6.5 GHz from the mid code up, dB")
+    parser.add_argument("--floor-step-db", type=window, default=0.0, help="taken off it per code below the mid code, dB")
     args = parser.parse_args(argv)
-    if args.icc_min_ma >= args.icc_max_ma:
-        parser.error(f"--icc-min-ma {args.icc_min_ma:g} is not below --icc-max-ma {args.icc_max_ma:g}")
+    try:
+        args.guard = Guard(args.icc_min_ma, args.icc_min_step_ma, args.icc_max_ma, args.icc_max_step_ma,
+                           args.floor_db, args.floor_step_db)
+    except BenchError as error:
+        parser.error(str(error))
     return parser.run(bench, args, RUN_ERRORS, one_line=True)
 
 
