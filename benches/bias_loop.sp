@@ -27,8 +27,8 @@ viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
 
-* stage-1 loop replica resistor (11 x 150 ohm) from vcc
-xrrep vcc ref1 0 rppd w=4e-6 l=25.15e-6 m=1 b=0
+* stage-1 loop replica resistor (12 x 150 ohm) from vcc
+xrrep vcc ref1 0 rppd w=4e-6 l=27.46e-6 m=1 b=0
 * stage-1 loop tail diode on itail
 xmtd itail itail 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
 

@@ -2,13 +2,26 @@
 #  test_trimbench_guard.py  --  trim bench supply window and gain floor
 # ==============================================================================
 
+import re
+from pathlib import Path
+
 import pytest
 
 from ikal import trimbench
-from ikal.trimbench import BenchError, Guard
+from ikal.trimbench import SP_GUARD, BenchError, Guard
 
-# the sp deck's guard: 4 + 0.1 code to 16 + 1.3 code mA, 10 dB less 0.5 dB per code under 8
-SP_GUARD = Guard(4.0, 0.1, 16.0, 1.3, 10.0, 0.5)
+SP_DECK = Path(__file__).resolve().parent.parent / "benches" / "sp.sp"
+
+
+def test_guard_is_the_sp_decks():
+    deck = SP_DECK.read_text()
+    low = re.search(r"let low = icc lt \(([0-9.]+)e-3 \+ ([0-9.]+)e-3\*code\)", deck)
+    high = re.search(r"let high = icc gt \(([0-9.]+)e-3 \+ ([0-9.]+)e-3\*code\)", deck)
+    floor = re.search(r"let s21_floor = ([0-9.]+) - ([0-9.]+)\*\(8 - code\)\*\(code lt 8\)", deck)
+    assert low and high and floor, "the guard lines of benches/sp.sp changed form"
+    assert (SP_GUARD.low, SP_GUARD.low_step) == (float(low[1]), float(low[2]))
+    assert (SP_GUARD.high, SP_GUARD.high_step) == (float(high[1]), float(high[2]))
+    assert (SP_GUARD.floor_db, SP_GUARD.floor_step_db) == (float(floor[1]), float(floor[2]))
 
 
 def test_window_known_codes():
@@ -38,5 +51,5 @@ def test_command_line_refuses_garbled_and_empty_windows(capsys):
             trimbench.main(base + bad)
         assert stop.value.code == 2
     with pytest.raises(SystemExit) as stop:
-        trimbench.main(["--fixture", "f", "--table", "t", "--icc-min-ma", "4", "--icc-max-ma", "16"])
+        trimbench.main(["--fixture", "f", "--table", "t", "--floor-db", "inf"])
     assert stop.value.code == 2

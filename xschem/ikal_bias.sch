@@ -23,12 +23,12 @@ small side hold the current's spread to about 1.8 %.
 Self-heating is off (selft=0): at 2 uW or less a device warms by under 0.05 K,
 and its thermal node sent Newton's iterations to NaN at 125 C.
 RPTAT carries VT ln(N), 54 mV at 27 C.
-RPTAT (rppd, 2.58 kohm) in series with RPTATH (rhigh, 1.05 kohm): the
-rhigh share gives about -530 ppm/K, so the current rises a little faster than
+RPTAT (rppd, 2.58 kohm) in series with RPTATH (rhigh, 1.12 kohm): the
+rhigh share gives about -570 ppm/K, so the current rises a little faster than
 PTAT and offsets the HBT gain loss at 125 C.
-RPTATH keeps 0.74 squares but is drawn 6 um wide (26 um2). The kit gives rhigh
-5 % sheet mismatch per square micrometre, so the 2 um piece (3 um2) had about
-3 % sigma. RT1..RT4 of ikal_dac are copies of RPTAT and RPTATH.} 0 -180 0 0 0.2 0.2 {}
+RPTATH is drawn 6 um wide (28 um2) at 0.79 squares, which keeps the 1.12 kohm of
+the narrow piece. The kit gives rhigh 5 % sheet mismatch per square micrometre,
+so the 2 um piece (3 um2) had about 3 % sigma. RT1..RT4 of ikal_dac are copies of RPTAT and RPTATH.} 0 -180 0 0 0.2 0.2 {}
 T {Compensation} 1150 -220 0 0 0.25 0.25 {}
 T {RZ 6.0 kohm with CC 8.4 pF: dominant pole on collector,
 zero at 3.1 MHz against the pole of pbias
@@ -440,7 +440,7 @@ C {lab_pin.sym} 970 230 0 1 {name=l543 lab=gnd}
 C {sg13g2_pr/rppd.sym} 440 230 0 0 {name=RPTAT w=2e-6 l=19.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 200 0 1 {name=l89 lab=emitter}
 C {lab_pin.sym} 440 260 0 1 {name=l90 lab=ptatmid}
-C {sg13g2_pr/rhigh.sym} 440 330 0 0 {name=RPTATH w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 330 0 0 {name=RPTATH w=6e-6 l=4.74e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 300 0 1 {name=l90a lab=ptatmid}
 C {lab_pin.sym} 440 360 0 1 {name=l90b lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 520 330 0 0 {name=CWPTAT model=cparasitic C=5f spiceprefix=X}

@@ -308,7 +308,7 @@ C {sg13g2_pr/rppd.sym} 250 870 0 0 {name=RT1 w=2e-6 l=19.66e-6 model=rppd body=g
 C {lab_pin.sym} 250 840 0 1 {name=l149 lab=tx}
 C {lab_pin.sym} 250 900 0 1 {name=l150 lab=tmid1}
 C {lab_pin.sym} 230 870 0 0 {name=l151 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 250 1000 0 0 {name=RTH1 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 250 1000 0 0 {name=RTH1 w=6e-6 l=4.74e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 970 0 1 {name=l152 lab=tmid1}
 C {lab_pin.sym} 250 1030 0 1 {name=l153 lab=gnd}
 C {lab_pin.sym} 230 1000 0 0 {name=l154 lab=gnd}
@@ -316,7 +316,7 @@ C {sg13g2_pr/rppd.sym} 400 870 0 0 {name=RT2 w=2e-6 l=19.66e-6 model=rppd body=g
 C {lab_pin.sym} 400 840 0 1 {name=l155 lab=tx}
 C {lab_pin.sym} 400 900 0 1 {name=l156 lab=tmid2}
 C {lab_pin.sym} 380 870 0 0 {name=l157 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=RTH2 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=RTH2 w=6e-6 l=4.74e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 970 0 1 {name=l158 lab=tmid2}
 C {lab_pin.sym} 400 1030 0 1 {name=l159 lab=gnd}
 C {lab_pin.sym} 380 1000 0 0 {name=l160 lab=gnd}
@@ -324,7 +324,7 @@ C {sg13g2_pr/rppd.sym} 550 870 0 0 {name=RT3 w=2e-6 l=19.66e-6 model=rppd body=g
 C {lab_pin.sym} 550 840 0 1 {name=l161 lab=tx}
 C {lab_pin.sym} 550 900 0 1 {name=l162 lab=tmid3}
 C {lab_pin.sym} 530 870 0 0 {name=l163 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 550 1000 0 0 {name=RTH3 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 550 1000 0 0 {name=RTH3 w=6e-6 l=4.74e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 550 970 0 1 {name=l164 lab=tmid3}
 C {lab_pin.sym} 550 1030 0 1 {name=l165 lab=gnd}
 C {lab_pin.sym} 530 1000 0 0 {name=l166 lab=gnd}
@@ -332,7 +332,7 @@ C {sg13g2_pr/rppd.sym} 700 870 0 0 {name=RT4 w=2e-6 l=19.66e-6 model=rppd body=g
 C {lab_pin.sym} 700 840 0 1 {name=l167 lab=tx}
 C {lab_pin.sym} 700 900 0 1 {name=l168 lab=tmid4}
 C {lab_pin.sym} 680 870 0 0 {name=l169 lab=gnd}
-C {sg13g2_pr/rhigh.sym} 700 1000 0 0 {name=RTH4 w=6e-6 l=4.44e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 1000 0 0 {name=RTH4 w=6e-6 l=4.74e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 970 0 1 {name=l170 lab=tmid4}
 C {lab_pin.sym} 700 1030 0 1 {name=l171 lab=gnd}
 C {lab_pin.sym} 680 1000 0 0 {name=l172 lab=gnd}

@@ -12,7 +12,7 @@ T {Input ladder (L1, L2 are outside)} -400 -380 0 0 0.25 0.25 {}
 T {CB 2.22 pF: sets lower band edge with L1} -400 -340 0 0 0.2 0.2 {}
 T {C1 88 fF: first shunt of low-pass half} -400 -315 0 0 0.2 0.2 {}
 T {Gain device} 40 -380 0 0 0.25 0.25 {}
-T {Q1 Nx=10: low rb for noise, 0.32 mA per emitter} 40 -340 0 0 0.2 0.2 {}
+T {Q1 Nx=10: low rb for noise, 0.35 mA per emitter} 40 -340 0 0 0.2 0.2 {}
 T {CF 40 fF: Miller shunt, real part gm CF/Ct} 40 -315 0 0 0.2 0.2 {}
 T {RL1 150 ohm: 0.6 V at 4 mA hot, Q1 out of saturation under mismatch} 40 -290 0 0 0.2 0.2 {}
 T {CL1 250 fF: Ct for 50 ohm match, 16 dB at 6.5 GHz} 40 -265 0 0 0.2 0.2 {}
@@ -65,11 +65,11 @@ C {sg13g2_pr/cap_cmim.sym} 960 -200 0 0 {name=CD4 model=cap_cmim w=57.7e-6 l=57.
 C {lab_pin.sym} 960 -230 0 1 {name=l23 lab=vbd}
 C {lab_pin.sym} 960 -170 0 1 {name=l24 lab=gnd}
 T {Bias loop} -400 320 0 0 0.25 0.25 {}
-T {Ic1 = iref1 x RREP / RL1 = 11 iref1. The amplifier holds c1 on the replica node,
+T {Ic1 = iref1 x RREP / RL1 = 12 iref1. The amplifier holds c1 on the replica node,
 so the stage-1 current is a resistor ratio times the PTAT reference and no
 trim code reaches it. c1 feeds the amplifier through RSN only, so the band sees
 no load, and vb1 is driven through RS.} -400 360 0 0 0.2 0.2 {}
-T {RREP1..RREP11: eleven copies of RL1 in series, one ratio at every corner} -400 470 0 0 0.2 0.2 {}
+T {RREP1..RREP12: twelve copies of RL1 in series, one ratio at every corner} -400 470 0 0 0.2 0.2 {}
 T {RSN 30 kohm: sense tap, pole above 10 MHz with the gate of M2} -400 495 0 0 0.2 0.2 {}
 T {M1, M2 hv 40/4 x4: 0.5 uA each, weak inversion, 160 um2 for offset} -400 520 0 0 0.2 0.2 {}
 T {MP1, MP2 hv 20/4: mirror load, weak inversion for headroom at 1.425 V} -400 545 0 0 0.2 0.2 {}
@@ -114,7 +114,10 @@ C {lab_pin.sym} 640 390 0 1 {name=l43 lab=rep9}
 C {lab_pin.sym} 640 450 0 1 {name=l44 lab=rep10}
 C {sg13g2_pr/rppd.sym} 700 420 0 0 {name=RREP11 w=4e-6 l=2.04e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 390 0 1 {name=l45 lab=rep10}
-C {lab_pin.sym} 700 450 0 1 {name=l46 lab=iref1}
+C {lab_pin.sym} 700 450 0 1 {name=l46 lab=rep11}
+C {sg13g2_pr/rppd.sym} 760 420 0 0 {name=RREP12 w=4e-6 l=2.04e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 390 0 1 {name=l900 lab=rep11}
+C {lab_pin.sym} 760 450 0 1 {name=l901 lab=iref1}
 C {sg13g2_pr/rppd.sym} 900 420 0 0 {name=RSN w=0.5e-6 l=58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 390 0 1 {name=l47 lab=c1}
 C {lab_pin.sym} 900 450 0 1 {name=l48 lab=sns}

@@ -77,6 +77,10 @@ class Guard:
         return self.floor_db - self.floor_step_db * max(0, trim.MID_CODE - code)
 
 
+# the guard of benches/sp.sp
+SP_GUARD = Guard(low=4.0, low_step=0.1, high=16.0, high_step=1.3, floor_db=10.0, floor_step_db=0.5)
+
+
 # ------------------------------------------------------------------------------
 #  Inputs
 # ------------------------------------------------------------------------------
@@ -243,12 +247,16 @@ def main(argv=None):
                         description="Gain trim at 27 C and 1.5 V, then gain at the sign-off corner.")
     parser.add_argument("--fixture", required=True, help="fixture netlist around ikal_lna")
     parser.add_argument("--table", required=True, help="code,gain_db CSV file")
-    parser.add_argument("--icc-min-ma", type=window, required=True, help="least supply current at code 0, mA")
-    parser.add_argument("--icc-min-step-ma", type=window, default=0.0, help="added to it per code, mA")
-    parser.add_argument("--icc-max-ma", type=window, required=True, help="greatest supply current at code 0, mA")
-    parser.add_argument("--icc-max-step-ma", type=window, default=0.0, help="added to it per code, mA")
-    parser.add_argument("--floor-db", type=window, required=True, help="least |S21| at 6.5 GHz from the mid code up, dB")
-    parser.add_argument("--floor-step-db", type=window, default=0.0, help="taken off it per code below the mid code, dB")
+    parser.add_argument("--icc-min-ma", type=window, default=SP_GUARD.low,
+                        help="least supply current at code 0, mA")
+    parser.add_argument("--icc-min-step-ma", type=window, default=SP_GUARD.low_step, help="added to it per code, mA")
+    parser.add_argument("--icc-max-ma", type=window, default=SP_GUARD.high,
+                        help="greatest supply current at code 0, mA")
+    parser.add_argument("--icc-max-step-ma", type=window, default=SP_GUARD.high_step, help="added to it per code, mA")
+    parser.add_argument("--floor-db", type=window, default=SP_GUARD.floor_db,
+                        help="least |S21| at 6.5 GHz from the mid code up, dB")
+    parser.add_argument("--floor-step-db", type=window, default=SP_GUARD.floor_step_db,
+                        help="taken off it per code below the mid code, dB")
     args = parser.parse_args(argv)
     try:
         args.guard = Guard(args.icc_min_ma, args.icc_min_step_ma, args.icc_max_ma, args.icc_max_step_ma,

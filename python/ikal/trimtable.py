@@ -9,7 +9,7 @@ from pathlib import Path
 from ikal import cli, rf, trim
 from ikal.decks import compose_deck
 from ikal.session import Session
-from ikal.trimbench import (RUN_ERRORS, TRIM_POINT, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, existing,
+from ikal.trimbench import (RUN_ERRORS, SP_GUARD, TRIM_POINT, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, existing,
                             gain_curve, set_point)
 
 DECK = "trimtable.sp"
@@ -24,7 +24,7 @@ def measure(session):
     gains = {}
     for code in trim.CODES:
         set_point(session, TRIM_TEMP, TRIM_VDD, TRIM_VDIG, code)
-        frequency, gain = gain_curve(session, f"code {code}")
+        frequency, gain = gain_curve(session, f"code {code}", SP_GUARD.floor(code))
         gains[code] = rf.value_at(frequency, gain, TRIM_POINT)
     return gains
 
