@@ -9,19 +9,11 @@ vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-* ngspice 45 falls back to a transient operating point whenever Newton and
-* source stepping fail, as they do at 85 C and above (self-heated HBTs), and
-* no setting turns that off. The small-signal analysis then takes the matrix
-* of the last time step, capacitors included as C/h: 10 ns steps read up to
-* 2 dB low, 0.2 us steps read S21 within 0.008 dB of 0.7 us steps. Gmin
-* stepping is skipped; where it failed it stalled with the bias core off.
-* The fallback is a real power-up: supplies ramped over 10 us, run to 100 us
-* in steps of at most 0.2 us. Steps of 0.3 us to 1 us stopped on a time step
-* in Q3 at ss_hot from code 2 up; 0.2 us ran every code at the four corners.
-* Each analysis starts from a reset: after a fallback, the next analysis
-* once took a Newton point in the bias core's zero-current state.
-optran 1 0 1 200n 100u 10u
-op
+* Each analysis is a power-up from a reset (powerup.inc). After a transient
+* fallback, the next analysis once took a Newton point in the bias core's
+* zero-current state, and 0.2 us steps read S21 within 0.008 dB of 0.7 us.
+set powerup_analysis = op
+.include powerup.inc
 let icc = -i(vcc)
 let code = v(codeprobe)
 let icc_ma = icc*1e3
@@ -33,9 +25,9 @@ let s21_floor = 10 - 0.5*(8 - code)*(code lt 8)
 set bias_low = $&low
 set bias_high = $&high
 set s21_floor = $&s21_floor
-reset
-optran 1 0 1 200n 100u 10u
-sp lin 400 0.1e9 40e9
+set powerup_analysis = sp
+set powerup_sweep = "lin 400 0.1e9 40e9"
+.include powerup.inc
 let s21db = db(S_2_1)
 meas sp s21_6g5_db find s21db at=6.5e9
 

@@ -30,9 +30,9 @@ vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-* The operating-point fallback is a real power-up, as in sp.sp.
-optran 1 0 1 200n 100u 10u
-op
+* Each analysis is a power-up from a reset, as in sp.sp.
+set powerup_analysis = op
+.include powerup.inc
 let icc = -i(vcc)
 let code = v(codeprobe)
 let icc_ma = icc*1e3
@@ -46,9 +46,9 @@ set bias_high = $&high
 set s21_floor = $&s21_floor
 * Ten times the points of sp.sp, so the feed resonance near 1.1 GHz falls
 * on the sweep.
-reset
-optran 1 0 1 200n 100u 10u
-sp lin 3991 0.1e9 40e9
+set powerup_analysis = sp
+set powerup_sweep = "lin 3991 0.1e9 40e9"
+.include powerup.inc
 let s21db = db(S_2_1)
 meas sp s21_6g5_db find s21db at=6.5e9
 

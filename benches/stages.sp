@@ -9,22 +9,14 @@ rs vsrc rfin 50
 rload rfout 0 50
 
 .control
-* ngspice 45 falls back to a transient operating point whenever Newton and
-* source stepping fail, as they do at 85 C and above (self-heated HBTs), and
-* no setting turns that off. The small-signal analysis then takes the matrix
-* of the last time step, capacitors included as C/h: 10 ns steps read up to
-* 2 dB low, 0.2 us steps read S21 within 0.008 dB of 0.7 us steps. Gmin
-* stepping is skipped; where it failed it stalled with the bias core off.
-* The fallback is a real power-up: supplies ramped over 10 us, run to 100 us
-* in steps of at most 0.2 us. Steps of 0.3 us to 1 us stopped on a time step
-* in Q3 at ss_hot from code 2 up; 0.2 us ran every code at the four corners.
-* Each analysis starts from a reset: after a fallback, the next analysis
-* once took a Newton point in the bias core's zero-current state.
-optran 1 0 1 200n 100u 10u
-op
-reset
-optran 1 0 1 200n 100u 10u
-ac lin 60 3.1e9 9e9
+* Each analysis is a power-up from a reset (powerup.inc). After a transient
+* fallback, the next analysis once took a Newton point in the bias core's
+* zero-current state, and 0.2 us steps read S21 within 0.008 dB of 0.7 us.
+set powerup_analysis = op
+.include powerup.inc
+set powerup_analysis = ac
+set powerup_sweep = "lin 60 3.1e9 9e9"
+.include powerup.inc
 
 * stage 1 from the source's available voltage, stages 2 and 3 node to node
 let stage1 = vdb(xdut.xcore.c1) + 6.0206

@@ -18,13 +18,12 @@ let gain = vector(16)*0 - 1e30
 let icc = vector(16)*0 - 1e30
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$c
-  reset
-  optran 1 0 1 200n 100u 10u
-  op
+  set powerup_analysis = op
+.include powerup.inc
   let {$results}.icc[$c] = -i(vcc)
-  reset
-  optran 1 0 1 200n 100u 10u
-  sp lin 3 6.4e9 6.6e9
+  set powerup_analysis = sp
+  set powerup_sweep = "lin 3 6.4e9 6.6e9"
+.include powerup.inc
   let s21db = db(S_2_1)
   let {$results}.gain[$c] = s21db[1]
 end
