@@ -17,7 +17,10 @@ FIXTURES = ("fixture_ac.inc", "fixture_tran.inc", "trim_fixture.inc")
 EXTRACTED = "extracted ikal_core, schematic ikal_bias and ikal_dac"
 SCHEMATIC = "schematic ikal_bias and ikal_dac"
 
-STATUS = re.compile(r"^(met|missed|not measured) on the schematic$")
+# Every status of signoff's spec tables: a row with a limit is met or missed,
+# a stretch row may have none (measured), and a row that no run gave a value
+# is not measured. "on the schematic" follows when a cell had no layout.
+STATUS = re.compile(r"^(?:(met|missed|measured)(?: on the schematic)?|(not measured))( \(stretch\))?$")
 
 
 def bench_sources(path):
@@ -36,6 +39,7 @@ def main():
     parser = argparse.ArgumentParser(description="Join the spec tables of signoff sim runs.")
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--config", default="ikal")
+    parser.add_argument("--runs", default="build/signoff", help="folder of the signoff sim runs")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
@@ -45,7 +49,7 @@ def main():
         if bench not in sources:
             print(f"results.py: bench {bench} is not in {CELLS}", file=sys.stderr)
             return 1
-        table = Path("build/signoff") / f"{arguments.config}.sim.{bench}" / "spec" / "table.md"
+        table = Path(arguments.runs) / f"{arguments.config}.sim.{bench}" / "spec" / "table.md"
         if not table.is_file():
             print(f"results.py: no table for bench {bench} ({table})", file=sys.stderr)
             return 1
@@ -54,17 +58,17 @@ def main():
             print(f"results.py: {table} holds no rows", file=sys.stderr)
             return 1
 
-        # signoff sim reports the schematic cells in every status; the
-        # source column says which netlist each figure comes from instead.
+        # The source column says which netlist each figure comes from, so
+        # "on the schematic" leaves the status.
         header = header or [lines[0] + " Source |", lines[1] + "---|"]
         for line in lines[2:]:
-            cells = line.strip().strip("|").split("|")
+            cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
             status = cells[-1].strip()
             found = STATUS.match(status)
             if not found:
                 print(f"results.py: {table}: unknown status {status!r}", file=sys.stderr)
                 return 1
-            cells[-1] = f" {found.group(1)} "
+            cells[-1] = f" {found.group(1) or found.group(2)}{found.group(3) or ''} "
             rows.append("|" + "|".join(cells) + f"| {sources[bench]} |")
 
     text = "\n".join(header + rows) + "\n"
