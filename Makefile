@@ -9,6 +9,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 CONFIG   := signoff/ikal.toml
 CORE     := signoff/ikal_core.toml
+# Cores for each signoff sim call of make typical; empty takes signoff's default
+CORES    ?=
 
 CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -50,7 +52,7 @@ typical: netlists layout model
 	@mkdir -p build
 	@rm -f build/typical.log
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt 2>&1 | tee -a build/typical.log; \
+	  signoff sim $(CONFIG) $$bench --corner tt $(if $(CORES),-j $(CORES)) 2>&1 | tee -a build/typical.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
 	$(PYTHON) tools/results.py $(BENCHES) --out build/typical_table.md

@@ -96,7 +96,8 @@ Two commands set the project up and check it on a fresh chip machine:
 | `make typical` | netlists every schematic, then runs every bench at the typical corner and prints the table of results (build/typical_table.md) |
 | `make check` | the tests (`python3 -m pytest -q tests`), then `signoff run` whole on signoff/ikal.toml and signoff/ikal_core.toml, then the gain spread at 6.5 GHz before and after trim (`make spread`), then signoff/pending |
 
-`.ci/run` installs the Python packages and runs `make check`. Other targets:
+`.ci/run` installs the Python packages and runs `make check`, then `make
+typical`. `make typical CORES=2` gives each signoff sim call two cores. Other targets:
 `make trim-table` rebuilds data/trim_table.csv at typical, and `make runs`
 writes the recorded runs of doc/runs (trim sweep, mismatch spread, noise
 breakdown, stage gains over temperature, power-up transients, bias and DAC,
