@@ -2,9 +2,10 @@
 *  powerup.inc  --  one analysis from a reset, retried over power-up profiles
 * ==============================================================================
 * Included inside a .control block after "set powerup_analysis = op", or = sp,
-* ac or noise with its arguments in powerup_sweep. The command is chosen by
-* name, because ngspice expands an alias when it reads a loop, and the deck's
-* own loops would run it before it was set. A failed op still leaves a plot,
+* ac or noise with its arguments in powerup_sweep. A deck that wants Newton's
+* operating point where it converges sets powerup_newton = 0 first. The
+* command is chosen by name, because ngspice expands an alias when it reads a
+* loop, and the deck's own loops would run it before it was set. A failed op still leaves a plot,
 * with empty vectors, so op must also give the supply node vcc a value. A
 * failed sp, ac or noise analysis leaves no plot.
 *
@@ -25,6 +26,9 @@ strcmp powerup_op $powerup_analysis op
 strcmp powerup_sp $powerup_analysis sp
 strcmp powerup_ac $powerup_analysis ac
 strcmp powerup_noise $powerup_analysis noise
+if $?powerup_newton eq 0
+  set powerup_newton = 1
+end
 set powerup_steps = ( "200n" "150n" "100n" "300n" "500n" "700n" )
 set powerup_profile = 0
 set powerup_taken = 0
@@ -33,7 +37,7 @@ foreach powerup_step $powerup_steps
   set powerup_profile = "$&powerup_count"
   reset
   set powerup_before = $curplot
-  optran 1 0 1 $powerup_step 100u 10u
+  optran $powerup_newton 0 1 $powerup_step 100u 10u
   if $powerup_op eq 0
     op
   end
@@ -59,7 +63,7 @@ foreach powerup_step $powerup_steps
     end
   end
   if $powerup_taken ne 0
-    echo powerup: profile $powerup_taken (optran 1 0 1 $powerup_step 100u 10u)
+    echo powerup: profile $powerup_taken (optran $powerup_newton 0 1 $powerup_step 100u 10u)
     break
   end
 end

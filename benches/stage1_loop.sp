@@ -10,27 +10,28 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * loop probe at the amplifier's output
-iprobe 0 xdut.xcore.x1_drv dc 0 ac 0
-ckill xdut.xcore.x1_amp killref 1e-18
-vkillref killref 0 dc 0
+.param probe_ac=0 kill_c=1e-18 kill_ref=0
+iprobe 0 xdut.xcore.x1_drv dc 0 ac {probe_ac}
+ckill xdut.xcore.x1_amp killref {kill_c}
+vkillref killref 0 dc {kill_ref}
 
 .control
-* Operating points: Newton first, then source stepping, then a 100 us
-* power-up with 0.2 us steps (the only route at 125 C, where a self-heated
-* npn13G2 sends Newton to NaN). Each point starts from a reset.
-optran 0 0 1 200n 100u 10u
+* Operating points: Newton first, then source stepping, then a power-up
+* (powerup.inc), the only route at 125 C, where a self-heated npn13G2 sends
+* Newton to NaN. Each analysis starts from a reset, and the probe settings are
+* parameters, so they outlast it.
+set powerup_newton = 0
 
 * Ic1 from the drop across RL1 at codes 0 and 15 in one session
 alterparam code=0
-reset
-op
+set powerup_analysis = op
+.include powerup.inc
 let drop0 = v(vcc) - v(xdut.xcore.c1)
 let icc0 = -i(vcc)
 set drop0 = $&drop0
 set icc0 = $&icc0
 alterparam code=15
-reset
-op
+.include powerup.inc
 let drop15 = v(vcc) - v(xdut.xcore.c1)
 let icc15 = -i(vcc)
 set drop15 = $&drop15
@@ -38,8 +39,7 @@ set icc15 = $&icc15
 
 * operating point of the loop at the mid code
 alterparam code=8
-reset
-op
+.include powerup.inc
 let drop8 = v(vcc) - v(xdut.xcore.c1)
 let icc8 = -i(vcc)
 let replica = v(vcc) - v(xdut.iref1)
@@ -57,16 +57,15 @@ set mirror_v = $&mirror_v
 * output. ckill shorts the amplifier's high-impedance node for AC. Each AC
 * analysis takes its own power-up, and ckill would hold the node at 0 V
 * through it, so its far end sits on vkillref at the node's own voltage.
-reset
-alter @iprobe[acmag] = 1
-ac dec 20 10 1e9
+alterparam probe_ac=1
+set powerup_analysis = ac
+set powerup_sweep = "dec 20 10 1e9"
+.include powerup.inc
 let zclosed = v(xdut.xcore.x1_drv)
 set closedplot = $curplot
-reset
-alter @iprobe[acmag] = 1
-alter @vkillref[dc] = $amp_v
-alter ckill 1
-ac dec 20 10 1e9
+alterparam kill_c=1
+alterparam kill_ref=$amp_v
+.include powerup.inc
 let t = v(xdut.xcore.x1_drv)/{$closedplot}.zclosed - 1
 let tdb = db(t)
 let tph = 180/pi*cph(t)
