@@ -627,3 +627,30 @@ reaches the base there.
 
 Fix: 15 pF stays on vb1 directly, CD1 beside Q1, and only CD4 (5 pF) sits
 behind the damping resistor.
+
+41. The trim range after stage 1 left the trim
+-----------------------------------------------
+
+With the stage-1 share gone, the table spans 14.67 to 18.78 dB from code 0
+to 15 at tt, and the trim runs at the four corners with 20 samples each
+(`signoff sim signoff/ikal.toml trim --corner tt,ss_cold,ss_hot,ff_cold`)
+gave these results.
+
+- Eleven replica units (Ic1 3.29 mA at tt), PTAT rhigh piece 6 um wide at
+  0.74 squares: code 8 at 17.18 dB, 12 of 80 trims at code 15, every one an
+  ss sample, and 29.9 to 30.0 mW at tt, code 15.
+- Twelve replica units (Ic1 3.52 mA) and the rhigh piece at 0.79 squares,
+  which gives back the 1.12 kohm of the narrow piece: code 8 at 17.27 dB,
+  12 of 80 at code 15. Stage 1 adds little gain at 6.5 GHz for its current.
+- RL2 from 66 to 72 ohm: code 8 at 17.90 dB, 2 of 80 at code 15 (sample 2
+  of the ss trim point, 15.92 dB at code 8, 0.04 dB short of code 14).
+
+A run of the sp bench at 27 C and code 8 with one corner part at a time
+(tt MOS, resistors, capacitors and HBTs, one moved to its slow case) gives
+-1.47 dB for wcs HBTs, -0.24 dB for wcs resistors, +0.43 dB for wcs
+capacitors and -0.01 dB for ss MOS devices, so the HBT corner sets the
+process spread, and the PTAT resistor's make-up cannot take it out. Code 8
+cannot move up much further under trim_center_tt (at most 18 dB), and a
+wider top range raises the code-15 power (29.9 mW at tt against the 30 mW of
+power_budget) or lowers the code-0 current at ss_cold (6.39 mA against
+6 mA). trim_code_range stays on signoff/pending.
