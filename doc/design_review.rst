@@ -14,8 +14,11 @@ specification after stages 2 and 3 were re-budgeted for linearity. R27 to
 R31 come from a review of the drawn core's landing (operating points at the
 four corners, two-tone runs on the extracted core, supply ramps and
 brown-outs), and R33 to R35 from one reviewer's hand calculation on the plan
-of the even trim step. R32, R36 and R37 belong to the bypass mode and the
-drawn macro, which are not built yet.
+of the even trim step. R38 to R41 come from a review of the plan for the
+stage-1 bias loop, and R42 to R54 from three reviews of the landed even-trim
+design; R43 to R46 and R48 belong to the RF path with its drawn returns.
+R32, R36, R37 and R41 belong to the bypass mode and the drawn macro, which
+are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +322,87 @@ drawn macro, which are not built yet.
        doc/runs/stage_temperature.txt gives each stage's gain over
        temperature at the trimmed code.
      - gain_6g5_mismatch; doc/runs/stage_temperature.txt
+   * - R38
+     - vb1 reaches Q1's base through L1, so with its 20 pF it holds a pole at
+       0.5 to 1.5 MHz whatever the feed resistor is, and an amplifier gain of
+       2 to 4 crosses over near the sense tap's pole with 20 to 40 deg.
+     - serious
+     - The stage-1 loop's dominant pole is CC1 to CC4 (20 pF) on the
+       amplifier's high-impedance output. A degenerated output stage with a
+       diode load drives vb1 through RS (3 kohm). The loop crosses over at
+       0.06 to 0.38 MHz with 73 to 89 deg at the four corners and 75 deg at
+       the bcs HBT, -40 C crossing, and Ic1 settles with the supply current
+       after the 50 us ramp.
+     - stage1_loop_pm, startup_ic1, startup_settled; doc/runs/stage1_loop.txt
+   * - R39
+     - Without the stage-1 share the trim range covers the spread only if the
+       untrimmed sigma falls to about 0.28 dB.
+     - serious
+     - The loop removes the stage-1 mirror, the delta-VBE pair has 8 and 64
+       units and the DAC's pair 16 and 16. The untrimmed sigma at tt is
+       0.25 dB, 0.30 dB at the ss trim point. 1 of 20 ss samples still
+       takes code 15 (doc/failures.rst, entry 41).
+     - trim_code_range (pending), power_budget, startup_budget;
+       doc/runs/mismatch_spread.txt
+   * - R40
+     - c1 and the replica node sit 0.36 to 0.67 V under vcc, where an hv PMOS
+       pair is off and an hv NMOS pair keeps 0.1 to 0.2 V for its tail.
+     - minor
+     - sg13_hv_nmos input pair in weak inversion at 0.5 uA each with a weak
+       inversion tail. The tail keeps 0.08 V over its 0.1 V saturation at
+       ss_hot and 0.05 to 0.09 V at the hot crossings.
+     - stage1_loop (cm_margin_v); doc/runs/stage1_loop.txt
+   * - R42
+     - The four vb1 bypass capacitors tapped along one track lift vb1 to 20 to
+       30 ohm at 4.5 to 6.3 GHz, and the noise figure with the returns at
+       ss_hot reaches 5.8 dB.
+     - serious
+     - CD1 sits under Q1 on a short, wide strap with its own ground tap, CD1
+       to CD3 stay direct and CD4 sits behind the 5 ohm RDMP. A larger damped
+       share cost up to 0.27 dB of noise figure (doc/failures.rst, entry 40).
+     - nf_band; doc/runs/returns.txt (make returns, ss_hot included)
+   * - R47
+     - rhigh in the PTAT resistor moves +-25 % with the resistor corner, and
+       its 0.74-square piece had about 3 % sigma.
+     - serious
+     - The rhigh piece is drawn 6 um wide (28 um2, 0.79 squares, the same
+       1.12 kohm), in the bias core and in the DAC's RT units. The resistor
+       corner moves the gain at 27 C by -0.24 dB against -1.47 dB for the HBT
+       corner, so the all-rppd resistor was not taken.
+     - trim_code_range (pending), startup_budget; doc/failures.rst, entry 41
+   * - R49
+     - bias_startup's core current subtracted an iref1 that held the DAC's
+       share.
+     - minor
+     - No DAC output reaches iref1; core_ua subtracts the sink and itail.
+     - bias_startup at codes 0 and 15 (doc/bias_dac.rst)
+   * - R50
+     - No circuit fault moves a figure of the model.
+     - serious
+     - Own row model_gain_6g5 on the model's gain at tt, and the fault
+       ikal_stage2_q2_emitters (Q2 drawn with one emitter) that moves it to
+       13.85 dB.
+     - faults check
+   * - R51
+     - The pending reason of trim_code_range named the wrong samples.
+     - minor
+     - Rewritten from the present trim runs.
+     - signoff/pending
+   * - R52
+     - The README gave the model's IIP3 without saying that a3 comes from .dc
+       curves.
+     - minor
+     - The README's row says so.
+     - README
+   * - R53
+     - The trim bench's guard was looser than the sp bench's.
+     - minor
+     - The trim bench and the table generator take the sp deck's window and
+       floor by code (SP_GUARD), and a test holds them equal to the deck's.
+     - tests/test_trimbench_guard.py
+   * - R54
+     - signoff/ikal_core.toml lacked rshunt=1e12.
+     - minor
+     - Added.
+     - signoff/ikal_core.toml
+

@@ -79,7 +79,8 @@ def test_a_corner_without_figures_is_missing():
     figures = returns.read_figures(printed(corners=("tt", "ff_cold")))
     missing = returns.missing_figures(figures)
     assert "sp.s21_6g5_db at ss_cold code 0" in missing
-    assert len(missing) == 2 * len(returns.FIGURES)
+    absent = len(returns.CORNERS) - 2
+    assert len(missing) == absent * len(returns.CODES) * len(returns.FIGURES)
 
 
 def test_a_failed_post_leaves_its_figures_missing():

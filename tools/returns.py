@@ -42,7 +42,7 @@ METALS = {
 VIA2 = (29, 0)
 VIA3 = (49, 0)
 
-CORNERS = ("tt", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 CODES   = (0, 15)
 MARGIN_DB = 3.0
 

@@ -31,6 +31,11 @@ RUNS = {
     ],
     "mismatch_spread": [
         ("signoff/ikal.toml", ["sp"], ["--corner", "tt", "--samples", "20", "--at", "code=8"]),
+        ("signoff/ikal.toml", ["stage1_loop"], ["--corner", "tt", "--samples", "20"]),
+    ],
+    "stage1_loop": [
+        ("signoff/ikal.toml", ["stage1_loop"], ["--corner", "tt,ss_cold,ss_hot,ff_cold"]),
+        ("tools/crossings.toml", ["stage1_loop"], []),
     ],
     "noise_breakdown": [
         ("signoff/ikal.toml", ["noise"], ["--corner", corner]) for corner in ("tt", "ss_hot")
@@ -57,7 +62,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COMPARE_GHZ = (3.1, 4.0, 5.0, 6.5, 8.0, 9.0)
 
 # benches that carry the rows of signoff/ikal.toml
-ROW_BENCHES = ["tone", "trim", "trim_steps", "sp", "noise", "startup", "power", "bias_loop", "twotone", "headroom"]
+ROW_BENCHES = ["tone", "trim", "trim_steps", "sp", "noise", "startup", "power", "bias_loop", "stage1_loop", "twotone",
+               "headroom"]
 
 # notes under a run's header
 NOTES = {
@@ -75,6 +81,10 @@ NOTES = {
                           "1.5 V (no mismatch sample), and the stages bench runs at that code at",
                           "-40, 27 and 125 C on the corner's supply. Each stage's gain is its own",
                           "node-to-node ratio, so the drift after trim is shown stage by stage."],
+    "stage1_loop": ["The stage-1 loop bench at the four corners and at the four crossings of",
+                    "tools/crossings.toml. cm_margin_v is the tail node of the input pair less",
+                    "0.1 V, the saturation of its weak-inversion tail device, and out_margin_v",
+                    "the amplifier's output above the tail less the same 0.1 V."],
     "supply_feed": ["sp_feed is the sp bench with 1 nH and 1 ohm in series between the supply",
                     "source and vcc. It has no row, so K and B1 are read from its printed figures."],
     "model_compare": ["The model bench fits the stage models at tt and runs them between the same",

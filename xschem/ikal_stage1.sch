@@ -79,8 +79,8 @@ T {CC1..CC4 20 pF from amp to vcc: dominant pole near 0.5 to 2 kHz, crossover
 Tied to vcc, so amp rises with the supply and the loop starts with Q1 off:
 it then slews only about 0.3 V down at 1 uA / 20 pF instead of 1.2 V up.} -400 595 0 0 0.2 0.2 {}
 T {MN3 hv 80/1 x4 with RSS 6.6 kohm: output stage, degenerated to slow the loop} -400 650 0 0 0.2 0.2 {}
-T {RLO 7.5 kohm, QD Nx=1 with RED 3.5 kohm: pull-up and diode load, under 100 uA;
-QD tracks VBE of Q1, so the output impedance stays low at every corner} -400 675 0 0 0.2 0.2 {}
+T {RLO 7.5 kohm over RD 15 kohm: pull-up and divider load of the output stage,
+about 5 kohm at drv at every corner and under 100 uA.} -400 675 0 0 0.2 0.2 {}
 T {RS 3 kohm: feeds vb1, drop under 50 mV at the highest base current} -400 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 420 0 0 {name=RREP1 w=4e-6 l=2.04e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 390 0 1 {name=l25 lab=vcc}
@@ -174,13 +174,8 @@ C {lab_pin.sym} 1100 980 0 1 {name=l86 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1250 650 0 0 {name=RLO w=0.5e-6 l=14.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 620 0 1 {name=l87 lab=vcc}
 C {lab_pin.sym} 1250 680 0 1 {name=l88 lab=drv}
-C {sg13g2_pr/npn13G2.sym} 1250 800 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1270 770 0 1 {name=l89 lab=drv}
-C {lab_pin.sym} 1230 800 0 0 {name=l90 lab=drv}
-C {lab_pin.sym} 1270 830 0 1 {name=l91 lab=ed}
-C {lab_pin.sym} 1270 800 0 1 {name=l92 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1250 950 0 0 {name=RED w=1e-6 l=13.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1250 920 0 1 {name=l93 lab=ed}
+C {sg13g2_pr/rppd.sym} 1250 950 0 0 {name=RD w=0.5e-6 l=28.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 920 0 1 {name=l93 lab=drv}
 C {lab_pin.sym} 1250 980 0 1 {name=l94 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RS w=1e-6 l=11.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 770 0 1 {name=l95 lab=drv}

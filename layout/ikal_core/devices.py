@@ -261,10 +261,19 @@ def main(netlist, outdir, top="ikal_core"):
     subckts = read_netlist(netlist)
     drawn, lines = set(), []
 
+    # The kit's PCell library writes its preprocessed modules under a fixed
+    # name in the temporary folder and deletes them, so two builds at once
+    # (the faults check builds several copies) removed each other's files.
+    # Each build keeps its own temporary folder inside its output folder.
+    scratch = os.path.join(os.path.abspath(outdir), "tmp")
+    os.makedirs(scratch, exist_ok=True)
+    environment = {**os.environ, "TMPDIR": scratch}
+
     def draw(cell, pcell, args, tap=None):
         gds = os.path.join(outdir, cell + ".gds")
         if cell not in drawn:
-            subprocess.run([sys.executable, __file__, "--one", gds, cell, pcell, *args], check=True)
+            subprocess.run([sys.executable, __file__, "--one", gds, cell, pcell, *args], check=True,
+                           env=environment)
             if tap:
                 strap_mos(gds, draw(*tap))
             drawn.add(cell)

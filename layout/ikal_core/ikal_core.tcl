@@ -28,7 +28,7 @@ source build/layout/devices/devices.tcl
 set stack {L channel A channel B channel D}
 
 set rows(L) {
-    x1_xm1 x1_xm2 x1_xmt x1_xmtd x1_xmp1 x1_xmp2 x1_xmn3 x1_xrss tap x1_xrlo x1_xqd x1_xred x1_xrs
+    x1_xm1 x1_xm2 x1_xmt x1_xmtd x1_xmp1 x1_xmp2 x1_xmn3 x1_xrss tap x1_xrlo x1_xrd x1_xrs
     x1_xcc1 x1_xcc2 x1_xcc3 x1_xcc4
 }
 set rows(A) {
@@ -45,7 +45,7 @@ set rows(B) {
 set rows(D) {x1_xrdmp x1_xcd2 x1_xcd3 x1_xcd4 xcd1 xcd2 xcd3 xcd4}
 
 # internal nets that the benches probe
-set probes {x1_sns x1_amp x1_d1 x1_tail x1_drv x1_ss x1_ed x1_vbd}
+set probes {x1_sns x1_amp x1_d1 x1_tail x1_drv x1_ss x1_vbd}
 
 set side(L) down
 set side(A) down

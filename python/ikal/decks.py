@@ -47,8 +47,11 @@ def transistor_deck(title, header, netlist, fixture, code, injections, source_oh
 
 # The sweeps run at reltol 1e-6, because at the kit's 1e-4 the solver's error
 # can reach the residual limit of the fit.
-def dc_deck(title, header, netlist, fixture, code, stages, bases, source_ohm, load_ohm):
-    """Amplifier deck with each stage base held at its value in bases."""
+def dc_deck(title, header, netlist, fixture, code, stages, bases, source_ohm, load_ohm, frozen=()):
+    """Amplifier deck with each stage base held at its value in bases.
+
+    frozen holds (node, volts) for each further node held at its operating point.
+    """
     held = " ".join(f"hold{stage.number}={bases[stage.number]!r}" for stage in stages)
     # With the bases held, gmin stepping by the header's factor of 3 lost
     # Q3 at ss_hot; a factor of 10 converges at the four corners.
@@ -63,6 +66,7 @@ def dc_deck(title, header, netlist, fixture, code, stages, bases, source_ohm, lo
         f"rs vsrc rfin {source_ohm:g}",
         f"rload rfout 0 {load_ohm:g}",
         *[f"vhold{stage.number} {stage.base} 0 dc {{hold{stage.number}}}" for stage in stages],
+        *[f"vfreeze{index} {node} 0 dc {volts!r}" for index, (node, volts) in enumerate(frozen, start=1)],
         ".end", ""])
 
 

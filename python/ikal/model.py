@@ -82,6 +82,12 @@ STAGES = (
           ("rfout", "ref3", "x3_")),
 )
 COIL_INTO_STAGE1 = "l.xdut.xl2.lcoil#branch"
+# The bias is held at its operating point for the .dc sweeps: pbias of the
+# bias core, and the stage-1 loop at its amplifier's output and its output
+# stage. With b1 held the loop would rail, and its Newton solution then put
+# steps of 20 uV into the stage-2 curve at ss_cold; at ss_hot gmin and source
+# stepping converged only with pbias held.
+FROZEN_NODES     = ("xdut.pbias", "xdut.xcore.x1_amp", "xdut.xcore.x1_drv")
 LOAD_CAPACITOR   = "@c.xcmix.c1[capacitance]"
 
 # Nets of the core that a cross capacitor reaches, and the model node that
@@ -336,7 +342,7 @@ def transistor_runs(session, elements, ladder, cross, coils, folder):
 
     # operating point
     operating = {}
-    for name in {stage.base for stage in STAGES} | {stage.dc_out for stage in STAGES}:
+    for name in {stage.base for stage in STAGES} | {stage.dc_out for stage in STAGES} | set(FROZEN_NODES):
         operating[name] = float(session.vector(f"v({name})", real=True)[0])
 
     # driven from the source
@@ -515,7 +521,7 @@ def bench(args):
         session.load(folder / DC_DECK,
                      dc_deck(f"IKAL model bench, transfer curves, {where}", header, netlist, fixture,
                              CODE, STAGES, {stage.number: operating[stage.base] for stage in STAGES},
-                             SOURCE_OHM, LOAD_OHM))
+                             SOURCE_OHM, LOAD_OHM, frozen=[(node, operating[node]) for node in FROZEN_NODES]))
         set_point(session, *corner_point)
         fits = transfer_curves(session, operating, folder)
         for stage in STAGES:
