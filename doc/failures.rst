@@ -654,3 +654,33 @@ cannot move up much further under trim_center_tt (at most 18 dB), and a
 wider top range raises the code-15 power (29.9 mW at tt against the 30 mW of
 power_budget) or lowers the code-0 current at ss_cold (6.39 mA against
 6 mA). trim_code_range stays on signoff/pending.
+
+42. The model's transfer curves with the stage-1 loop
+------------------------------------------------------
+
+The model bench holds each stage's base for its .dc sweep. With b1 held the
+stage-1 loop railed, and its Newton solution put steps of about 20 uV into
+the stage-2 curve at ss_cold, so the a3 fit refused it (2.92e-06 V rms
+against 0.91 uV allowed). At ss_hot the sweep's operating point stopped on a
+time step in the loop's output diode QD, an npn13G2 at 30 uW. Its selft=0 of
+the schematic does not reach the extracted netlist, which holds the device
+name and Nx only. With QD gone the sweep stopped in QR3 instead: gmin and
+source stepping no longer converged with the larger bias core.
+
+Fix: the output stage of the loop drives a divider (RLO 7.5 kohm over RD
+15 kohm) in place of the diode (phase margin 61 to 88 deg at the four
+corners), and the model's .dc decks hold pbias and the loop's amplifier
+output and output stage at their operating points, where gmin stepping
+converges at every corner (model_agreement 0.027 to 0.032 dB).
+
+43. Two layout builds at once removed each other's PCell files
+---------------------------------------------------------------
+
+The faults check builds each faulty copy of the project at the same time.
+The kit's PCell library writes each preprocessed module as a fixed name in
+the temporary folder and deletes it after loading, so one build deleted a
+file that another was about to load, and two faults' builds failed with
+"No such file or directory: /tmp/bondpad_code_pre.py".
+
+Fix: devices.py gives its PCell processes a temporary folder inside the
+build's own output folder.
