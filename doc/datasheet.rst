@@ -396,13 +396,34 @@ point of the sp deck on the extracted core.
 5.1 Stage 1
 ~~~~~~~~~~~
 
-Q1 is one npn13G2 with Nx = 10 at 3.40 mA, biased 1:10 from the Nx = 1
-diode QR1, whose node vb1 is bypassed by four 5 pF capacitors and returns L1.
-Its emitter is grounded, because any emitter resistor would add its noise at
-the input. CF (40 fF) sets the input conductance with CL1 (250 fF) and the
-collector capacitance of Q1 and stage 2. RL1 is 150 ohm, so that Q1 stays out
-of saturation under mismatch at 125 C and 1.425 V. Stage 1 gives about 16 dB
-at 6.5 GHz from the source's available voltage to its collector.
+Q1 is one npn13G2 with Nx = 10 at 3.52 mA. Its emitter is grounded, because
+any emitter resistor would add its noise at the input. CF (40 fF) sets the
+input conductance with CL1 (250 fF) and the collector capacitance of Q1 and
+stage 2. RL1 is 150 ohm, so that Q1 stays out of saturation at 125 C and
+1.425 V. Stage 1 gives about 16 dB at 6.5 GHz from the source's available
+voltage to its collector.
+
+The stage-1 current is set by a bias loop and does not follow the trim code.
+The bias core sinks iref1 (about 295 uA at tt, PTAT) through a replica of
+twelve RL1 units in series from the same vcc, and an error amplifier holds
+c1 on the bottom of the replica, so Ic1 = 12 iref1 is a resistor ratio times
+the PTAT reference. The amplifier senses c1 through a 30 kohm tap, so the
+collector sees no load in the band. Its input pair is sg13_hv_nmos in weak
+inversion (0.5 uA each, 160 um2 per device for offset) on a tail mirrored
+from the core's itail, because c1 sits only 0.36 to 0.8 V under vcc, where an
+hv PMOS pair is off. Its output node carries 20 pF to vcc, the loop's
+dominant pole, and a degenerated NMOS stage with a 7.5 kohm pull-up and a
+15 kohm divider drives vb1 through 3 kohm. The loop draws under 0.1 mA. vb1
+is the cold end of L1, so it is bypassed by 15 pF, one 5 pF capacitor beside
+Q1 on its own ground tap, and by 5 pF behind a 5 ohm damping resistor.
+
+The table below gives the loop at the four corners on the extracted core
+(`signoff sim signoff/ikal.toml stage1_loop --corner tt,ss_cold,ss_hot,ff_cold`,
+recorded in doc/runs/stage1_loop.txt with the four crossings). The input
+margin is the tail node of the pair less the 0.1 V that its weak-inversion
+tail device needs.
+
+LOOP_TABLE
 
 5.2 Stages 2 and 3
 ~~~~~~~~~~~~~~~~~~
@@ -420,26 +441,26 @@ given in doc/budget.rst.
 5.3 Bias core and trim DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias core is a delta-VBE pair of 4 against 32 unit HBTs whose loop
+The bias core is a delta-VBE pair of 8 against 64 unit HBTs whose loop
 closes through an NMOS gain device, so no PMOS diode stacks on a VBE. Its
-resistor is 70 % rppd and 30 % rhigh, so the current rises slightly faster
-than PTAT and cancels the gain loss of the HBTs at 125 C. The start-up
-circuit acts at DC, and 10 pF on pbias with 0.6 pF on the kick node keep its
-kick slow during a cold supply ramp. The core gives 295 uA of iref1 at tt (doc/runs/bias_dac.txt gives the
-sum with the DAC's share at every code and corner).
+resistor is rppd in series with a 1.12 kohm rhigh piece drawn 6 um wide, so
+the current rises slightly faster than PTAT and cancels the gain loss of the
+HBTs at 125 C, and the rhigh piece has about 1 % sigma. The start-up circuit
+acts at DC, and 10 pF on pbias with 0.6 pF on the kick node keep its kick
+slow during a cold supply ramp. The core sinks iref1 through a 1:1 hv NMOS
+mirror of 480 um2 per device and sources itail (2.5 uA) for the stage-1 loop.
+No DAC output reaches iref1.
 
 The DAC steers binary groups of the unit PMOS (1, 2, 4 and 8 fingers of
-2.5 uA at tt) into the emitter node of eight diode-connected HBTs, which sits
-on four units of the PTAT resistor in parallel. Eight matched HBTs with their
-bases on that diode carry I0 exp(V/VT), so each LSB multiplies their current
-by exp(ln(8)/24) = 1.090 at every temperature and process corner, because the
-LSB current times the resistor is a resistor ratio times VT ln 8. PMOS
-mirrors copy that current into ref2 and ref3 beside a fixed share of about
-18 % from pbias, which shortens the lowest steps, and into vb1 as 40 uA of
-the 335 uA of iref1 at code 8. The stage-1 current therefore moves from
--6 % at code 0 to +10 % at code 15, and the stage-2 and stage-3 currents
-span about 2.8 to 1 over the codes. The bias and DAC notes (doc/bias_dac.rst) give
-the sizes and block benches.
+2.5 uA at tt) into the emitter node of sixteen diode-connected HBTs, which
+sits on four units of the PTAT resistor in parallel. Sixteen matched HBTs
+with their bases on that diode carry I0 exp(V/VT), so each LSB multiplies
+their current by exp(ln(8)/24) = 1.090 at every temperature and process
+corner, because the LSB current times the resistor is a resistor ratio times
+VT ln 8. PMOS mirrors copy that current into ref2 and ref3 beside a fixed
+share of about 18 % from pbias, which shortens the lowest steps, and the
+stage-2 and stage-3 currents span about 2.8 to 1 over the codes. The bias
+and DAC notes (doc/bias_dac.rst) give the sizes and block benches.
 
 6. Trim
 -------
@@ -659,19 +680,22 @@ transistor figures of section 4 are the ones to design with.
 8. Layout
 ---------
 
-ikal_core is 331 x 258 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
-with the kit's KLayout PCells for the HBTs, resistors and capacitors. The
-stages run left to right between the vcc and gnd rails, with the four vb1
-bypass capacitors above and the four vcc decoupling capacitors below. Each
-stage has a gnd and a vcc track of its own, and the stages' tracks meet only
-on the left-edge verticals, within 10 um of the ports. doc/runs/returns.txt
-(`make returns`) gives the inductance of each drawn return and the
-S-parameters and noise of the schematic core with and without them. Each
-mirror's reference and output devices sit side by side in one orientation,
-and CF sits beside Q1. Every port is labelled on metal in the top cell.
-`signoff run signoff/ikal_core.toml` passes KLayout DRC, netgen LVS,
-extraction and core_gain_6g5 at the four corners. The coils, the pad,
-ikal_bias and ikal_dac are outside the drawn core.
+ikal_core is 510 x 305 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
+with the kit's KLayout PCells for the HBTs, MOS devices, resistors and
+capacitors. The stage-1 loop's amplifier and its 20 pF sit in a row of their
+own along the top. Below it the stages run left to right, with the twelve
+replica units beside RL1 in its orientation, and CD1 sits under Q1 with its
+own ground tap on a 3 um vb1 strap. The damped vb1 capacitor and the four vcc
+decoupling capacitors fill the bottom row. Each stage has a gnd and a vcc
+track of its own, and the stages' tracks meet only on the left-edge
+verticals, near the ports. doc/runs/returns.txt (`make returns`) gives the
+inductance of each drawn return and the S-parameters and noise of the
+schematic core with and without them. Every MOS device has its own body tap,
+each mirror's devices sit side by side in one orientation, and CF sits
+beside Q1. Every port, and each loop net that a bench probes, is labelled on
+metal in the top cell. `signoff run signoff/ikal_core.toml` passes KLayout
+DRC, netgen LVS, extraction and core_gain_6g5 at the four corners. The
+coils, the pad, ikal_bias and ikal_dac are outside the drawn core.
 
 .. image:: plots/ikal_core_layout.png
 
@@ -771,7 +795,7 @@ the matrix of the fallback's last time step (doc/failures.rst, entries 19,
 9.3 Planted faults
 ~~~~~~~~~~~~~~~~~~
 
-Three planted faults are held by the faults check of signoff. Each is a
+Five planted faults are held by the faults check of signoff. Each is a
 patch under tests/faults, applied to a copy of the project, and the table
 below gives the item that must fail.
 
@@ -787,14 +811,18 @@ below gives the item that must fail.
      - lvs of ikal_core
    * - ikal_bias_kick_drain
      - drain of the start-up device MKICK on collector in place of pbias, so the core rests at zero current
-     - startup (4.5e-5 mA at ff_cold, below 5 mA at every corner)
+     - startup
    * - ikal_stage2_re2_length
      - RE2 drawn 10.16 um long in place of 1.016 um (520 for 64 ohm) in schematic and layout, so DRC and LVS pass
-     - function_typical (12.60 dB at tt)
+     - function_typical
+   * - ikal_stage1_loop_inputs
+     - the gates of the stage-1 loop's input pair swapped, so the loop latches (8.96 mA or 0.62 mA of Ic1)
+     - stage1_loop_error
+   * - ikal_stage2_q2_emitters
+     - Q2 drawn with one emitter in place of eight, in schematic and layout
+     - model_gain_6g5 (the model's own gain, 13.85 dB at tt)
 
-The second and third figures come from the faults check of `make signoff`
-on the present design. The RE2 slip lowers the tone gain at code 8 by
-4.8 dB, more than the 1.9 dB that the trim reaches above code 8.
+FAULT_NOTE
 
 9.4 Recorded runs
 ~~~~~~~~~~~~~~~~~

@@ -74,13 +74,14 @@ T {RSN 30 kohm: sense tap, pole above 10 MHz with the gate of M2} -400 495 0 0 0
 T {M1, M2 hv 40/4 x4: 0.5 uA each, weak inversion, 160 um2 for offset} -400 520 0 0 0.2 0.2 {}
 T {MP1, MP2 hv 20/4: mirror load, weak inversion for headroom at 1.425 V} -400 545 0 0 0.2 0.2 {}
 T {MT 8/4 against MTD 20/4: tail 1 uA from the 2.5 uA of itail} -400 570 0 0 0.2 0.2 {}
-T {CC1..CC4 20 pF from amp to vcc: dominant pole near 0.5 to 2 kHz, crossover
-0.1 to 0.4 MHz, below the vb1 pole (about 1 MHz) and the sense tap.
-Tied to vcc, so amp rises with the supply and the loop starts with Q1 off:
-it then slews only about 0.3 V down at 1 uA / 20 pF instead of 1.2 V up.} -400 595 0 0 0.2 0.2 {}
+T {CC1..CC4 20 pF on amp: dominant pole near 0.5 to 2 kHz, crossover 0.1 to
+0.6 MHz, below the vb1 pole (about 1 MHz) and the sense tap.
+CC1..CC3 to vcc and CC4 to gnd hold amp at 0.75 vcc as the supply rises, near
+its settled 0.65 to 0.79 vcc, so the 1 uA tail has little to slew after a
+ramp. With all four to gnd it slewed 1.2 V and Ic1 settled in 30 us.} -400 595 0 0 0.2 0.2 {}
 T {MN3 hv 80/1 x4 with RSS 6.6 kohm: output stage, degenerated to slow the loop} -400 650 0 0 0.2 0.2 {}
-T {RLO 7.5 kohm over RD 15 kohm: pull-up and divider load of the output stage,
-about 5 kohm at drv at every corner and under 100 uA.} -400 675 0 0 0.2 0.2 {}
+T {RLO 7.5 kohm over RD 30 kohm: pull-up and divider load of the output stage,
+about 6 kohm at drv, and MN3 keeps 20 uA or more at every corner; under 100 uA.} -400 675 0 0 0.2 0.2 {}
 T {RS 3 kohm: feeds vb1, drop under 50 mV at the highest base current} -400 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 420 0 0 {name=RREP1 w=4e-6 l=2.04e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 390 0 1 {name=l25 lab=vcc}
@@ -162,7 +163,7 @@ C {lab_pin.sym} 860 770 0 1 {name=l77 lab=amp}
 C {lab_pin.sym} 860 830 0 1 {name=l78 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 940 800 0 0 {name=CC4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 770 0 1 {name=l79 lab=amp}
-C {lab_pin.sym} 940 830 0 1 {name=l80 lab=vcc}
+C {lab_pin.sym} 940 830 0 1 {name=l80 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 800 0 0 {name=MN3 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 770 0 1 {name=l81 lab=drv}
 C {lab_pin.sym} 1080 800 0 0 {name=l82 lab=amp}
@@ -174,7 +175,7 @@ C {lab_pin.sym} 1100 980 0 1 {name=l86 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1250 650 0 0 {name=RLO w=0.5e-6 l=14.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 620 0 1 {name=l87 lab=vcc}
 C {lab_pin.sym} 1250 680 0 1 {name=l88 lab=drv}
-C {sg13g2_pr/rppd.sym} 1250 950 0 0 {name=RD w=0.5e-6 l=28.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 950 0 0 {name=RD w=0.5e-6 l=58.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 920 0 1 {name=l93 lab=drv}
 C {lab_pin.sym} 1250 980 0 1 {name=l94 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RS w=1e-6 l=11.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

@@ -4,10 +4,13 @@ IKAL is a 3.1 to 9 GHz low-noise amplifier hard macro on IHP SG13G2 for the
 UWB anchor receiver of an automotive digital-key chip. It gives 17.5 dB of
 trimmed gain across UWB channels 5 and 9 from a 1.425 to 1.575 V supply and
 from -40 to 125 C. Three common-emitter npn13G2 stages are biased from a PTAT
-delta-VBE core, and a 4-bit DAC trims their bias once, on the test floor,
-from a single 6.5 GHz gain reading. The DAC sets the stage currents through
-an exponential law, so every code step multiplies them by the same ratio and
-the gain steps evenly.
+delta-VBE core, and a 4-bit DAC trims the bias of stages 2 and 3 once, on
+the test floor, from a single 6.5 GHz gain reading. The DAC sets those
+currents through an exponential law, so every code step multiplies them by
+the same ratio and the gain steps evenly. Stage 1 stays outside the trim:
+a bias loop holds its collector current at twelve times the bias core's
+reference, a resistor ratio, so its match and noise do not move with the
+code.
 
 The input match is an LC ladder whose last shunt element is the Miller
 capacitance of the stage-1 feedback capacitor CF. The series CB and the shunt
@@ -18,13 +21,19 @@ degenerated with emitter peaking, and stage 3 has the 50 ohm rppd output load
 and a light emitter resistor. CE2 and CE3 tilt the band against the 1/f
 roll-off of stage 1.
 
+The stage-1 loop compares the drop across RL1, sensed through a 30 kohm tap,
+with the drop of iref1 across a replica of twelve RL1 units from the same
+vcc, in an hv NMOS amplifier whose 20 pF output node is the dominant pole.
+Its output stage drives vb1, the cold end of L1, through 3 kohm, and vb1 is
+bypassed by 15 pF beside Q1 and 5 pF behind a 5 ohm damping resistor.
+
 ```
  rfin ──CB──┬──[L2]──┬── Q1 CE, CF c-b, RL1, CL1 ──CC12── Q2 CE, RE2||CE2, RL2 ──CC23── Q3 CE, RE3||CE3, RL3 = 50 ──CO── rfout
- (pad)      C1       [L1]                                  │ RB2                     │ RB3
-            │         │ vb1 (20 pF to ground)              ref2                      ref3
-           gnd   QR1 1:10 <── iref1 ──┐                    QR2 1:7.8                 QR3 1:20
-                                      ├── ikal_bias  PTAT core (4:32 units), start-up, pbias
- trim[3:0] ──> ikal_dac (exponential) ┴──> share of iref1, iref2 into ref2, iref3 into ref3
+ (pad)      C1       [L1]          │ c1 (sense tap)         │ RB2                     │ RB3
+            │         │ vb1 <─RS─ loop amp <── replica 12 x RL1 from vcc   ref2              ref3
+           gnd   15 pF + 5 pF        │ iref1 (sink)          QR2 1:7.8                 QR3 1:20
+                                     ├── ikal_bias  PTAT core (8:64 units), start-up, pbias, itail
+ trim[3:0] ──> ikal_dac (exponential, 16:16 pair) ──> iref2 into ref2, iref3 into ref3
 ```
 
 ## Results
@@ -106,7 +115,7 @@ trimmed codes, every row on the schematic beside the extracted core, and the
 model against the transistors, power-up from three ramps and a supply dip).
 `make returns` writes doc/runs/returns.txt, the schematic core with the
 inductance of its drawn gnd and vcc returns beside the schematic core alone
-at tt, ss_cold and ff_cold, codes 0 and 15 (tools/returns.py, which imports
+at the four corners, codes 0 and 15 (tools/returns.py, which imports
 the klayout package). `make model` compiles model/ikal_stage.va, and `make touchstone` writes
 Touchstone files of the extracted amplifier at the four corners and codes 0,
 8 and 15 into build/touchstone (it imports scikit-rf).
