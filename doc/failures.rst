@@ -658,7 +658,12 @@ process spread, and the PTAT resistor's make-up cannot take it out. Code 8
 cannot move up much further under trim_center_tt (at most 18 dB), and a
 wider top range raises the code-15 power (29.9 mW at tt against the 30 mW of
 power_budget) or lowers the code-0 current at ss_cold (6.39 mA against
-6 mA). trim_code_range stays on signoff/pending.
+6 mA).
+
+The loop's output stage then changed for the model bench (entry 42), which
+moved the mismatch draws of the samples. In `make signoff` every one of the
+80 samples trims to codes 1 to 13 (the least, code 1, at ff_cold sample 16),
+so trim_code_range is met with no step to spare at the bottom of ff.
 
 42. The model's transfer curves with the stage-1 loop
 ------------------------------------------------------
