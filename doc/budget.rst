@@ -122,8 +122,10 @@ The least gain over the band after trim is 15.65 dB (ss_hot, sample 10),
 
 The DAC sets the stage references through an exponential law with a small
 fixed share, so the stage currents rise by a fixed ratio of 1.090 per code
-above the fixed part. The table below gives the currents at tt, from the
-emitter and collector voltages of the headroom bench in the signoff run.
+above the fixed part. Stage 1 is held by its bias loop at twelve times iref1
+at every code. The table below gives the currents at tt from the drop across
+each collector resistor in the headroom bench (`make signoff` at codes 0 and
+15, `signoff sim signoff/ikal.toml headroom --corner tt --at code=8`).
 
 .. list-table::
    :header-rows: 1
@@ -137,62 +139,61 @@ emitter and collector voltages of the headroom bench in the signoff run.
      - Code 15
    * - 1
      - 295 uA
-     - 1:10
-     - 3.20 mA
-     - 3.40 mA
-     - 3.72 mA
+     - loop, 12 x iref1
+     - 3.52 mA
+     - 3.52 mA
+     - 3.52 mA
    * - 2
      - 70 uA
      - 1:7.8
-     - 1.68 mA
-     - 2.79 mA
-     - 4.60 mA
+     - 1.67 mA
+     - 2.78 mA
+     - 4.58 mA
    * - 3
      - 60 uA
      - 1:20
      - 3.55 mA
-     - 5.96 mA
-     - 9.88 mA
+     - 5.95 mA
+     - 9.87 mA
 
 Each stage moves its gain by r_e' / (r_e' + |ZE|) of a dB for each dB of
 current, so the degeneration that buys linearity also flattens the gain
 against current at the top codes. The lowest steps are shortened by the
-fixed share instead. At tt the gain at 6.5 GHz runs from 14.71 dB at code 0
-through 17.48 dB at code 8 to 19.39 dB at code 15, so the trim reaches
-1.91 dB up and 2.77 dB down from code 8, in steps that shrink from 0.39 dB
-(code 0 to 1) to 0.24 dB (code 14 to 15).
+fixed share instead. At tt the gain at 6.5 GHz runs from 15.35 dB at code 0
+through 17.90 dB at code 8 to 19.53 dB at code 15 (data/trim_table.csv, `make
+trim-table`), so the trim reaches 1.63 dB up and 2.55 dB down from code 8,
+in steps that shrink from 0.34 dB (code 0 to 1) to 0.19 dB (code 14 to 15).
+The stage-1 current no longer moves with the code, so the range is about
+0.6 dB narrower than with the earlier share of iref1, and code 8 sits high
+to place it.
 
-The untrimmed gain at 6.5 GHz has a sigma of 0.61 dB at tt over 20 mismatch
-samples (trim point, 27 C and 1.5 V). Runs with mismatch on one group of
-devices at a time put 0.37 dB of it on the 1:10 stage-1 mirror, which has no
-emitter resistor, and 0.38 dB on the delta-VBE pair of the first exponential
-design, whose pair has since grown from 2 against 16 to 4 against 32 units
-(doc/failures.rst, entry 32). The process offset at the trim point is about
--1.3 dB (ss) and +1.3 dB (ff) from tt. The slowest samples need more than
-the 1.91 dB above code 8 that the power budget leaves, so 2 of 20 ss samples
-take code 15. After trim the gain at 6.5 GHz spans 16.46 dB (ss_hot) to
-17.95 dB (ff_cold) over the four
-corners and 80 samples.
+The process offset at the trim point is about -1.25 dB (ss) and +1.25 dB
+(ff) from tt, and the wcs HBTs alone take 1.47 dB (doc/failures.rst,
+entry 41). The untrimmed sigma over 20 mismatch samples and its parts are
+given in doc/runs/mismatch_spread.txt. In `make signoff` every sample of the
+four corners trims to codes 1 to 13, and the gain at 6.5 GHz after trim spans
+17.06 dB (ss_hot) to 17.90 dB over the four corners and 80 samples.
 
 5. Power
 --------
 
-The supply current at tt and 1.5 V is 9.28 mA at code 0, 13.28 mA at code 8
-and 19.80 mA at code 15 (doc/runs/trim_sweep.txt). The power row reads
-29.70 mW at code 15 from its transient, within the 30 mW budget and against
-the 32 mW limit. The current holds stage 1 (3.40 mA at code 8 with its
-0.34 mA reference), stages 2 and 3 with their references, the bias core and
-the DAC. Stage 3 takes the largest share because its output current swing
-sets the output intercept. The code-0 current at ss_cold is 5.94 mA, 0.94 mA
-above the locked start-up row.
+The supply current at tt and 1.5 V is 9.97 mA at code 0, 13.77 mA at code 8
+and 19.94 mA at code 15 (startup, tone and power benches of `make signoff`).
+The power row reads 29.91 mW at code 15 from its transient, within the
+30 mW budget and against the 32 mW limit. The current holds stage 1
+(3.52 mA with its 295 uA reference and under 0.1 mA for its loop), stages 2
+and 3 with their references, the bias core and the DAC. Stage 3 takes the
+largest share because its output current swing sets the output intercept.
+The code-0 current at ss_cold is 6.39 mA, 1.39 mA above the locked start-up
+row.
 
 6. Headroom
 -----------
 
 The least headroom is at ss_hot (1.425 V, 125 C) at code 15, where the PTAT
 current is 1.33 times its 27 C value. There the collector-base junction of
-Q2 is forward-biased by 0.084 V, of Q1 by 0.065 V and of Q3 by 0.059 V,
-against the 0.3 V bound of the headroom row (signoff run). RL1 of 150 ohm keeps Q1 out of
+Q2 is forward-biased by 0.119 V (RL2 is now 72 ohm), of Q1 by 0.059 V and of
+Q3 by 0.058 V, against the 0.3 V bound of the headroom row (`make signoff`). RL1 of 150 ohm keeps Q1 out of
 saturation under mismatch at 125 C. RE3 is kept at 9.8 ohm so that the base
 of Q3 stays below its collector, since a 19.6 ohm RE3 gave Q3 +0.23 V there
 and cost 0.55 dB of stage-3 gain at code 15.

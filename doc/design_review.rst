@@ -329,8 +329,8 @@ are not built yet.
      - serious
      - The stage-1 loop's dominant pole is CC1 to CC4 (20 pF) on the
        amplifier's high-impedance output. A degenerated output stage with a
-       diode load drives vb1 through RS (3 kohm). The loop crosses over at
-       0.06 to 0.38 MHz with 73 to 89 deg at the four corners and 75 deg at
+       divider load drives vb1 through RS (3 kohm). The loop crosses over at
+       0.12 to 0.63 MHz with 54 to 86 deg at the four corners and 59 deg at
        the bcs HBT, -40 C crossing, and Ic1 settles with the supply current
        after the 50 us ramp.
      - stage1_loop_pm, startup_ic1, startup_settled; doc/runs/stage1_loop.txt
@@ -340,9 +340,9 @@ are not built yet.
      - serious
      - The loop removes the stage-1 mirror, the delta-VBE pair has 8 and 64
        units and the DAC's pair 16 and 16. The untrimmed sigma at tt is
-       0.25 dB, 0.30 dB at the ss trim point. 1 of 20 ss samples still
-       takes code 15 (doc/failures.rst, entry 41).
-     - trim_code_range (pending), power_budget, startup_budget;
+       0.23 dB, every sample of the four corners trims to codes 1 to 13, and
+       the trimmed gain spans 17.06 to 17.90 dB (doc/failures.rst, entry 41).
+     - trim_code_range, power_budget, startup_budget;
        doc/runs/mismatch_spread.txt
    * - R40
      - c1 and the replica node sit 0.36 to 0.67 V under vcc, where an hv PMOS
@@ -350,7 +350,7 @@ are not built yet.
      - minor
      - sg13_hv_nmos input pair in weak inversion at 0.5 uA each with a weak
        inversion tail. The tail keeps 0.08 V over its 0.1 V saturation at
-       ss_hot and 0.05 to 0.09 V at the hot crossings.
+       ss_hot and 0.05 to 0.09 V at the hot, low-supply crossings.
      - stage1_loop (cm_margin_v); doc/runs/stage1_loop.txt
    * - R42
      - The four vb1 bypass capacitors tapped along one track lift vb1 to 20 to
@@ -369,7 +369,7 @@ are not built yet.
        1.12 kohm), in the bias core and in the DAC's RT units. The resistor
        corner moves the gain at 27 C by -0.24 dB against -1.47 dB for the HBT
        corner, so the all-rppd resistor was not taken.
-     - trim_code_range (pending), startup_budget; doc/failures.rst, entry 41
+     - trim_code_range, startup_budget; doc/failures.rst, entry 41
    * - R49
      - bias_startup's core current subtracted an iref1 that held the DAC's
        share.
@@ -381,7 +381,7 @@ are not built yet.
      - serious
      - Own row model_gain_6g5 on the model's gain at tt, and the fault
        ikal_stage2_q2_emitters (Q2 drawn with one emitter) that moves it to
-       13.85 dB.
+       13.85 dB at tt.
      - faults check
    * - R51
      - The pending reason of trim_code_range named the wrong samples.

@@ -41,28 +41,26 @@ bypassed by 15 pF beside Q1 and 5 pF behind a 5 ohm damping resistor.
 The table below gives every row's worst value on the drawn core as extracted
 (capacitance only) with ikal_bias and ikal_dac from their schematics, at the
 four locked corners, with 20 fixed-seed mismatch samples per corner for the
-trimmed-gain rows, and beside it the worst value with the core simulated
-from its schematic. Both columns come from doc/runs/schematic_extracted.txt
-(`make runs`), except the two model rows, which come from the model bench
-(`signoff sim signoff/ikal.toml model` at the four corners); `signoff run
-signoff/ikal.toml` judges the same extracted core and the model.
-The status words are signoff's, and "met" means met on the transistors. The
-schematic has none of the drawn parasitics, so its gain at code 8 lies about
-1.5 dB above that of the extracted core. The headroom bench
-probes the extracted core's flat node names, so it has no schematic figure.
-`signoff run signoff/ikal_core.toml` passes DRC, LVS, extraction and
-core_gain_6g5 on the drawn core (331 x 258 um,
-doc/plots/ikal_core_layout.png). In `.ci/run` on a clean clone that
-configuration ends with SIGNOFF PASS and signoff/ikal.toml with SIGNOFF
-OPEN, the faults check catches the layout fault and both circuit faults, and
-signoff/pending, which `make check` prints, holds two open rows of the trim
-budget: 2 of 20 ss samples take the end code 15 (trim_code_range), and the
-code-0 current at ss_cold is 5.94 mA against the 6 mA budget that keeps the
-locked start-up row 1 mA above its limit (startup_budget). doc/failures.rst,
-entry 32, records the attempts. The list also names one crossing run outside
-CI whose operating point stopped on a time step, and the parts not built yet
-(the drawn bias core and DAC, the macro top and the bypass range). doc/datasheet.rst gives the ranges, the IIP3 at
-the trimmed codes and the trim table.
+trimmed-gain rows and at tt for the stage-1 current, and beside it the worst
+value with the core simulated from its schematic. Both columns come from
+doc/runs/schematic_extracted.txt (`make runs`), except the three model rows,
+which come from the model bench in `make signoff`; `signoff run
+signoff/ikal.toml` judges the same extracted core and the model. The status
+words are signoff's, and "met" means met on the transistors. The model's
+IIP3 comes from a3 fitted to each stage's .dc transfer curve, as the
+specification asks, and reads about 3 dB above the transistor two-tone
+(-11.2 against -14.6 dBm at tt, code 8). The headroom and stage-1 loop
+benches probe the extracted core's flat node names, so they have no
+schematic figure. `signoff run signoff/ikal_core.toml` passes DRC, LVS,
+extraction and core_gain_6g5 on the drawn core (510 x 305 um,
+doc/plots/ikal_core_layout.png). In `make signoff` every row of
+signoff/ikal.toml is met, including the trim range and both budget rows, and
+the faults check catches the four circuit faults (the layout fault is held
+by signoff/ikal_core.toml). signoff/pending, which `make check` prints, lists
+one crossing run outside CI whose first power-up profile stopped on a time
+step and the parts not built yet (the drawn bias core and DAC, the macro top
+and the bypass range). doc/datasheet.rst gives the ranges, the stage-1 loop,
+the IIP3 at the trimmed codes and the trim table.
 
 | Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
 |---|---|---|---|---|---|
