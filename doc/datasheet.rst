@@ -878,7 +878,12 @@ below gives the item that must fail.
      - Q2 drawn with one emitter in place of eight, in schematic and layout
      - model_gain_6g5 (the model's own gain, 13.85 dB at tt)
 
-The last two figures of the table come from copies of the netlist with each slip, run by the stage-1 loop and model benches at tt.
+The figures of the last two rows were taken while the design was built, on
+copies of the netlist with each slip: Ic1 from the stage-1 loop bench at tt
+and ss_hot on the schematic core before the loop's output stage took its
+divider, and the model's gain from the model bench at tt before RL2 became
+72 ohm. In `make signoff` on the present design the faults check catches all
+four circuit faults.
 
 9.4 Recorded runs
 ~~~~~~~~~~~~~~~~~
