@@ -14,7 +14,7 @@ CORES    ?=
 
 CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES  := tone sp noise startup power trim bias_loop headroom model
+BENCHES  := tone sp noise startup power trim bias_loop stage1_loop headroom model
 
 .PHONY: netlists typical check test signoff spread pending trim-table runs returns plots plot-data clean layout layout-plot model touchstone
 .DELETE_ON_ERROR:
