@@ -351,34 +351,33 @@ tone, once with breakpoints every 5 ps and once every 2.5 ps
      - IIP3, 5 ps
      - IIP3, 2.5 ps
    * - tt
-     - 8
-     - 17.42 dB
-     - -61.2 dBc
-     - -14.4 dBm
-     - -14.5 dBm
+     - 7
+     - 17.55 dB
+     - -59.9 dBc
+     - -15.1 dBm
+     - -15.1 dBm
    * - ss_cold
-     - 13
-     - 17.73 dB
-     - -60.4 dBc
-     - -14.8 dBm
-     - -14.9 dBm
+     - 11
+     - 17.40 dB
+     - -58.1 dBc
+     - -15.9 dBm
+     - -16.0 dBm
    * - ss_hot
-     - 13
-     - 17.21 dB
-     - -69.0 dBc
-     - refused (a)
-     - -10.5 dBm
+     - 11
+     - 17.10 dB
+     - -68.3 dBc
+     - -10.9 dBm (a)
+     - -11.4 dBm
    * - ff_cold
-     - 4
-     - 17.56 dB
-     - -53.2 dBc
-     - -18.4 dBm
-     - -18.4 dBm
+     - 3
+     - 17.70 dB
+     - -52.1 dBc
+     - -18.9 dBm
+     - -18.9 dBm
 
-(a) At ss_hot IM3 lies near -69 dBc, and with 5 ps breakpoints it rose
-3.35 dB per dB between the two levels, outside the 3 +- 0.2 that
-python/ikal/im3.py accepts, so that run gives no intercept. With 2.5 ps the
-slope is 2.97. The gain and IM3 columns of ss_hot are from the 2.5 ps run.
+(a) At ss_hot IM3 lies near -68 dBc, where the 5 ps run's IM3 rose 3.19 dB
+per dB between the two levels against 3.00 with 2.5 ps breakpoints; the
+2.5 ps figure is the one to use there.
 
 The output powers of the fundamental and of IM3 at tt and code 8 are
 plotted below for the extracted core (twotone bench) and for the Verilog-A
@@ -946,10 +945,11 @@ about 1.8 % sigma over 20 samples at tt (stage1_ic1_mismatch). The loop
 crosses over at 0.1 to 0.6 MHz, so it takes no part in the band, and its
 phase margin is least at ff_cold, where beta is highest.
 
-At the trimmed codes IIP3 is -14.4 dBm (tt), -14.8 dBm (ss_cold) and
--10.5 dBm (ss_hot), and -18.4 dBm at ff_cold, where the trim chooses code 4
-and stages 2 and 3 run at 76 % of their code-8 current; only tt, code 8
-is held by a row (section 4).
+At the trimmed codes IIP3 is -15.1 dBm (tt, code 7), -15.9 dBm (ss_cold,
+code 11) and -11.4 dBm (ss_hot, code 11), and -18.9 dBm at ff_cold, where
+the trim chooses code 3 and stages 2 and 3 run at about 70 % of their code-8
+current (doc/runs/iip3_trimmed.txt, 2.5 ps breakpoints). Only tt, code 8 is
+held by a row (section 4), and ff_cold misses the -16 dBm aim.
 
 The extracted core hangs the capacitance of each rppd body on a node of its
 own, tied off by 1e15 ohm, so it does not reach the resistor's terminals.
