@@ -568,7 +568,9 @@ A transient fallback cannot serve the loop bench, whose open-loop run adds
 model's dc sweeps use a gmin factor of 10 and a second profile, and the
 trim bench keeps five power-up profiles after its first. The AC decks keep
 one profile, and at one crossing on the extracted core (doc/runs/crossings.txt)
-it still stopped on a time step; that case stands on signoff/pending.
+it still stopped on a time step; that case stood on signoff/pending until the
+AC decks took the retry of entry 44. On the present design the crossing runs
+with its first profile (doc/runs/crossings.txt).
 
 37. The stage-1 loop's first output stages
 -------------------------------------------
@@ -696,3 +698,20 @@ file that another was about to load, and two faults' builds failed with
 
 Fix: devices.py gives its PCell processes a temporary folder inside the
 build's own output folder.
+
+44. A power-up retry inside the AC decks
+-----------------------------------------
+
+The AC decks now take their power-ups from benches/powerup.inc, which tries
+the trim bench's six step sizes, each from a reset, and logs the profile it
+took. Three slips were met on the way. An alias set inside a foreach loop ran
+as "no such command" 192 times in trim_steps, because ngspice expands aliases
+when it reads the loop; the include picks the analysis by name with strcmp.
+A failed op still leaves a plot with empty vectors, while a failed sp, ac or
+noise leaves none; the include checks that the plot changed, and for op that
+vcc has a value. A forced failure at ss_hot (1 us steps first) took the
+second profile and wrote an sp.txt equal to the normal run's byte for byte.
+
+signoff voids any run whose log holds an ngspice error, and a retried run
+keeps the first try's errors, so the retry serves runs outside CI, such as
+the crossings, and gives no verdict under signoff.
