@@ -172,155 +172,186 @@ same extracted core.
      - Schematic, worst
    * - 6.5 GHz tone gain from power-up, mid code (8), typical
      - at least 16, at most 19 dB
-     - 17.43 dB
+     - 17.85 dB
      - tt code=8
-     - 18.751 dB
+     - 19.461 dB
    * - 6.5 GHz tone gain from power-up, mid code (8), untrimmed
      - at least 13, at most 22 dB
-     - 15.774 to 18.795 dB
-     - ss_hot code=8
-     - 20.192 dB
+     - 16.305 to 19.131 dB
+     - ff_cold code=8
+     - 20.833 dB
    * - gain at 6.5 GHz after trim
      - at least 16, at most 19 dB
-     - 17.235 to 17.784 dB
-     - ss_cold
-     - 17.073 dB
+     - 17.151 to 17.793 dB
+     - ss_hot
+     - 18.587 dB
    * - gain at 6.5 GHz after trim, mismatch samples
      - at least 16, at most 19 dB
-     - 16.46 to 17.95 dB
-     - ss_hot sample 10
-     - 20.287 dB
+     - 17.06 to 17.902 dB
+     - ss_hot sample 4
+     - 18.957 dB
    * - least gain from 3.1 to 9 GHz after trim
      - at least 15 dB
-     - 16.502 to 17.151 dB
+     - 16.278 to 17.089 dB
      - ss_hot
-     - 16.341 dB
+     - 16.385 dB
    * - least gain from 3.1 to 9 GHz after trim, mismatch samples
      - at least 15 dB
-     - 15.65 to 17.288 dB
-     - ss_hot sample 10
-     - 15.599 dB
+     - 16.145 to 17.18 dB
+     - ss_hot sample 13
+     - 16.047 dB
    * - greatest S11 from 3.1 to 9 GHz, mid code
      - at most -7 dB
-     - -16.772 to -12.881 dB
+     - -16.715 to -12.653 dB
      - ss_cold code=8
-     - -16.157 dB
+     - -16.28 dB
    * - greatest noise figure from 3.1 to 9 GHz, from .noise, mid code
      - at most 6 dB
-     - 2.6637 to 4.8392 dB
+     - 2.6477 to 4.7542 dB
      - ss_hot code=8
-     - 4.7407 dB
+     - 4.6397 dB
    * - greatest noise figure from 3.1 to 9 GHz at typical, from .noise
      - at most 4.5 dB
-     - 3.594 dB
+     - 3.5477 dB
      - tt code=8
-     - 3.5105 dB
+     - 3.4581 dB
    * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes
      - at least 1
-     - 80.453 to 217.21
+     - 77.944 to 208.96
      - ff_cold code=15
-     - 55.339
+     - 52.042
    * - least B1 from 0.1 to 40 GHz, lowest and highest codes
      - at least 0
-     - 0.0872 to 0.1508
+     - 0.0877 to 0.1515
      - ff_cold code=0
-     - 0.0871
+     - 0.0876
    * - supply current 10 us after a 50 us supply ramp, lowest code
      - at least 5 mA
-     - 5.9369 to 10.815 mA
+     - 6.3933 to 11.777 mA
      - ss_cold code=0
-     - 5.937 mA
+     - 6.3934 mA
    * - supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference
      - at most 2 %
-     - 1.0545e-08 to 1.7068e-08 %
-     - ss_cold code=0
-     - 2.5192e-09 %
+     - 4.0422e-09 to 0.00069101 %
+     - ss_hot code=0
+     - 0.00067997 %
    * - supply power at the highest code (15), from a transient
      - at most 32 mW
-     - 29.698 mW
+     - 29.906 mW
      - tt code=15
-     - 29.7 mW
-   * - model against transistors, magnitude of the gain difference at 6.5 GHz (model against extracted core)
+     - 29.908 mW
+   * - model against transistors, magnitude of the gain difference at 6.5 GHz
      - at most 0.5 dB
-     - 0.034 to 0.0373 dB
+     - 0.0268 to 0.0319 dB
      - ff_cold
-     - not run (b)
-   * - IIP3 at 6.5 GHz on the model (model against extracted core)
+     - not run
+   * - IIP3 at 6.5 GHz on the model
      - at least -16 dBm
-     - -13.549 to -7.995 dBm
+     - -13.699 to -8.381 dBm
      - ff_cold
-     - not run (b)
+     - not run
    * - phase margin of the bias core's loop with its real loads
      - at least 45 deg
-     - 96.946 to 101.43 deg
+     - 95.463 to 99.62 deg
      - ff_cold
-     - 96.946 deg
+     - 95.463 deg
+   * - stage-1 collector current at code 15 against code 0 in one run, magnitude of the difference
+     - at most 1 %
+     - 0 %
+     - tt
+     - not measured
+   * - drop across RL1 against the replica drop, mid code, magnitude of the difference
+     - at most 1 %
+     - 0.030664 to 0.25231 %
+     - ss_cold
+     - not measured
+   * - stage-1 collector current, mismatch samples, mid code, from the drop across RL1 of 150 ohm
+     - at least 3.256, at most 3.784 mA
+     - 3.418 to 3.6705 mA
+     - tt sample 4
+     - not measured
+   * - phase margin of the stage-1 bias loop at the amplifier's output, with coils, pad, CB and Q1
+     - at least 45 deg
+     - 54.466 to 85.797 deg
+     - ff_cold
+     - not measured
+   * - stage-1 collector current 10 us after a 50 us ramp against 300 us after it, lowest code
+     - at most 2 %
+     - 4.7792e-09 to 0.0018533 %
+     - ss_hot code=0
+     - 0.0018237 %
    * - peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code
      - at most 1 %
-     - 9.8291e-09 to 2.9829e-08 %
+     - 1.7374e-08 to 7.4459e-08 %
      - ff_cold code=0
-     - 2.2045e-08 %
+     - 1.2747e-07 %
    * - IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors
      - at least -16 dBm
-     - -14.383 dBm
+     - -14.602 dBm
      - tt code=8
-     - -15.141 dBm
+     - -15.572 dBm
    * - greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes
      - at most 0.3 V
-     - -0.31245 to 0.08445 V
+     - -0.28282 to 0.11905 V
      - ss_hot code=15
-     - not measured (a)
+     - not measured
    * - 6.5 GHz gain at the mid code (8), typical, 27 C, 1.5 V
      - at least 17, at most 18 dB
-     - 17.476 dB
+     - 17.896 dB
      - tt
-     - 18.804 dB
+     - 19.516 dB
    * - greatest gain step between adjacent codes at 6.5 GHz, typical, 27 C
      - at most 0.5 dB
-     - 0.39196 dB
+     - 0.34468 dB
      - tt
-     - 0.36039 dB
+     - 0.34316 dB
    * - least gain step between adjacent codes at 6.5 GHz, typical, 27 C
      - at least 0 dB
-     - 0.24335 dB
+     - 0.19332 dB
      - tt
-     - 0.23583 dB
+     - 0.19122 dB
    * - trim code chosen at 27 C and 1.5 V, mismatch samples, so a step is left at each end
      - at least 1, at most 14
-     - 1 to 15
-     - ss_cold sample 10
+     - 1 to 13
+     - ff_cold sample 16
      - 0
    * - supply power at the highest code (15), typical
      - at most 30 mW
-     - 29.698 mW
+     - 29.906 mW
      - tt code=15
-     - 29.7 mW
+     - 29.908 mW
    * - supply current 10 us after a 50 us supply ramp, lowest code, ss at -40 C
      - at least 6 mA
-     - 5.9369 mA
+     - 6.3933 mA
      - ss_cold code=0
-     - 5.937 mA
+     - 6.3934 mA
    * - greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V
      - at most -7 dB
-     - -14.854 dB
+     - -15.088 dB
      - ss_hot code=8 vdd=1.575 vdig=1.32
-     - -19.391 dB
+     - -20.801 dB
    * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
      - at least 1
-     - 103.93 to 218.27
+     - 100.51 to 209.47
      - ss_hot code=15 vdd=1.575 vdig=1.32
-     - 78.144
+     - 73.271
    * - least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
      - at least 0
-     - 0.1502 to 0.1505
-     - ss_hot code=0 vdd=1.575 vdig=1.32
-     - 0.15
+     - 0.1491 to 0.1508
+     - ss_hot code=15 vdd=1.575 vdig=1.32
+     - 0.1506
+   * - 6.5 GHz gain of the stage model in the extracted ladder, mid code (8), typical
+     - at least 16, at most 19 dB
+     - 17.859 dB
+     - tt
+     - not run
 
-(a) The headroom bench probes the flat node names of the extracted core,
-which the hierarchical schematic does not have. The schematic column is the
-stage netlists without wire loads, with the trim table of the extracted core,
-so its gain lies about 1.3 dB above the extracted core's at code 8, and its
-trimmed samples reach 20.3 dB and code 0.
+(a) The headroom and stage-1 loop benches probe the flat node names of the
+extracted core, which the hierarchical schematic does not have. The
+schematic column is the stage netlists without wire loads, with the trim
+table of the extracted core, so its gain lies about 1.6 dB above the
+extracted core's at code 8, and its samples trim to code 0 and reach
+18.96 dB. The model rows come from the model bench of `make signoff`.
 
 (b) The model bench fits the stage models to the extracted core and refuses
 a schematic core. Its figures come from the model bench at each corner

@@ -64,35 +64,41 @@ the IIP3 at the trimmed codes and the trim table.
 
 | Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
 |---|---|---|---|---|---|
-| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 dB | 17.43 dB | tt code=8 | met | 18.751 dB |
-| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 dB | 15.774 dB | ss_hot code=8 | met | 20.192 dB |
-| gain at 6.5 GHz after trim | at least 16, at most 19 dB | 17.784 dB | ss_cold | met | 17.073 dB |
-| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 dB | 16.46 dB | ss_hot sample 10 | met | 20.287 dB |
-| least gain from 3.1 to 9 GHz after trim | at least 15 dB | 16.502 dB | ss_hot | met | 16.341 dB |
-| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 dB | 15.65 dB | ss_hot sample 10 | met | 15.599 dB |
-| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 dB | -12.881 dB | ss_cold code=8 | met | -16.157 dB |
-| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 dB | 4.8392 dB | ss_hot code=8 | met | 4.7407 dB |
-| greatest noise figure from 3.1 to 9 GHz at typical, from .noise | at most 4.5 dB | 3.594 dB | tt code=8 | met (stretch) | 3.5105 dB |
-| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 80.453 | ff_cold code=15 | met | 55.339 |
-| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0872 | ff_cold code=0 | met | 0.0871 |
-| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 mA | 5.9369 mA | ss_cold code=0 | met | 5.937 mA |
-| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 % | 1.7068e-08 % | ss_cold code=0 | met | 2.5192e-09 % |
-| supply power at the highest code (15), from a transient | at most 32 mW | 29.698 mW | tt code=15 | met | 29.7 mW |
-| model against transistors, magnitude of the gain difference at 6.5 GHz (model) | at most 0.5 dB | 0.0373 dB | ff_cold | met | not run (the model is fitted to the extracted core) |
-| IIP3 at 6.5 GHz on the model (model) | at least -16 dBm | -13.549 dBm | ff_cold | met (stretch) | not run |
-| phase margin of the bias core's loop with its real loads | at least 45 deg | 96.946 deg | ff_cold | met | 96.946 deg |
-| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 % | 2.9829e-08 % | ff_cold code=0 | met | 2.2045e-08 % |
-| IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors | at least -16 dBm | -14.383 dBm | tt code=8 | met | -15.141 dBm |
-| greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes | at most 0.3 V | 0.08445 V | ss_hot code=15 | met | not measured |
-| 6.5 GHz gain at the mid code (8), typical, 27 C, 1.5 V | at least 17, at most 18 dB | 17.476 dB | tt | met | 18.804 dB |
-| greatest gain step between adjacent codes at 6.5 GHz, typical, 27 C | at most 0.5 dB | 0.39196 dB | tt | met | 0.36039 dB |
-| least gain step between adjacent codes at 6.5 GHz, typical, 27 C | at least 0 dB | 0.24335 dB | tt | met | 0.23583 dB |
-| trim code chosen at 27 C and 1.5 V, mismatch samples, so a step is left at each end | at least 1, at most 14 | 15 | ss_cold sample 10 | missed | 0 |
-| supply power at the highest code (15), typical | at most 30 mW | 29.698 mW | tt code=15 | met | 29.7 mW |
-| supply current 10 us after a 50 us supply ramp, lowest code, ss at -40 C | at least 6 mA | 5.9369 mA | ss_cold code=0 | missed | 5.937 mA |
-| greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V | at most -7 dB | -14.854 dB | ss_hot code=8 vdd=1.575 vdig=1.32 | met | -19.391 dB |
-| least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 1 | 103.93 | ss_hot code=15 vdd=1.575 vdig=1.32 | met | 78.144 |
-| least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 0 | 0.1502 | ss_hot code=0 vdd=1.575 vdig=1.32 | met | 0.15 |
+| 6.5 GHz tone gain from power-up, mid code (8), typical | at least 16, at most 19 dB | 17.85 dB | tt code=8 | met | 19.461 dB |
+| 6.5 GHz tone gain from power-up, mid code (8), untrimmed | at least 13, at most 22 dB | 19.131 dB | ff_cold code=8 | met | 20.833 dB |
+| gain at 6.5 GHz after trim | at least 16, at most 19 dB | 17.151 dB | ss_hot | met | 18.587 dB |
+| gain at 6.5 GHz after trim, mismatch samples | at least 16, at most 19 dB | 17.06 dB | ss_hot sample 4 | met | 18.957 dB |
+| least gain from 3.1 to 9 GHz after trim | at least 15 dB | 16.278 dB | ss_hot | met | 16.385 dB |
+| least gain from 3.1 to 9 GHz after trim, mismatch samples | at least 15 dB | 16.145 dB | ss_hot sample 13 | met | 16.047 dB |
+| greatest S11 from 3.1 to 9 GHz, mid code | at most -7 dB | -12.653 dB | ss_cold code=8 | met | -16.28 dB |
+| greatest noise figure from 3.1 to 9 GHz, from .noise, mid code | at most 6 dB | 4.7542 dB | ss_hot code=8 | met | 4.6397 dB |
+| greatest noise figure from 3.1 to 9 GHz at typical, from .noise | at most 4.5 dB | 3.5477 dB | tt code=8 | met (stretch) | 3.4581 dB |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes | at least 1 | 77.944 | ff_cold code=15 | met | 52.042 |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes | at least 0 | 0.0877 | ff_cold code=0 | met | 0.0876 |
+| supply current 10 us after a 50 us supply ramp, lowest code | at least 5 mA | 6.3933 mA | ss_cold code=0 | met | 6.3934 mA |
+| supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference | at most 2 % | 0.00069101 % | ss_hot code=0 | met | 0.00067997 % |
+| supply power at the highest code (15), from a transient | at most 32 mW | 29.906 mW | tt code=15 | met | 29.908 mW |
+| model against transistors, magnitude of the gain difference at 6.5 GHz | at most 0.5 dB | 0.0319 dB | ff_cold | met | not run |
+| IIP3 at 6.5 GHz on the model (a3 from .dc curves, reads above the transistor two-tone) | at least -16 dBm | -13.699 dBm | ff_cold | met (stretch) | not run |
+| phase margin of the bias core's loop with its real loads | at least 45 deg | 95.463 deg | ff_cold | met | 95.463 deg |
+| stage-1 collector current at code 15 against code 0 in one run, magnitude of the difference | at most 1 % | 0 % | tt | met | not measured |
+| drop across RL1 against the replica drop, mid code, magnitude of the difference | at most 1 % | 0.25231 % | ss_cold | met | not measured |
+| stage-1 collector current, mismatch samples, mid code, from the drop across RL1 of 150 ohm | at least 3.256, at most 3.784 mA | 3.6705 mA | tt sample 4 | met | not measured |
+| phase margin of the stage-1 bias loop at the amplifier's output, with coils, pad, CB and Q1 | at least 45 deg | 54.466 deg | ff_cold | met | not measured |
+| stage-1 collector current 10 us after a 50 us ramp against 300 us after it, lowest code | at most 2 % | 0.0018533 % | ss_hot code=0 | met | 0.0018237 % |
+| peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code | at most 1 % | 7.4459e-08 % | ff_cold code=0 | met | 1.2747e-07 % |
+| IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors | at least -16 dBm | -14.602 dBm | tt code=8 | met | -15.572 dBm |
+| greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes | at most 0.3 V | 0.11905 V | ss_hot code=15 | met | not measured |
+| 6.5 GHz gain at the mid code (8), typical, 27 C, 1.5 V | at least 17, at most 18 dB | 17.896 dB | tt | met | 19.516 dB |
+| greatest gain step between adjacent codes at 6.5 GHz, typical, 27 C | at most 0.5 dB | 0.34468 dB | tt | met | 0.34316 dB |
+| least gain step between adjacent codes at 6.5 GHz, typical, 27 C | at least 0 dB | 0.19332 dB | tt | met | 0.19122 dB |
+| trim code chosen at 27 C and 1.5 V, mismatch samples, so a step is left at each end | at least 1, at most 14 | 1 | ff_cold sample 16 | met | 0 |
+| supply power at the highest code (15), typical | at most 30 mW | 29.906 mW | tt code=15 | met | 29.908 mW |
+| supply current 10 us after a 50 us supply ramp, lowest code, ss at -40 C | at least 6 mA | 6.3933 mA | ss_cold code=0 | met | 6.3934 mA |
+| greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V | at most -7 dB | -15.088 dB | ss_hot code=8 vdd=1.575 vdig=1.32 | met | -20.801 dB |
+| least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 1 | 100.51 | ss_hot code=15 vdd=1.575 vdig=1.32 | met | 73.271 |
+| least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V | at least 0 | 0.1491 | ss_hot code=15 vdd=1.575 vdig=1.32 | met | 0.1506 |
+| 6.5 GHz gain of the stage model in the extracted ladder, mid code (8), typical | at least 16, at most 19 dB | 17.859 dB | tt | met | not run |
 
 ## Use
 
