@@ -360,6 +360,8 @@ are not built yet.
      - CD1 sits under Q1 on a short, wide strap with its own ground tap, CD1
        to CD3 stay direct and CD4 sits behind the 5 ohm RDMP. A larger damped
        share cost up to 0.27 dB of noise figure (doc/failures.rst, entry 40).
+       With the drawn returns the greatest noise figure at ss_hot is 4.58 dB
+       (4.74 dB without them), against 5.8 dB before.
      - nf_band; doc/runs/returns.txt (make returns, ss_hot included)
    * - R47
      - rhigh in the PTAT resistor moves +-25 % with the resistor corner, and
