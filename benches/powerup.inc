@@ -5,9 +5,9 @@
 * ac or noise with its arguments in powerup_sweep. A deck that wants Newton's
 * operating point where it converges sets powerup_newton = 0 first. The
 * command is chosen by name, because ngspice expands an alias when it reads a
-* loop, and the deck's own loops would run it before it was set. A failed op still leaves a plot,
-* with empty vectors, so op must also give the supply node vcc a value. A
-* failed sp, ac or noise analysis leaves no plot.
+* loop, and the deck's own loops would run it before it was set. A failed op
+* still leaves a plot, with empty vectors, so op must also give the supply
+* node vcc a value. A failed sp, ac or noise analysis leaves no plot.
 *
 * ngspice falls back to a transient operating point whenever Newton and
 * source stepping fail, and the small-signal analysis then takes the matrix

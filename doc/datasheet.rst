@@ -722,7 +722,9 @@ output noise referred to its input, and a .dc sweep of each base over
 then run between the same coils, pad, CB, C1, ladder capacitors and load,
 and the bench prints the gain difference from the transistors at 6.5 GHz and
 the IIP3 of a two-tone on the model. The table below gives the model rows at
-the four corners, from the model bench at code 8.
+the four corners, from the model bench at code 8 in `make signoff`. For its
+.dc sweeps the bench holds pbias and the stage-1 loop at their operating
+point, because with b1 held the loop would rail.
 
 .. list-table::
    :header-rows: 1
@@ -734,31 +736,31 @@ the four corners, from the model bench at code 8.
      - Gain difference
      - IIP3, model
    * - tt
-     - 17.48 dB
-     - 17.44 dB
-     - 0.036 dB
-     - -10.9 dBm
+     - 17.89 dB
+     - 17.86 dB
+     - 0.030 dB
+     - -11.2 dBm
    * - ss_cold
-     - 16.14 dB
-     - 16.10 dB
-     - 0.036 dB
-     - -12.2 dBm
+     - 16.55 dB
+     - 16.52 dB
+     - 0.027 dB
+     - -12.6 dBm
    * - ss_hot
-     - 15.82 dB
-     - 15.78 dB
-     - 0.034 dB
-     - -8.0 dBm
+     - 16.35 dB
+     - 16.32 dB
+     - 0.027 dB
+     - -8.4 dBm
    * - ff_cold
-     - 18.86 dB
-     - 18.82 dB
-     - 0.037 dB
-     - -13.5 dBm
+     - 19.19 dB
+     - 19.16 dB
+     - 0.032 dB
+     - -13.7 dBm
 
 The agreement at 6.5 GHz is close because the model is fitted from the same
 circuit at that frequency. Over the band the fixed admittances part from the
-transistors, by up to 1.41 dB in S21 at 3.1 GHz and 0.15 dB in NF at tt
-(doc/runs/model_compare.txt). The model's IIP3 reads 3.5 dB above the
-transistor two-tone at tt (-10.9 against -14.4 dBm), because a3 is fitted to
+transistors (doc/runs/model_compare.txt, recorded before the stage-1 loop
+and not run again). The model's IIP3 reads 3.4 dB above the transistor
+two-tone at tt (-11.2 against -14.6 dBm), because a3 is fitted to
 .dc curves, where CE2 is open so stage 2 keeps its whole degeneration and
 self-heating acts. The model's IIP3 is therefore an upper bound, and the
 transistor figures of section 4 are the ones to design with.
