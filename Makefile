@@ -126,10 +126,14 @@ trim-table: build/trim_table.csv
 runs: netlists layout model build/trim_table.csv
 	$(PYTHON) tools/runs.py --out doc/runs
 
-# The drawn gnd and vcc returns as inductors on the schematic core, beside the
-# schematic core alone. It fails when S11 with them misses the margin that
-# tools/returns.py asks of it.
-returns: netlists layout
+# The extracted core with its drawn gnd and vcc returns as inductors
+build/returns/ikal_core.spice: build/layout/ikal_core.gds build/extracted/ikal_core.spice \
+                               build/xschem/ikal_core.spice tools/returns.py layout/ikal_core/devices.py
+	$(PYTHON) tools/returns.py --variant $@
+
+# That core beside the extracted core alone. It fails when the gain or S11
+# with the returns misses what tools/returns.py asks of them.
+returns: netlists build/returns/ikal_core.spice
 	$(PYTHON) tools/returns.py --out doc/runs/returns.txt
 
 # ------------------------------------------------------------------------------

@@ -768,17 +768,21 @@ transistor figures of section 4 are the ones to design with.
 8. Layout
 ---------
 
-ikal_core is 510 x 305 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
+ikal_core is 618 x 339 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
 with the kit's KLayout PCells for the HBTs, MOS devices, resistors and
 capacitors. The stage-1 loop's amplifier and its 20 pF sit in a row of their
 own along the top. Below it the stages run left to right, with the twelve
 replica units beside RL1 in its orientation, and CD1 sits under Q1 with its
-own ground tap on a 3 um vb1 strap. The damped vb1 capacitor and the four vcc
-decoupling capacitors fill the bottom row. Each stage has a gnd and a vcc
-track of its own, and the stages' tracks meet only on the left-edge
-verticals, near the ports. doc/runs/returns.txt (`make returns`) gives the
-inductance of each drawn return and the S-parameters and noise of the
-schematic core with and without them. Every MOS device has its own body tap,
+own ground tap on a 3 um vb1 strap. The damped vb1 capacitors fill the bottom
+row. CE2 and CE3 sit under their HBTs with their bottom plates beside the
+gnd end of RE2 or RE3, and the four vcc decoupling capacitors sit beside the
+load resistors, one in stages 1 and 2 and two in stage 3. Each stage has a
+gnd and a vcc track of its own. The gnd and vcc ports have Metal4 pins on
+every stage's tracks, beside its emitter bypass, load resistor and
+decoupling capacitors, where the supply planes of the macro land, and the
+left-edge verticals join all the tracks. doc/runs/returns.txt (`make
+returns`) gives the inductance of each drawn return and the S-parameters
+and noise of the extracted core with and without them. Every MOS device has its own body tap,
 each mirror's devices sit side by side in one orientation, and CF sits
 beside Q1. Every port, and each loop net that a bench probes, is labelled on
 metal in the top cell. `signoff run signoff/ikal_core.toml` passes KLayout
@@ -954,7 +958,7 @@ signoff sim commands that made it.
    * - powerup.txt
      - power-up from three ramps and after a supply dip at the four corners
    * - returns.txt
-     - the schematic core with and without its drawn return inductance at tt, ss_cold and ff_cold, codes 0 and 15 (`make returns`)
+     - the extracted core with and without its drawn return inductance at the four corners, codes 0 and 15 (`make returns`)
 
 `make touchstone` writes build/touchstone/ikal_<corner>_code<N>.s2p for the
 four corners and codes 0, 8 and 15 from the sp bench on the extracted core,
@@ -991,7 +995,7 @@ to x3_e3 under RE3, where CE3 holds 2.65 pF. Every other coupling of a body
 node to a signal node is below 0.5 fF (0.49 fF to x3_c3, 0.20 fF to c2 and
 0.19 fF to c1), read from build/extracted/ikal_core.spice. Magic extracts no inductance
 either. doc/runs/returns.txt estimates every drawn gnd and vcc return from
-its length and width and runs the schematic core with them (section 8).
+its length and width and runs the extracted core with them (section 8).
 
 The bias core's start-up has no hysteresis. Below about 1 V at -40 C the
 core cannot hold itself on, so its kick fires and releases during a cold

@@ -14,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 import klayout.db as pya
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,12 +24,14 @@ spec.loader.exec_module(devices)
 
 GDS       = Path("build/layout/ikal_core.gds")
 CELLS     = Path("build/layout/devices")
-NETLIST   = Path("build/xschem/ikal_core.spice")
+SCHEMATIC = Path("build/xschem/ikal_core.spice")
+EXTRACTED = Path("build/extracted/ikal_core.spice")
 VARIANT   = Path("build/returns/ikal_core.spice")
 CONFIG    = Path("tools/returns.toml")
 LIMITS    = Path("signoff/ikal.limits.toml")
 ITF       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 SUPPLIES  = ("gnd", "vcc")
+TOP       = "ikal_core"
 
 # Magic's metal name, GDS layer, label layer and the kit's conductor name
 METALS = {
@@ -42,9 +45,29 @@ METALS = {
 VIA2 = (29, 0)
 VIA3 = (49, 0)
 
+# Terminals by model, in the schematic's order. Only the metal ones are moved
+# behind their returns; an rppd body, a MOS body and an HBT substrate stay on
+# the port. Terminals in one group may be exchanged by the extraction.
+MOS_TERMINALS = ("drain", "gate", "source", "body tap")
+MODELS = {
+    "npn13g2":      {"names": ("collector", "base", "emitter", "substrate"), "metal": 3, "swap": (),
+                     "sizes": ("nx",)},
+    "rppd":         {"names": ("end 1", "end 2", "body"), "metal": 2, "swap": (0, 1), "sizes": ("w", "l")},
+    "cap_cmim":     {"names": ("top plate", "bottom plate"), "metal": 2, "swap": (), "sizes": ("w", "l")},
+    "sg13_hv_nmos": {"names": MOS_TERMINALS, "metal": 3, "swap": (0, 2), "sizes": ("w", "l")},
+    "sg13_hv_pmos": {"names": MOS_TERMINALS, "metal": 3, "swap": (0, 2), "sizes": ("w", "l")},
+}
+# sizes agree within the 1 % that LVS allows
+SIZE_TOLERANCE = 0.01
+
+# A loop of inductors is singular at ngspice's operating point, so each piece
+# that closes a loop gets this resistance in series.
+LOOP_OHM = 1e-3
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 CODES   = (0, 15)
-MARGIN_DB = 3.0
+MARGIN_DB    = 3.0
+GAIN_STEP_DB = 0.5
 
 # figure of the run, its bench and its heading
 FIGURES = (
@@ -105,6 +128,10 @@ def overlaps(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
+def inside(point, box):
+    return box[0] - 1e-3 <= point[0] <= box[2] + 1e-3 and box[1] - 1e-3 <= point[1] <= box[3] + 1e-3
+
+
 def has_via(vias, a, b):
     """Whether a via of the given list lies where boxes a and b overlap."""
     x1, y1, x2, y2 = max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3])
@@ -116,6 +143,7 @@ class Layout:
     """Top-level routing, labels and device terminals of the drawn core."""
 
     def __init__(self, gds, netlist, cells):
+        self.gds = gds
         self.layout = pya.Layout()
         self.layout.read(str(gds))
         top = self.layout.top_cell()
@@ -142,8 +170,7 @@ class Layout:
                     point = shape.dtext.position()
                     self.labels.setdefault(shape.text_string, []).append((name, point.x, point.y))
 
-        nets = {path: (nodes, model) for path, nodes, model, _ in devices.flatten(devices.read_netlist(netlist),
-                                                                                 "ikal_core")}
+        nets = {path: (nodes, model) for path, nodes, model, _ in devices.flatten(devices.read_netlist(netlist), TOP)}
         self.terminals = []
         for instance in top.each_inst():
             name = instance.property(61)
@@ -159,45 +186,95 @@ class Layout:
                 raise ReturnsError(f"{gds}: instance {name} of {cell} is not in {netlist}")
             _, found = devices.terminals(str(Path(cells) / f"{cell}.gds"), model, nodes)
             dx, dy = transform.disp.x, transform.disp.y
+            rules = MODELS.get(model.lower())
             for index, (net, layer, box) in enumerate(found):
                 if net in SUPPLIES:
                     self.terminals.append({"device": name, "index": index, "net": net, "layer": layer,
                                            "box": (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy),
-                                           "tap": model == "ptap1"})
+                                           "returned": rules is not None and index < rules["metal"]})
 
-    def pin(self, net):
-        """The port label of net and the Metal4 edge vertical that holds it."""
-        labels = [label for label in self.labels.get(net, []) if label[0] == "m4"]
-        if len(labels) != 1:
-            raise ReturnsError(f"{GDS}: {len(labels)} Metal4 labels {net}, expected one on its edge vertical")
-        _, x, y = labels[0]
-        verticals = [box for box in self.metal["m4"] if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
-        if len(verticals) != 1:
-            raise ReturnsError(f"{GDS}: label {net} at ({x}, {y}) is not on one Metal4 shape")
-        return (x, y), verticals[0]
+    def joined(self, box, layer, via):
+        """Boxes of a layer that meet box through a via of the given number."""
+        return [other for other in self.metal[layer]
+                if other != box and overlaps(other, box) and has_via(self.vias[via], other, box)]
 
     def route(self, net):
-        """Pin, vertical, tracks and drops of a supply net, each drop with its terminal."""
-        point, vertical = self.pin(net)
-        tracks = [box for box in self.metal["m3"] if overlaps(box, vertical) and has_via(self.vias[3], box, vertical)]
-        if not tracks:
-            raise ReturnsError(f"{GDS}: no Metal3 track joins the {net} vertical")
-        drops = []
-        for track in tracks:
-            for layer, via in (("m4", 3), ("m2", 2)):
-                for box in self.metal[layer]:
-                    if box == vertical or not overlaps(box, track) or not has_via(self.vias[via], box, track):
-                        continue
-                    drops.append({"layer": layer, "box": box, "track": track,
-                                  "terminal": self.terminal_of(net, layer, box, track)})
-        unreached = [f"{t['device']}" for t in self.terminals if t["net"] == net and
+        """Verticals, tracks, drops and pin points of a supply net.
+
+        Starting from the Metal4 shapes under the net's labels, every Metal3
+        track joined to them is followed, and every Metal4 or Metal2 shape joined
+        to a track is a drop when it reaches a terminal, a pad when it lies on
+        the track, and otherwise a vertical that is followed in turn."""
+        labels = [(x, y) for layer, x, y in self.labels.get(net, []) if layer == "m4"]
+        if not labels:
+            raise ReturnsError(f"{self.gds}: no Metal4 label {net}")
+        holders = []
+        for point in labels:
+            found = [box for box in self.metal["m4"] if inside(point, box)]
+            if len(found) != 1:
+                raise ReturnsError(f"{self.gds}: label {net} at {point} is not on one Metal4 shape")
+            holders.append(found[0])
+
+        tracks, kinds, drops = [], {}, []
+        frontier = list(dict.fromkeys(holders))
+        while frontier:
+            box = frontier.pop()
+            if box in kinds:
+                continue
+            kind, joined, terminal = self.classify(net, box)
+            kinds[box] = kind
+            if kind == "drop":
+                drops.append({"layer": "m4", "box": box, "track": joined[0], "terminal": terminal})
+            for track in joined:
+                if track in tracks:
+                    continue
+                tracks.append(track)
+                frontier += self.joined(track, "m4", 3)
+                for box2 in self.joined(track, "m2", 2):
+                    terminal = self.terminal_of(net, "m2", box2, track)
+                    if terminal is None:
+                        raise ReturnsError(f"{self.gds}: the Metal2 drop at {box2} on the {net} track reaches "
+                                           f"no terminal")
+                    drops.append({"layer": "m2", "box": box2, "track": track, "terminal": terminal})
+
+        pins = []
+        for point, holder in zip(labels, holders):
+            if kinds[holder] == "vertical":
+                pins.append({"strip": holder, "position": point[1], "point": point})
+                continue
+            under = [track for track in tracks if inside(point, track) and overlaps(track, holder)]
+            if len(under) != 1:
+                raise ReturnsError(f"{self.gds}: the {net} pin at {point} does not lie over its track")
+            pins.append({"strip": under[0], "position": point[0], "point": point})
+
+        verticals = [box for box, kind in kinds.items() if kind == "vertical"]
+        unreached = [t["device"] for t in self.terminals if t["net"] == net and
                      not any(drop["terminal"] is t for drop in drops)]
         if unreached:
-            raise ReturnsError(f"{GDS}: no drop to the {net} track from {', '.join(unreached)}")
-        return point, vertical, tracks, drops
+            raise ReturnsError(f"{self.gds}: no drop to a {net} track from {', '.join(unreached)}")
+        return verticals, tracks, drops, pins
+
+    def classify(self, net, box):
+        """Kind of a Metal4 shape of a supply net, the tracks it joins and the terminal it reaches.
+
+        A drop also meets the Metal3 of its via stack at the device, so of the
+        Metal3 shapes it meets, its track is the one whose far side reaches a
+        terminal."""
+        joined = self.joined(box, "m3", 3)
+        if not joined:
+            raise ReturnsError(f"{self.gds}: the {net} Metal4 shape {box} meets no Metal3 track")
+        if len(joined) == 1 and joined[0][1] - 1e-3 <= box[1] and box[3] <= joined[0][3] + 1e-3:
+            return "pad", joined, None
+        reaching = [(track, terminal) for track in joined
+                    for terminal in [self.terminal_of(net, "m4", box, track)] if terminal is not None]
+        if len(reaching) > 1:
+            raise ReturnsError(f"{self.gds}: the {net} Metal4 shape {box} reaches several terminals")
+        if reaching:
+            return "drop", [reaching[0][0]], reaching[0][1]
+        return "vertical", joined, None
 
     def terminal_of(self, net, layer, drop, track):
-        """The one supply terminal whose stub reaches the far end of a drop."""
+        """The one supply terminal whose stub reaches the far end of a drop, or None."""
         width = drop[2] - drop[0]
         below = drop[1] < track[1] - 1e-3
         far = (drop[0], drop[1], drop[2], drop[1] + width) if below else (drop[0], drop[3] - width, drop[2], drop[3])
@@ -208,125 +285,431 @@ class Layout:
             stubs = self.region[terminal["layer"]].overlapping(dbu_region(terminal["box"]))
             if not stubs.overlapping(dbu_region(far)).is_empty():
                 found.append(terminal)
-        if len(found) != 1:
-            names = ", ".join(terminal["device"] for terminal in found) or "no terminal"
-            raise ReturnsError(f"{GDS}: the {layer} drop at {drop} reaches {names}")
-        return found[0]
+        if len(found) > 1:
+            names = ", ".join(terminal["device"] for terminal in found)
+            raise ReturnsError(f"{self.gds}: the {layer} drop at {drop} reaches {names}")
+        return found[0] if found else None
 
 
 # ------------------------------------------------------------------------------
 #  Return network
 # ------------------------------------------------------------------------------
-# Each straight strip (edge vertical, channel track) is cut where drops and
-# tracks join it, and the pieces are chained outward from its root (the pin
-# on the vertical, the vertical on a track). A piece takes the rise of L over
-# the run from the root, so every path from a device to the pin sees the self
-# inductance of its whole runs, and a run that paths share stays one inductor.
+# Each straight strip (edge vertical, channel track) is cut where drops, pins
+# and other strips join it. A piece takes the rise of the strip's L over the
+# run from the strip's nearest reference (a pin on it, or for a track the
+# vertical), so a path from a reference outward sees the self inductance of
+# its whole run. Between two references the strip is cut at their midpoint.
+# Every pin is the port node itself, so the pieces form a graph whose loops
+# pass through the port; a terminal's path L is its driving-point inductance
+# to the port, solved as a resistive network.
 
 class Network:
     def __init__(self, thickness):
         self.thickness = thickness
         self.pieces = []
         self.parent = {}
-        self.paths = {}
+        self.terminals = {}
+        self.midpoints = 0
 
-    def add(self, a, b, axis, root, start, end, width, layer, about):
-        """Piece from node a (at start) to node b (at end) along axis x or y, on a strip rooted at root."""
-        run = [strip_inductance(abs(position - root) * 1e-6, width * 1e-6, self.thickness[layer] * 1e-6)
-               for position in (start, end)]
-        self.pieces.append({"a": a, "b": b, "axis": axis, "length": abs(end - start), "width": width,
-                            "layer": layer, "inductance": run[1] - run[0], "about": about})
-        self.parent[b] = (len(self.pieces) - 1, a)
+    def node(self, name):
+        while name in self.parent:
+            name = self.parent[name]
+        return name
 
-    def strip(self, name, layer, axis, width, root_node, root, points):
-        """Chain pieces from the root outward to the points, (position, node) each."""
-        for side in (-1, 1):
-            previous_node, previous = root_node, root
-            for position, node in sorted((point for point in points if (point[0] - root) * side > 1e-3),
-                                         key=lambda point: abs(point[0] - root)):
-                self.add(previous_node, node, axis, root, previous, position, width, layer,
-                         f"{name}, {METALS[layer][2]} {abs(previous - root):.2f} to {abs(position - root):.2f} um "
-                         f"from its root, {width:.2f} um wide")
-                previous_node, previous = node, position
+    def merge(self, a, b):
+        """Join two nodes; a supply net's port name wins."""
+        a, b = self.node(a), self.node(b)
+        if a == b:
+            return
+        if b in SUPPLIES:
+            a, b = b, a
+        if b in SUPPLIES:
+            raise ReturnsError(f"the ports {a} and {b} meet")
+        self.parent[b] = a
 
-    def path(self, node, root):
-        """Indices of the pieces from node to root."""
-        walk = []
-        while node != root:
-            if node not in self.parent:
-                raise ReturnsError(f"node {node} has no path to {root}")
-            index, node = self.parent[node]
-            walk.append(index)
-        return walk
+    def add(self, a, b, inductance, about, layer="m3", length=0.0, width=0.0, kind="strip"):
+        self.pieces.append({"a": a, "b": b, "inductance": inductance, "about": about, "layer": layer,
+                            "length": length, "width": width, "kind": kind})
+
+    def rise(self, layer, width, start, end):
+        """Rise of a strip's self inductance from a run of start um to one of end um."""
+        def whole(run):
+            return strip_inductance(run * 1e-6, width * 1e-6, self.thickness[layer] * 1e-6)
+        return abs(whole(end) - whole(start))
+
+    def strip(self, name, layer, width, points, references):
+        """Pieces along one strip between points (position, node), measured from the references (positions)."""
+        if not references:
+            raise ReturnsError(f"{name} has no reference")
+        ordered = []
+        for position, node in sorted(points):
+            if ordered and position - ordered[-1][0] < 1e-3:
+                self.merge(ordered[-1][1], node)
+            else:
+                ordered.append((position, node))
+
+        def nearest(position):
+            return min(references, key=lambda reference: (abs(position - reference), reference))
+
+        for (p, node_p), (q, node_q) in zip(ordered, ordered[1:]):
+            near_p, near_q = nearest(p), nearest(q)
+            about = f"{name}, {METALS[layer][2]} {width:.2f} um wide"
+            if near_p == near_q:
+                self.add(node_p, node_q, self.rise(layer, width, abs(p - near_p), abs(q - near_p)),
+                         f"{about}, {p:.2f} to {q:.2f} um", layer, q - p, width)
+                continue
+            middle = (near_p + near_q) / 2
+            self.midpoints += 1
+            node_m = f"{name.split()[0]}_mid{self.midpoints}"
+            for (start, node_start, near), (end, node_end, _) in (((p, node_p, near_p), (middle, node_m, near_p)),
+                                                                  ((middle, node_m, near_q), (q, node_q, near_q))):
+                if end - start < 1e-3:
+                    self.merge(node_start, node_end)
+                    continue
+                self.add(node_start, node_end, self.rise(layer, width, abs(start - near), abs(end - near)),
+                         f"{about}, {start:.2f} to {end:.2f} um", layer, end - start, width)
+
+    def resolved(self):
+        """Pieces with their nodes joined, leaving out those from a port to itself."""
+        found = []
+        for piece in self.pieces:
+            a, b = self.node(piece["a"]), self.node(piece["b"])
+            if a != b:
+                found.append({**piece, "a": a, "b": b})
+        return found
+
+    def driving_point(self, nodes, port):
+        """Driving-point inductance in H from each node to port, with every piece as a resistance."""
+        pieces = self.resolved()
+        reached, frontier = {port}, [port]
+        while frontier:
+            current = frontier.pop()
+            for piece in pieces:
+                for here, there in ((piece["a"], piece["b"]), (piece["b"], piece["a"])):
+                    if here == current and there not in reached:
+                        reached.add(there)
+                        frontier.append(there)
+        wanted = [self.node(node) for node in nodes]
+        missing = [node for node, resolved in zip(nodes, wanted) if resolved not in reached]
+        if missing:
+            raise ReturnsError(f"no path from {', '.join(missing)} to {port}")
+        inner = sorted(reached - {port})
+        index = {node: k for k, node in enumerate(inner)}
+        laplacian = np.zeros((len(inner), len(inner)))
+        for piece in pieces:
+            if piece["a"] not in reached:
+                continue
+            if piece["inductance"] <= 0:
+                raise ReturnsError(f"piece {piece['about']} has no inductance")
+            conductance = 1 / piece["inductance"]
+            ends = [index.get(piece["a"]), index.get(piece["b"])]
+            for k in ends:
+                if k is not None:
+                    laplacian[k, k] += conductance
+            if None not in ends:
+                laplacian[ends[0], ends[1]] -= conductance
+                laplacian[ends[1], ends[0]] -= conductance
+        found = {}
+        for node, resolved in zip(nodes, wanted):
+            if resolved == port:
+                found[node] = 0.0
+                continue
+            drive = np.zeros(len(inner))
+            drive[index[resolved]] = 1.0
+            found[node] = float(np.linalg.solve(laplacian, drive)[index[resolved]])
+        return found
+
+    def loop_closers(self):
+        """Resolved pieces, and the indices of those that close a loop; the rest form a tree."""
+        pieces = self.resolved()
+        tree = {}
+        closers = []
+        for k, piece in enumerate(pieces):
+            a, b = piece["a"], piece["b"]
+            root_a, root_b = self._root(tree, a), self._root(tree, b)
+            if root_a == root_b:
+                closers.append(k)
+            else:
+                tree[root_b] = root_a
+        return pieces, closers
+
+    @staticmethod
+    def _root(tree, node):
+        while node in tree:
+            node = tree[node]
+        return node
 
 
 def build(layout, thickness):
     network = Network(thickness)
     for net in SUPPLIES:
-        (_, pin_y), vertical, tracks, drops = layout.route(net)
-        vertical_x = (vertical[0] + vertical[2]) / 2
-        vertical_width = vertical[2] - vertical[0]
-        tracks = sorted(tracks, key=lambda box: -box[3])
-        track_nodes = {}
-        for k, track in enumerate(tracks):
-            y = (track[1] + track[3]) / 2
-            track_nodes[track] = net if abs(y - pin_y) < 1e-3 else f"{net}_v{k}"
-        network.strip(f"{net} vertical", "m4", "y", vertical_width, net, pin_y,
-                      [((track[1] + track[3]) / 2, track_nodes[track]) for track in tracks])
+        verticals, tracks, drops, pins = layout.route(net)
+        vertical_points = {vertical: [] for vertical in verticals}
+        track_points = {track: [] for track in tracks}
+        track_references = {track: [] for track in tracks}
+        for k, vertical in enumerate(verticals):
+            x = (vertical[0] + vertical[2]) / 2
+            for j, track in enumerate(tracks):
+                if overlaps(vertical, track) and has_via(layout.vias[3], vertical, track):
+                    joint = f"{net}_v{k}t{j}"
+                    vertical_points[vertical].append(((track[1] + track[3]) / 2, joint))
+                    track_points[track].append((x, joint))
+                    track_references[track].append(x)
+        vertical_references = {vertical: [] for vertical in verticals}
+        for pin in pins:
+            if pin["strip"] in vertical_points:
+                vertical_points[pin["strip"]].append((pin["position"], net))
+                vertical_references[pin["strip"]].append(pin["position"])
+            else:
+                track_points[pin["strip"]].append((pin["position"], net))
+                track_references[pin["strip"]].append(pin["position"])
 
-        for k, track in enumerate(tracks):
+        for j, track in enumerate(tracks):
             y = (track[1] + track[3]) / 2
-            reached = sorted((drop for drop in drops if drop["track"] == track and not drop["terminal"]["tap"]),
-                             key=lambda drop: drop["box"][0])
-            points = []
-            for drop in reached:
-                x = (drop["box"][0] + drop["box"][2]) / 2
-                junction = f"{net}_t{k}_{len(points)}"
-                points.append((x, junction))
-            network.strip(f"{net} track {k}", "m3", "x", track[3] - track[1], track_nodes[track], vertical_x,
-                          points)
-            for drop, (x, junction) in zip(reached, points):
+            for i, drop in enumerate(drop for drop in drops if drop["track"] == track):
                 terminal = drop["terminal"]
+                if not terminal["returned"]:
+                    continue
+                junction = f"{net}_t{j}_{i}"
+                track_points[track].append(((drop["box"][0] + drop["box"][2]) / 2, junction))
                 device_node = f"{net}_{terminal['device']}_{terminal['index']}"
                 width = drop["box"][2] - drop["box"][0]
                 far = drop["box"][1] + width / 2 if drop["box"][1] < track[1] - 1e-3 else drop["box"][3] - width / 2
-                network.add(junction, device_node, "y", y, y, far, width, drop["layer"],
-                            f"{terminal['device']} drop {METALS[drop['layer']][2]} {abs(far - y):.2f} um, "
-                            f"{width:.2f} um wide")
-                network.paths[(terminal["device"], terminal["index"], net)] = device_node
+                length = abs(far - y)
+                network.add(junction, device_node,
+                            strip_inductance(length * 1e-6, width * 1e-6, thickness[drop["layer"]] * 1e-6),
+                            f"{terminal['device']} drop, {METALS[drop['layer']][2]} {length:.2f} um, "
+                            f"{width:.2f} um wide", drop["layer"], length, width, "drop")
+                network.terminals[(terminal["device"], terminal["index"], net)] = device_node
+
+        for k, vertical in enumerate(verticals):
+            references = vertical_references[vertical] or [position for position, _ in vertical_points[vertical]]
+            network.strip(f"{net} vertical {k}", "m4", vertical[2] - vertical[0], vertical_points[vertical],
+                          references)
+        for j, track in enumerate(tracks):
+            network.strip(f"{net} track {j}", "m3", track[3] - track[1], track_points[track],
+                          track_references[track])
     return network
+
+
+# ------------------------------------------------------------------------------
+#  Extracted and schematic devices
+# ------------------------------------------------------------------------------
+
+def logical_lines(path):
+    """Lines of a SPICE file with continuations joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def read_extracted(path, top=TOP):
+    """Ports, the subckt's lines, and its devices as dicts with the index of their line."""
+    lines = logical_lines(path)
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", top]]
+    if len(starts) != 1:
+        raise ReturnsError(f"{path}: no single .subckt {top}")
+    start = starts[0]
+    ends = [k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")]
+    if not ends:
+        raise ReturnsError(f"{path}: .subckt {top} has no .ends")
+    end = ends[0]
+    ports = lines[start].split()[2:]
+    found = []
+    for k in range(start + 1, end):
+        words = lines[k].split(";")[0].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        params = {key.lower(): value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+        found.append({"name": words[0], "nodes": [node.lower() for node in plain[:-1]],
+                      "model": plain[-1].lower(), "params": params, "line": k})
+    return ports, lines[start:end + 1], found, start
+
+
+def schematic_units(netlist, top=TOP):
+    """Leaf devices of the schematic, each MOS finger as a unit of its own."""
+    units = []
+    for name, nodes, model, params in devices.flatten(devices.read_netlist(netlist), top):
+        model = model.lower()
+        nodes = [node.lower() for node in nodes]
+        fingers = int(params.get("ng", "1")) if model in MODELS and MODELS[model]["swap"] == (0, 2) else 1
+        sizes = dict(params)
+        if fingers > 1:
+            sizes["w"] = repr(devices.number(params["w"]) / fingers)
+        for finger in range(fingers):
+            units.append({"name": name, "finger": finger, "nodes": nodes, "model": model, "params": sizes})
+    return units
+
+
+def same_sizes(a, b):
+    rules = MODELS.get(a["model"])
+    if rules is None or a["model"] != b["model"]:
+        return False
+    for key in rules["sizes"]:
+        if key not in a["params"] or key not in b["params"]:
+            return False
+        x, y = devices.number(a["params"][key]), devices.number(b["params"][key])
+        if abs(x - y) > SIZE_TOLERANCE * max(abs(x), abs(y)):
+            return False
+    return True
+
+
+def orders(model):
+    """Terminal orders an extraction may give a device: schematic index -> extracted index."""
+    rules = MODELS[model]
+    count = len(rules["names"])
+    plain = list(range(count))
+    if not rules["swap"]:
+        return [plain]
+    i, j = rules["swap"]
+    swapped = list(plain)
+    swapped[i], swapped[j] = j, i
+    return [plain, swapped]
+
+
+def match(units, extracted):
+    """{extracted name: (schematic unit, order)} by model, sizes and the nets of the metal terminals.
+
+    Nets named alike in both netlists are the same net. A unit whose every
+    possible partner gives the same net pairs is matched to the first of them,
+    since identical devices on identical nets are interchangeable, and its
+    new net pairs help match the rest. A unit or an extracted device left over,
+    or one whose partners still differ at the end, stops the run."""
+    for device in extracted:
+        if device["model"] not in MODELS:
+            raise ReturnsError(f"extracted {device['name']}: no terminal rules for {device['model']}")
+        if "ng" in device["params"] and device["params"]["ng"] != "1":
+            raise ReturnsError(f"extracted {device['name']} has ng={device['params']['ng']}")
+    for unit in units:
+        if unit["model"] not in MODELS:
+            raise ReturnsError(f"schematic {unit['name']}: no terminal rules for {unit['model']}")
+
+    schematic_nets = {node for unit in units for node in unit["nodes"]}
+    extracted_nets = {node for device in extracted for node in device["nodes"]}
+    forward = {net: net for net in schematic_nets & extracted_nets}
+    backward = dict(forward)
+
+    def pairs(unit, device, order):
+        """Net pairs that matching unit to device in this order implies, or None."""
+        found = {}
+        for index in range(MODELS[unit["model"]]["metal"]):
+            mine, theirs = unit["nodes"][index], device["nodes"][order[index]]
+            if mine in forward:
+                if forward[mine] != theirs:
+                    return None
+            elif theirs in backward:
+                return None
+            if found.get(mine, theirs) != theirs or (theirs in found.values() and found.get(mine) != theirs):
+                return None
+            found[mine] = theirs
+        return frozenset(found.items())
+
+    pending = list(units)
+    free = list(extracted)
+    result = {}
+    while pending:
+        progress = False
+        for unit in list(pending):
+            options = [(device, order, found) for device in free if same_sizes(unit, device)
+                       for order in orders(unit["model"])
+                       for found in [pairs(unit, device, order)] if found is not None]
+            if not options:
+                raise ReturnsError(f"schematic {unit['name']} ({unit['model']} on "
+                                   f"{' '.join(unit['nodes'])}) matches no extracted device")
+            if len({found for _, _, found in options}) > 1:
+                continue
+            device, order, found = options[0]
+            for mine, theirs in found:
+                forward[mine] = theirs
+                backward[theirs] = mine
+            result[device["name"]] = (unit, order)
+            free.remove(device)
+            pending.remove(unit)
+            progress = True
+        if not progress:
+            names = ", ".join(sorted({unit["name"] for unit in pending}))
+            raise ReturnsError(f"ambiguous match for {names}")
+    if free:
+        raise ReturnsError(f"extracted {', '.join(device['name'] for device in free)} match no schematic device")
+    return result
+
+
+def supply_moves(extracted, matched, terminals):
+    """{(extracted name, extracted index): return node} for every metal terminal on a supply."""
+    moves = {}
+    for device in extracted:
+        unit, order = matched[device["name"]]
+        for index in range(MODELS[device["model"]]["metal"]):
+            position = order[index]
+            net = device["nodes"][position]
+            if net not in SUPPLIES:
+                continue
+            key = (unit["name"], index, net)
+            if key not in terminals:
+                raise ReturnsError(f"extracted {device['name']} ({unit['name']} "
+                                   f"{MODELS[device['model']]['names'][index]}) on {net} has no drawn return")
+            moves[(device["name"], position)] = terminals[key]
+    return moves
 
 
 # ------------------------------------------------------------------------------
 #  Variant netlist
 # ------------------------------------------------------------------------------
 
-def write_variant(network, netlist, out):
-    subckts = devices.read_netlist(netlist)
-    ports = subckts["ikal_core"][0]
-    lines = ["* " + "=" * 78,
-             "*  ikal_core.spice  --  ikal_core schematic with drawn return inductances",
-             "* " + "=" * 78,
-             f"* Generated by tools/returns.py from {netlist} and {GDS}; analysis only.",
-             f".subckt ikal_core {' '.join(ports)}", "", "* devices"]
-    nodes = network.paths
-    for name, mapped, model, params in devices.flatten(subckts, "ikal_core"):
-        metal_terminals = {"npn13G2": 3, "rppd": 2, "cap_cmim": 2, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4}[model]
-        terminals = []
-        for index, node in enumerate(mapped):
-            if node in SUPPLIES and index < metal_terminals:
-                if (name, index, node) not in nodes:
-                    raise ReturnsError(f"{name} terminal {index + 1} on {node} has no drawn return")
-                node = nodes[(name, index, node)]
-            terminals.append(node)
-        values = " ".join(f"{key}={value}" for key, value in params.items())
-        lines.append(f"{name} {' '.join(terminals)} {model} {values}")
-    lines += ["", "* returns"]
-    for i, piece in enumerate(network.pieces, 1):
-        lines.append(f"lret{i} {piece['a']} {piece['b']} {piece['inductance'] * 1e12:.4f}p ; {piece['about']}")
-    lines += [".ends ikal_core", ""]
+def header_lines(extracted_path):
+    return ["* " + "=" * 78,
+            "*  ikal_core.spice  --  extracted ikal_core with drawn return inductance",
+            "* " + "=" * 78,
+            f"* Written by tools/returns.py from {extracted_path}, {GDS} and {SCHEMATIC}.",
+            "* Each device's gnd or vcc metal terminal sits behind its drawn return; the",
+            "* parasitic capacitors stay where the extraction put them."]
+
+
+def write_variant(network, extracted_path, schematic_path, out):
+    _, lines, extracted, start = read_extracted(extracted_path)
+    matched = match(schematic_units(schematic_path), extracted)
+    moves = supply_moves(extracted, matched, network.terminals)
+    pieces, closers = network.loop_closers()
+    nets = {node for device in extracted for node in device["nodes"]}
+    clashes = sorted(nets & {node for piece in pieces for node in (piece["a"], piece["b"])} - set(SUPPLIES))
+    if clashes:
+        raise ReturnsError(f"return nodes named like extracted nets: {', '.join(clashes)}")
+
+    by_line = {device["line"]: device for device in extracted}
+    text = [*header_lines(extracted_path), lines[0]]
+    for k, line in enumerate(lines[1:-1], start + 1):
+        device = by_line.get(k)
+        if device is None:
+            text.append(line)
+            continue
+        words = line.split(";")[0].split()
+        plain = [word for word in words[1:] if "=" not in word]
+        nodes = [moves.get((device["name"], position), node) for position, node in enumerate(plain[:-1])]
+        sizes = [word for word in words[1:] if "=" in word]
+        text.append(" ".join([words[0], *nodes, plain[-1], *sizes]))
+
+    text += ["", "* returns"]
+    for k, piece in enumerate(pieces, 1):
+        value = f"{piece['inductance'] * 1e12:.4f}p ; {piece['about']}"
+        if k - 1 in closers:
+            text.append(f"lret{k} {piece['a']} ret_loop{k} {value}")
+            text.append(f"rret{k} ret_loop{k} {piece['b']} {LOOP_OHM:g}")
+        else:
+            text.append(f"lret{k} {piece['a']} {piece['b']} {value}")
+    text += [lines[-1], ""]
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines))
+    out.write_text("\n".join(text))
+    return matched, moves
+
+
+def stage_of(device):
+    prefix = device.split("_")[0]
+    return prefix[1:] if re.fullmatch(r"x\d+", prefix) and "_" in device else "core"
 
 
 def path_table(network, thickness, models):
@@ -334,27 +717,22 @@ def path_table(network, thickness, models):
              "Metal thickness t from the kit's sg13g2_typ.itf: " +
              ", ".join(f"{METALS[metal][2]} {thickness[metal]:.3g} um" for metal in ("m2", "m3", "m4")) + ".",
              "",
-             "| Stage | Terminal | Net | Drop layer | Drop l x w (um) | Drop L (pH) | Track l x w (um) | Track L (pH) "
-             "| Vertical l x w (um) | Vertical L (pH) | Path L (pH) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
-    stage_names = {"x1": "1", "x2": "2", "x3": "3"}
-    mos = ("drain", "gate", "source", "body tap")
-    terminal_names = {"npn13G2": ("collector", "base", "emitter"), "rppd": ("end 1", "end 2"),
-                      "cap_cmim": ("top plate", "bottom plate"), "sg13_hv_nmos": mos, "sg13_hv_pmos": mos}
-    order = sorted(network.paths, key=lambda key: (key[0].split("_")[0] not in stage_names, key[0], key[2]))
-    for device, index, net in order:
-        walk = [network.pieces[k] for k in network.path(network.paths[(device, index, net)], net)]
-        groups = [walk[:1], [piece for piece in walk[1:] if piece["axis"] == "x"],
-                  [piece for piece in walk[1:] if piece["axis"] == "y"]]
-        cells = []
-        for group in groups:
-            size = f"{sum(piece['length'] for piece in group):.1f} x {group[0]['width']:.2f}" if group else "none"
-            cells += [size, f"{sum(piece['inductance'] for piece in group) * 1e12:.1f}"]
-        stage = stage_names.get(device.split("_")[0], "core")
-        lines.append(f"| {stage} | {device} {terminal_names[models[device]][index]} | {net} | "
-                     f"{METALS[walk[0]['layer']][2]} | {' | '.join(cells)} | "
-                     f"{sum(piece['inductance'] for piece in walk) * 1e12:.1f} |")
-    return lines
+             "| Stage | Terminal | Net | Drop layer | Drop l x w (um) | Drop L (pH) | Path L (pH) |",
+             "|---|---|---|---|---|---|---|"]
+    drops = {piece["b"]: piece for piece in network.pieces if piece["kind"] == "drop"}
+    keys = sorted(network.terminals, key=lambda key: (stage_of(key[0]) == "core", key[0], key[2], key[1]))
+    paths = {}
+    for net in SUPPLIES:
+        wanted = [network.terminals[key] for key in keys if key[2] == net]
+        paths.update(network.driving_point(wanted, net))
+    for device, index, net in keys:
+        node = network.terminals[(device, index, net)]
+        drop = drops[node]
+        names = MODELS[models[device]]["names"]
+        lines.append(f"| {stage_of(device)} | {device} {names[index]} | {net} | {METALS[drop['layer']][2]} | "
+                     f"{drop['length']:.1f} x {drop['width']:.2f} | {drop['inductance'] * 1e12:.1f} | "
+                     f"{paths[node] * 1e12:.1f} |")
+    return lines, {key: paths[network.terminals[key]] for key in keys}
 
 
 # ------------------------------------------------------------------------------
@@ -409,33 +787,42 @@ def s11_limit():
 def comparison(without, present, lines):
     limit = s11_limit()
     heading = " | ".join(f"{title} without | with" for _, _, title in FIGURES)
-    lines += [f"| Corner | Code | {heading} |", "|---|---|" + "---|---|" * len(FIGURES)]
-    worst = None
+    lines += [f"| Corner | Code | {heading} | Gain step (dB) |",
+              "|---|---|" + "---|---|" * len(FIGURES) + "---|"]
+    worst, step = None, None
     for corner in CORNERS:
         for code in CODES:
             cells = []
             for name, bench, _ in FIGURES:
                 for figures in (without, present):
                     cells.append(f"{figures[(bench, corner, code, name)]:.4g}")
-            lines.append(f"| {corner} | {code} | {' | '.join(cells)} |")
+            change = present[("sp", corner, code, "s21_6g5_db")] - without[("sp", corner, code, "s21_6g5_db")]
+            lines.append(f"| {corner} | {code} | {' | '.join(cells)} | {change:+.2f} |")
             s11 = present[("sp", corner, code, "s11_max_db")]
             if worst is None or s11 > worst[0]:
                 worst = (s11, corner, code)
+            if step is None or abs(change) > abs(step[0]):
+                step = (change, corner, code)
     s11, corner, code = worst
-    met = s11 <= limit - MARGIN_DB
+    s11_met = s11 <= limit - MARGIN_DB
     side = "inside" if s11 <= limit else "above"
-    lines += ["", f"Greatest S11 with the returns: {s11:.2f} dB at {corner}, code {code}, "
-                  f"{abs(limit - s11):.2f} dB {side} the {limit:g} dB limit of s11_band. "
-                  f"A margin of at least {MARGIN_DB:g} dB is {'met' if met else 'missed'}.", ""]
-    return met
+    change, step_corner, step_code = step
+    step_met = abs(change) <= GAIN_STEP_DB
+    lines += ["",
+              f"Greatest S11 with the returns: {s11:.2f} dB at {corner}, code {code}, "
+              f"{abs(limit - s11):.2f} dB {side} the {limit:g} dB limit of s11_band. "
+              f"A margin of at least {MARGIN_DB:g} dB is {'met' if s11_met else 'missed'}.",
+              f"Greatest change of the gain at 6.5 GHz with the returns: {change:+.2f} dB at {step_corner}, "
+              f"code {step_code}. At most {GAIN_STEP_DB:g} dB is {'met' if step_met else 'missed'}.", ""]
+    return s11_met and step_met
 
 
-def prepare():
+def prepare(variant=VARIANT):
     """Thickness, return network and device models; writes the variant netlist."""
     thickness = thicknesses()
-    network = build(Layout(GDS, NETLIST, CELLS), thickness)
-    models = {name: model for name, _, model, _ in devices.flatten(devices.read_netlist(NETLIST), "ikal_core")}
-    write_variant(network, NETLIST, VARIANT)
+    network = build(Layout(GDS, SCHEMATIC, CELLS), thickness)
+    models = {name: model.lower() for name, _, model, _ in devices.flatten(devices.read_netlist(SCHEMATIC), TOP)}
+    write_variant(network, EXTRACTED, SCHEMATIC, variant)
     return thickness, network, models
 
 
@@ -443,32 +830,40 @@ def run(out):
     thickness, network, models = prepare()
 
     lines = ["Generated by make returns, which runs python3 tools/returns.py --out",
-             "doc/runs/returns.txt. It reads the gnd and vcc returns of the drawn core from",
-             f"{GDS} and writes {VARIANT},",
-             "the schematic ikal_core with an inductor for each piece of those returns. The",
-             "two signoff sim calls below run the sp and noise benches on the schematic core",
-             "without and with the inductors.",
+             f"doc/runs/returns.txt. It reads the gnd and vcc returns of the drawn core from",
+             f"{GDS} and writes {VARIANT}: the extracted core",
+             f"{EXTRACTED} with each device's gnd or vcc metal terminal behind",
+             "an inductor network of those returns. The two signoff sim calls below run the",
+             "sp and noise benches on the extracted core without and with that network.",
              "",
-             "Each supply terminal of a device reaches a track of its stage through a drop",
-             "from the via stack beside the device. The track runs to the edge vertical,",
-             "and the vertical to the port label. The benches tie the source, the pad, the",
-             "load and the bias blocks to the core's gnd port, so that port is the input's",
-             "ground reference. A path's L is the sum of the self inductances of its drop",
-             "and of the track and vertical runs it takes, each run as one strip. A run",
-             "that two paths share is shared in the variant too. Mutual inductance between",
-             "runs, series resistance, the stubs inside the device outlines and the",
-             "substrate are left out, so the variant's bias equals the schematic's, and",
-             "the substrate and body terminals stay on the gnd port.",
+             "Each supply terminal of a device reaches a Metal3 track of its stage through a",
+             "drop from the via stack beside the device. The tracks meet on the edge",
+             "verticals, and each stage's tracks carry Metal4 pins of the gnd and vcc ports",
+             "beside its emitter bypass, load resistor and decoupling caps, where the",
+             "supply planes of the macro land. Every pin is the port node. Each strip is",
+             "cut where drops, pins and other strips join it, and a piece takes the rise of",
+             "the strip's self inductance over the run from its nearest pin or vertical.",
+             "A terminal's path L is the driving-point inductance from its drop to the port",
+             "through the whole network, loops included. Mutual inductance between runs,",
+             "series resistance, the stubs inside the device outlines and the substrate",
+             "are left out, so the variant's bias equals the extracted core's (each piece",
+             f"that closes a loop carries {LOOP_OHM * 1e3:g} mohm, since a loop of inductors is singular at the",
+             "operating point). The bodies of the rppd and MOS devices and the substrate",
+             "terminals of the HBTs stay on the gnd or vcc port, and so do the parasitic",
+             "capacitors. The extracted devices are matched to the schematic's by model,",
+             "sizes and nets, each MOS finger taking its device's return.",
              "",
              "signoff sim also judges the rows of signoff/ikal.limits.toml that the two",
              "benches carry, at codes 0 and 15 and at every corner of the run, and exits 1",
              "when one of them misses there. Those row lines gate nothing here. The",
-             f"requirement checked here is S11 at least {MARGIN_DB:g} dB inside the s11_band limit with",
-             "the returns, at every corner and code of the run.",
+             f"requirements checked here are S11 at least {MARGIN_DB:g} dB inside the s11_band limit with",
+             f"the returns, and the gain at 6.5 GHz within {GAIN_STEP_DB:g} dB of the extracted core's,",
+             "at every corner and code of the run.",
              ""]
-    lines += path_table(network, thickness, models)
+    table, _ = path_table(network, thickness, models)
+    lines += table
     lines.append("")
-    views = {"without": simulate("without", NETLIST, lines), "with": simulate("with", VARIANT, lines)}
+    views = {"without": simulate("without", EXTRACTED, lines), "with": simulate("with", VARIANT, lines)}
     missing = {view: missing_figures(figures) for view, figures in views.items()}
     if any(missing.values()):
         lines += [f"No figure {view}: {', '.join(names)}" for view, names in missing.items() if names]
@@ -485,20 +880,21 @@ def run(out):
 def main():
     parser = argparse.ArgumentParser(description="Return inductance of the drawn ikal_core and its run.")
     parser.add_argument("--out", type=Path, default=Path("doc/runs/returns.txt"))
-    parser.add_argument("--netlist-only", action="store_true", help="write the variant netlist and print the paths")
+    parser.add_argument("--variant", type=Path, help="write only the variant netlist to this file")
+    parser.add_argument("--paths", action="store_true", help="with --variant, also print the path table")
     arguments = parser.parse_args()
     try:
-        if arguments.netlist_only:
-            thickness, network, models = prepare()
-            print("\n".join(path_table(network, thickness, models)))
+        if arguments.variant:
+            thickness, network, models = prepare(arguments.variant)
+            if arguments.paths:
+                print("\n".join(path_table(network, thickness, models)[0]))
             return 0
         met = run(arguments.out)
     except (ReturnsError, OSError) as error:
         print(f"returns.py: {error}", file=sys.stderr)
         return 1
     if not met:
-        print(f"returns.py: S11 with the returns lies within {MARGIN_DB:g} dB of its limit; see {arguments.out}",
-              file=sys.stderr)
+        print(f"returns.py: a requirement of the run is missed; see {arguments.out}", file=sys.stderr)
     return 0 if met else 1
 
 

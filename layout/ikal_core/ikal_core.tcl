@@ -8,12 +8,12 @@
 # on Metal2 into the channel above it. A "|" in rows A and B starts the next
 # stage in both at the same x, so each stage keeps its nets local. Every supply,
 # and any net that reaches more than one channel, gets a Metal4 vertical at the
-# left edge that joins its tracks. Each stage (x1, x2, x3 of the netlist, the
-# rest as core) has a track of its own for each supply, so the stages' return
-# currents meet only on the vertical. A device missing from the rows goes to the
-# end of the row that holds a device of the same model on the same nets, or
-# else of row A, or of row B for a cap wider than 40 um. A name in the rows
-# that the netlist lacks is skipped.
+# left edge that joins its tracks. Each stage (x1, x2, x3 of the netlist; a
+# device without one takes the stage of its group) has a track of its own for
+# each supply. A device missing from the rows goes to the end of the row that
+# holds a device of the same model on the same nets, or else of row A, or of
+# row B for a cap wider than 40 um. A name in the rows that the netlist lacks
+# is skipped.
 source build/layout/devices/devices.tcl
 
 # ------------------------------------------------------------------------------
@@ -24,7 +24,9 @@ source build/layout/devices/devices.tcl
 # orientation. The rest of the loop carries no RF, so it has row L to itself
 # and adds no length to the stages' returns. The vb1 bypass CD1 hangs under Q1
 # on row B with a tap of its own, and the damped part of the bank (RDMP, CD2
-# to CD4) starts row D.
+# to CD4) fills row D. CE2 and CE3 sit under their HBT beside the emitter
+# resistor, and the core's vcc decoupling caps sit beside the load resistors
+# in row A, one in each stage and two in stage 3.
 set stack {L channel A channel B channel D}
 
 set rows(L) {
@@ -32,17 +34,29 @@ set rows(L) {
     x1_xcc1 x1_xcc2 x1_xcc3 x1_xcc4
 }
 set rows(A) {
-    x1_xc1 x1_xcl1 tap x1_xq1 x1_xcf x1_xrl1
-    x1_xrrep1 x1_xrrep2 x1_xrrep3 x1_xrrep4 x1_xrrep5 x1_xrrep6 x1_xrrep7 x1_xrrep8 x1_xrrep9 x1_xrrep10 x1_xrrep11 |
-    x2_xrb2 tap x2_xrer2 x2_xqr2 x2_xq2 x2_xrl2 x3_xcc23 |
-    x3_xrb3 tap x3_xrer3 x3_xqr3 x3_xq3a x3_xq3b x3_xrl3
+    x1_xc1 x1_xcl1 tap x1_xq1 x1_xcf x1_xrl1 xcd1
+    x1_xrrep1 x1_xrrep2 x1_xrrep3 x1_xrrep4 x1_xrrep5 x1_xrrep6 x1_xrrep7 x1_xrrep8 x1_xrrep9 x1_xrrep10 x1_xrrep11
+    x1_xrrep12 |
+    x2_xrb2 tap x2_xrer2 x2_xqr2 x2_xq2 x2_xrl2 x3_xcc23 xcd2 |
+    x3_xrb3 tap x3_xrer3 x3_xqr3 x3_xq3a x3_xq3b x3_xrl3 xcd3 xcd4
 }
 set rows(B) {
     x1_xcd1 tap x1_xcb x1_xrsn x2_xcc12 |
-    x2_xre2 x2_xce2 x3_xcr3 |
-    x3_xre3 x3_xce3 x3_xco
+    x2_xce2 x2_xre2 |
+    x3_xce3 x3_xre3 x3_xcr3 x3_xco
 }
-set rows(D) {x1_xrdmp x1_xcd2 x1_xcd3 x1_xcd4 xcd1 xcd2 xcd3 xcd4}
+set rows(D) {x1_xrdmp x1_xcd2 x1_xcd3 x1_xcd4}
+
+# Caps whose top plate leaves on the right, so that the bottom plate of CR3
+# lands near CE3's and the second decoupling cap of stage 3 shares the first
+# one's gnd pin
+set flipped {x3_xcr3 xcd4}
+
+# The emitter resistors' gnd ends leave on the left, beside the bottom plate
+# of CE2 or CE3, because RE3 carries RF beside CE3: 54 pH at its gnd end, 60 um
+# of track from CE3's, took 0.5 dB off the gain at 6.5 GHz (tools/returns.py
+# variant, tt, code 0).
+set leaning {x2_xre2 left x3_xre3 left}
 
 # internal nets that the benches probe
 set probes {x1_sns x1_amp x1_d1 x1_tail x1_drv x1_ss x1_vbd}
@@ -97,6 +111,21 @@ set port_track(gnd) {1 gnd/x1}
 set port_track(vcc) {1 vcc/x1}
 set port_track(vb1) {1 vb1}
 
+# Stage pins. The gnd and vcc ports get more Metal4 pins (the same net and
+# port) on each stage's own tracks, where the supply planes of the macro will
+# land by via stacks. A pin sits over the drop of the device named with its
+# track, so each stage's emitter bypass, emitter, load resistor and vcc
+# decoupling caps, the vb1 bypass bank and the loop's sources reach a pin
+# within a few um of track. The one pin at the left edge left CE3, some 350 um
+# away, 400 pH from gnd, and its series resonance lifted the gain at 6.5 GHz
+# by up to 1.5 dB. The edge verticals still join every track.
+set stage_pins {
+    gnd/x1 x1_xmt  gnd/x1 x1_xcc4 vcc/x1 x1_xmp1 vcc/x1 x1_xcc2
+    gnd/x1 x1_xq1  gnd/x1 x1_xcd1 gnd/x1 x1_xcd2 gnd/x1 xcd1    vcc/x1 x1_xrl1
+    gnd/x2 x2_xce2 gnd/x2 xcd2    vcc/x2 x2_xrl2
+    gnd/x3 x3_xce3 gnd/x3 xcd3    vcc/x3 x3_xrl3 vcc/x3 xcd4
+}
+
 # ------------------------------------------------------------------------------
 #  Drawing helpers
 # ------------------------------------------------------------------------------
@@ -130,7 +159,8 @@ proc is_wide {net} {
     return [expr {[is_supply $net] || [lsearch $wide_nets $net] >= 0}]
 }
 
-# Stage of a device from its netlist name; a tap takes the stage of the next device in its group
+# Stage from the first netlist name that carries one; a tap or a core device
+# takes the stage of the next device in its group, or else of the group
 proc stage_of {names} {
     foreach name $names {
         if {[regexp {^(x[0-9]+)_} $name -> stage]} { return $stage }
@@ -286,15 +316,23 @@ for {set k 0} {$k < $stage_count} {incr k} {
         if {$k >= [llength $stages($row)]} continue
         set x($row) $start
         set group [lindex $stages($row) $k]
+        set position 0
         foreach name $group {
             set device [expr {$name eq "tap" ? $tap : [dict get $dev $name]}]
-            set stage [stage_of [expr {$name eq "tap" ? [lrange $group [lsearch $group tap] end] : $name}]]
+            set stage [stage_of [concat [lrange $group $position end] $group]]
+            incr position
             set model [dict get $device model]
             set outline [dict get $device bbox]
             if {![info exists exits($model,$side($row))]} { error "no exits for $model in row $row" }
+            set ways $exits($model,$side($row))
+            if {[lsearch $flipped $name] >= 0} {
+                if {$model ne "cap_cmim"} { error "$name: only a cap can be flipped" }
+                set ways [string map {left right right left} $ways]
+            }
+            if {[dict exists $leaning $name]} { set ways [string map [list center [dict get $leaning $name]] $ways] }
             set device_exits {}
             lassign $outline f1 f2 f3 f4
-            foreach pin [dict get $device pins] way $exits($model,$side($row)) {
+            foreach pin [dict get $device pins] way $ways {
                 set one [exit_of $pin $outline {*}$way]
                 if {[is_supply [lindex $one 0]]} { lset one 0 "[lindex $one 0]/$stage" }
                 lappend device_exits $one
@@ -455,6 +493,7 @@ foreach row $row_names {
             lassign [shift $via_stack $dx $dy] s1 s2 s3 s4
             stack $layer $drop_layer($side($row)) $s1 $s2 $s3 $s4
             lassign $track($c,$net) t1 t2
+            if {![info exists drop_of($name,$net)]} { set drop_of($name,$net) [list $s1 $s3 $c $side($row)] }
             if {$side($row) eq "down"} {
                 rect m4 $s1 $t1 $s3 $s2
                 stack m3 m4 $s1 $t1 $s3 $t2
@@ -518,6 +557,22 @@ foreach port $ports {
         error "port $port has no track"
     }
     port make [incr index]
+    set port_index($port) $index
+}
+
+# Stage pins. A Metal4 drop from a row above already meets its track through
+# a Via3; a Metal2 drop from a row below gets a Metal4 pad and a Via3 there.
+foreach {route name} $stage_pins {
+    if {![info exists drop_of($name,$route)]} {
+        puts "no drop of $name on $route, pin skipped"
+        continue
+    }
+    lassign $drop_of($name,$route) s1 s3 c way
+    lassign $track($c,$route) t1 t2
+    if {$way eq "up"} { stack m3 m4 $s1 $t1 $s3 $t2 }
+    put_box $s1 $t1 $s3 $t2
+    label [base $route] c m4
+    port make $port_index([base $route])
 }
 
 # Probed nets, labelled so that the extraction keeps their names

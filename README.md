@@ -117,10 +117,11 @@ breakdown, stage gains over temperature, power-up transients, bias and DAC,
 crossings on the extracted core and on the schematic, supply feed, IIP3 at the
 trimmed codes, every row on the schematic beside the extracted core, and the
 model against the transistors, power-up from three ramps and a supply dip).
-`make returns` writes doc/runs/returns.txt, the schematic core with the
-inductance of its drawn gnd and vcc returns beside the schematic core alone
+`make returns` writes doc/runs/returns.txt, the extracted core with the
+inductance of its drawn gnd and vcc returns beside the extracted core alone
 at the four corners, codes 0 and 15 (tools/returns.py, which imports
-the klayout package). `make model` compiles model/ikal_stage.va, and `make touchstone` writes
+the klayout package). `make build/returns/ikal_core.spice` writes only that
+netlist. `make model` compiles model/ikal_stage.va, and `make touchstone` writes
 Touchstone files of the extracted amplifier at the four corners and codes 0,
 8 and 15 into build/touchstone (it imports scikit-rf).
 `make layout` draws ikal_core, `make layout-plot` draws
