@@ -715,3 +715,37 @@ second profile and wrote an sp.txt equal to the normal run's byte for byte.
 signoff voids any run whose log holds an ngspice error, and a retried run
 keeps the first try's errors, so the retry serves runs outside CI, such as
 the crossings, and gives no verdict under signoff.
+
+45. More stage-2 gain cost the intercept
+----------------------------------------
+
+To bring the later stages' noise down, stage 2 was given real gain: RE2 from
+64 to 50 ohm with RL2 from 72 to 90 ohm, then RE2 57 ohm with RL2 72 ohm,
+then RE2 50 ohm with RL2 60 ohm (schematic core with lumped wiring loads, tt,
+code 8). The noise figure at 6.5 GHz fell by 0.1 to 0.2 dB, but IIP3 fell by
+1.1 to 1.7 dB to -15.7 to -16.3 dBm, because the third stage then carries
+more of the gain at the same output intercept (about 3.4 dBm). Stage 2 kept
+RE2 64 ohm and RL2 72 ohm.
+
+46. Stage-3 degeneration against DAC headroom
+---------------------------------------------
+
+Less gain in stage 3 with a better intercept needs more emitter impedance
+at 6.5 GHz, which an RC emitter network can only give with more DC
+resistance. RE3 of 30 ohm put ref3 at 1.28 V at ss_hot, code 15, 0.15 V
+under vcc, where the DAC outputs lose current. A stage 3 without CE3 and with
+RE3 15 ohm kept ref3 low but tilted the gain by 3.4 dB over the band and gave
+IIP3 -16.7 dBm. RE3 is 27.6 ohm with CE3 1.63 pF; QR3 has two emitters and a
+700 ohm RB3 with its 12.3 kohm match in the mirror base, which keeps ref3 at
+1.19 V at ss_hot, code 15.
+
+47. Emitter peaking tilts the gain with the trim code
+------------------------------------------------------
+
+With RB3 at 2 kohm and CC23 at 1 pF the response was flat at tt, code 8, but
+the emitter zeros of stages 2 and 3 peak less at low current, so the slope
+over the band moved by 0.9 dB from code 3 to code 12, and ff_cold at its
+trimmed code (3) departed 1.07 dB from its 6.5 GHz gain. RB3 of 700 ohm with
+CC23 of 0.49 pF makes a high-pass near 2 GHz that does not depend on the
+current, and the emitter zeros were set lower; the greatest departure at the
+trimmed codes fell to 0.73 dB (extracted core, ff_cold, code 3).

@@ -2,6 +2,7 @@
 #  test_noiseshare.py  --  device noise shares
 # ==============================================================================
 
+import math
 from pathlib import Path
 
 import pytest
@@ -42,3 +43,47 @@ def test_bad_summary_fails(name):
 def test_command_prints_nothing_on_error(capsys):
     assert noiseshare.main([f"6g5={CASES / 'noiseshare_text.txt'}", "--floor-pct", "1"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+#  Later stages
+# ------------------------------------------------------------------------------
+
+def test_later_share_extracted_names():
+    # x52 sits on c2 and x2_xq2 on stage-2 nets; x55 and x1_xq1 on stage 1
+    instances = noiseshare.core_instances(CASES / "noiseshare_core.spice")
+    devices = {"xdut.xcore.x52.nr1": 1.0, "xdut.xcore.x2_xq2.qnpn13g2": 1.0,
+               "xdut.xcore.x55.nr1": 1.0, "xdut.xcore.x1_xq1.qnpn13g2": 1.0,
+               "xdut.xdac.mref2.nsg13_hv_pmos": 1.0, "xdut.xbias.ma.nsg13_hv_pmos": 1.0, "xdut.xl1.r1": 2.0}
+    total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    assert noiseshare.later_share_pct(devices, total, instances) == pytest.approx(30.0)
+
+
+def test_later_share_schematic_names():
+    instances = noiseshare.core_instances(CASES / "noiseshare_core.spice")
+    assert noiseshare.is_later("xdut.xcore.x3.xrb3.nr1", instances)
+    assert not noiseshare.is_later("xdut.xcore.x1.xq1.qnpn13g2", instances)
+
+
+def test_later_share_unknown_instance_fails():
+    instances = noiseshare.core_instances(CASES / "noiseshare_core.spice")
+    with pytest.raises(noiseshare.ShareError):
+        noiseshare.is_later("xdut.xcore.x99.nr1", instances)
+    with pytest.raises(noiseshare.ShareError):
+        noiseshare.core_instances(CASES / "noiseshare_two.txt")
+
+
+@pytest.mark.parametrize("nf_db, share_pct, expected", [
+    (3.0103, 50.0, 3.0103 - 10 * math.log10(1.5)),
+    (3.0103, 0.0, 0.0),
+    (3.0103, 100.0, 3.0103),
+    (6.0206, 25.0, 6.0206 - 10 * math.log10(3.25)),
+])
+def test_later_cost(nf_db, share_pct, expected):
+    assert noiseshare.later_cost_db(nf_db, share_pct) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("nf_db, share_pct", [(math.nan, 10), (-1, 10), (3, -1), (3, 101)])
+def test_later_cost_bad_input_fails(nf_db, share_pct):
+    with pytest.raises(noiseshare.ShareError):
+        noiseshare.later_cost_db(nf_db, share_pct)

@@ -131,6 +131,33 @@ def test_worst_bad_values_fail():
         rf.worst_min([1e9, 3e9, 2e9], [1, 2, 3], 1e9, 3e9)
 
 
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, 2.0, 3.0, 4.5, 5.5], (2.5, 5e9)),
+    ([5.0, 4.0, 3.0, 1.5, 0.5], (2.5, 5e9)),
+    ([0.5, 2.0, 3.0, 4.0, 4.5], (2.5, 1e9)),
+    ([5.5, 4.0, 3.0, 2.0, 1.5], (2.5, 1e9)),
+], ids=["rise_above", "fall_below", "low_below", "low_above"])
+def test_greatest_departure(values, expected):
+    # reference is the value at 3 GHz, 3.0 in every case
+    assert rf.greatest_departure(FREQUENCY, values, 3e9, 1e9, 5e9) == pytest.approx(expected)
+    assert rf.greatest_departure(FREQUENCY[::-1], values[::-1], 3e9, 1e9, 5e9) == pytest.approx(expected)
+
+
+def test_greatest_departure_window_and_reference():
+    values = [9.0, 2.0, 3.0, 3.5, 9.0]
+    assert rf.greatest_departure(FREQUENCY, values, 3e9, 2e9, 4e9) == pytest.approx((1.0, 2e9))
+    assert rf.greatest_departure(FREQUENCY, values, 2.5e9, 2e9, 4e9) == pytest.approx((1.0, 4e9))
+
+
+def test_greatest_departure_bad_input_fails():
+    with pytest.raises(rf.RfError):
+        rf.greatest_departure(FREQUENCY, [1, 2, math.nan, 4, 5], 3e9, 1e9, 5e9)
+    with pytest.raises(rf.RfError):
+        rf.greatest_departure(FREQUENCY, [1, 2, 3], 3e9, 1e9, 5e9)
+    with pytest.raises(rf.RfError):
+        rf.greatest_departure(FREQUENCY, [1, 2, 3, 4, 5], 6e9, 1e9, 5e9)
+
+
 def test_value_at():
     assert rf.value_at(FREQUENCY, [1, 2, 3, 4, 5], 2.5e9) == pytest.approx(2.5)
     with pytest.raises(rf.RfError):
@@ -315,6 +342,8 @@ def test_post_sp(run_module):
     assert figures == {
         "s11_max_db":     pytest.approx(-6.0206, abs=1e-4),
         "s11_max_at_ghz": pytest.approx(6.5),
+        "s22_max_db":     pytest.approx(-4.4370, abs=1e-4),
+        "s22_max_at_ghz": pytest.approx(3.1),
         "k_min":          pytest.approx(0.71, abs=1e-4),
         "k_min_at_ghz":   pytest.approx(6.5),
         "b1_min":         pytest.approx(0.5379, abs=1e-4),

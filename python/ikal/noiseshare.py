@@ -61,6 +61,67 @@ def shares_pct(devices, total):
                   key=lambda item: -item[1])
 
 
+# ------------------------------------------------------------------------------
+#  Later stages
+# ------------------------------------------------------------------------------
+# A device of ikal_core belongs to stages 2 and 3 when one of its nodes does;
+# the DAC biases only those stages. Names follow the extracted core (x2_e2)
+# and the schematic core (instances x2 and x3).
+
+LATER_NODES  = {"c2", "ref2", "ref3", "rfout"}
+LATER_PREFIX = ("x2_", "x3_")
+
+
+def core_instances(netlist):
+    """Node lists of the instances of the ikal_core subcircuit, by lower-case name."""
+    try:
+        lines = open(netlist).read().splitlines()
+    except OSError as error:
+        raise ShareError(f"{netlist}: {error.strerror}") from None
+    instances, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "ikal_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            instances[words[0].lower()] = nodes
+    if not instances:
+        raise ShareError(f"{netlist}: no ikal_core subcircuit with instances")
+    return instances
+
+
+def is_later(name, instances):
+    """Whether a device of the share summary belongs to stages 2 and 3."""
+    parts = name.lower().split(".")
+    if parts[:1] == ["xdut"]:
+        parts = parts[1:]
+    if not parts or parts[0] != "xcore":
+        return parts[:1] == ["xdac"]
+    if len(parts) < 2 or parts[1] not in instances:
+        raise ShareError(f"{name}: no instance {parts[1] if len(parts) > 1 else ''} in ikal_core")
+    instance = parts[1]
+    if instance in ("x2", "x3"):
+        return True
+    return any(node in LATER_NODES or node.startswith(LATER_PREFIX) for node in instances[instance])
+
+
+def later_share_pct(devices, total, instances):
+    return sum(100 * value ** 2 / total ** 2 for name, value in devices.items() if is_later(name, instances))
+
+
+def later_cost_db(nf_db, share_pct):
+    """Noise figure less the noise figure without the later stages' share of the added noise."""
+    if not (math.isfinite(nf_db) and nf_db >= 0 and 0 <= share_pct <= 100):
+        raise ShareError(f"noise figure {nf_db} dB or share {share_pct} % out of range")
+    added = 10 ** (nf_db / 10) - 1
+    return nf_db - 10 * math.log10(1 + added * (1 - share_pct / 100))
+
+
 def short_name(name):
     parts = [part for part in name.split(".") if part != "xdut"]
     return "_".join(parts[:-1] if len(parts) > 1 else parts)
@@ -85,6 +146,9 @@ def report(arguments):
         if not label or not path:
             raise ShareError(f"'{item}' is not LABEL=FILE")
         rows += figures(label, path, arguments.floor_pct)
+        if arguments.netlist:
+            devices, total = read_shares(path)
+            rows.append((f"later_{label}_pct", later_share_pct(devices, total, core_instances(arguments.netlist))))
     for name, value in rows:
         print(f"{name} = {value:.2f}")
 
@@ -93,6 +157,7 @@ def main(argv=None):
     parser = cli.Parser("ikal.noiseshare")
     parser.add_argument("summary", nargs="+", help="LABEL=FILE, a print-all summary of a one-point .noise")
     parser.add_argument("--floor-pct", type=float, required=True)
+    parser.add_argument("--netlist", help="cells of the run; prints the share of stages 2 and 3")
     arguments = parser.parse_args(argv)
     return parser.run(report, arguments, RfError)
 

@@ -24,6 +24,7 @@ def sp_figures(path, fmin, fmax, kmin, kmax):
     s11, s21, s12, s22 = (vectors[name] for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2"))
 
     s11_max, s11_at = rf.worst_max(frequency, np.abs(s11), fmin, fmax)
+    s22_max, s22_at = rf.worst_max(frequency, np.abs(s22), fmin, fmax)
     k, b1 = rf.stability(s11, s21, s12, s22)
     k_min, k_at = rf.worst_min(frequency, k, kmin, kmax)
     b1_min, b1_at = rf.worst_min(frequency, b1, kmin, kmax)
@@ -31,6 +32,8 @@ def sp_figures(path, fmin, fmax, kmin, kmax):
     return [
         ("s11_max_db",     float(rf.db20(s11_max))),
         ("s11_max_at_ghz", s11_at / 1e9),
+        ("s22_max_db",     float(rf.db20(s22_max))),
+        ("s22_max_at_ghz", s22_at / 1e9),
         ("k_min",          k_min),
         ("k_min_at_ghz",   k_at / 1e9),
         ("b1_min",         b1_min),
@@ -74,7 +77,7 @@ def main(argv=None):
     parser = cli.Parser("ikal.post", description="Figures from ngspice wrdata files.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    sp = commands.add_parser("sp", help="S11, Rollett K and B1")
+    sp = commands.add_parser("sp", help="S11, S22, Rollett K and B1")
     sp.add_argument("file")
     sp.add_argument("--fmin", type=float, required=True, help="S11 window start, Hz")
     sp.add_argument("--fmax", type=float, required=True, help="S11 window end, Hz")

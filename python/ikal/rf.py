@@ -219,6 +219,15 @@ def worst_max(frequency, values, fmin, fmax):
     return float(values[index]), float(frequency[index])
 
 
+def greatest_departure(frequency, values, point, fmin, fmax):
+    """Greatest magnitude of values - value at point between fmin and fmax, and its frequency."""
+    reference = value_at(frequency, values, point)
+    frequency, values = _window(frequency, values, fmin, fmax)
+    departure = np.abs(values - reference)
+    index = int(np.argmax(departure))
+    return float(departure[index]), float(frequency[index])
+
+
 def value_at(frequency, values, point):
     """Value at one frequency, interpolated linearly inside the data."""
     frequency, values, slack = _sorted(frequency, values)

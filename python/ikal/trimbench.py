@@ -236,6 +236,8 @@ def bench(args):
         figures = [(name, rf.value_at(frequency, gain, point)) for name, point in GAIN_POINTS]
         least, least_at = rf.worst_min(frequency, gain, *BAND)
         figures += [("gain_min_db", least), ("gain_min_at_ghz", least_at / 1e9)]
+        flatness, flatness_at = rf.greatest_departure(frequency, gain, TRIM_POINT, *BAND)
+        figures += [("flatness_db", flatness), ("flatness_at_ghz", flatness_at / 1e9)]
         for name, value in figures:
             figure(name, value)
     finally:
