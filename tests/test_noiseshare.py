@@ -63,6 +63,7 @@ def test_later_share_schematic_names():
     instances = noiseshare.core_instances(CASES / "noiseshare_core.spice")
     assert noiseshare.is_later("xdut.xcore.x3.xrb3.nr1", instances)
     assert not noiseshare.is_later("xdut.xcore.x1.xq1.qnpn13g2", instances)
+    assert not noiseshare.is_later("xdut.xcore.rfloat0", instances)
 
 
 def test_later_share_unknown_instance_fails():

@@ -88,8 +88,9 @@ def core_instances(netlist):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "xX":
-            nodes = [word for word in words[1:] if "=" not in word][:-1]
-            instances[words[0].lower()] = nodes
+            instances[words[0].lower()] = [word for word in words[1:] if "=" not in word][:-1]
+        elif inside and words[0][0] in "rRcClL":
+            instances[words[0].lower()] = words[1:3]
     if not instances:
         raise ShareError(f"{netlist}: no ikal_core subcircuit with instances")
     return instances

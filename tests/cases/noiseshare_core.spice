@@ -6,4 +6,5 @@ X2_XQ2 c2 x2_b2 x2_e2 gnd npn13g2 nx=8
 X1_XQ1 c1 b1 gnd gnd npn13g2 nx=10
 x1 vcc gnd rfin lad vb1 b1 c1 iref1 itail ikal_stage1
 x3 vcc gnd c2 rfout ref3 ikal_stage3
+Rfloat0 net_0_2_n245_31 0 1e15
 .ends ikal_core
