@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CELLS = Path("benches/ikal_cells.toml")
+BENCHES = Path("benches/ikal_benches.toml")
 
 # A bench that runs ikal_lna simulates the drawn core as extracted; the bias
 # core and the DAC are schematics until they are drawn.
@@ -43,11 +43,11 @@ def main():
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
-    sources = bench_sources(CELLS)
+    sources = bench_sources(BENCHES)
     header, rows = None, []
     for bench in arguments.benches:
         if bench not in sources:
-            print(f"results.py: bench {bench} is not in {CELLS}", file=sys.stderr)
+            print(f"results.py: bench {bench} is not in {BENCHES}", file=sys.stderr)
             return 1
         table = Path(arguments.runs) / f"{arguments.config}.sim.{bench}" / "spec" / "table.md"
         if not table.is_file():
