@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 CONFIG   := signoff/ikal.toml
 CORE     := signoff/ikal_core.toml
+RETURNS  := signoff/ikal_returns.toml
 # Cores for each signoff sim call of make typical; empty takes signoff's default
 CORES    ?=
 
@@ -16,7 +17,7 @@ CELLS    := ikal_stage1 ikal_stage2 ikal_stage3 ikal_bias ikal_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := tone sp noise startup power trim bias_loop stage1_loop headroom model
 
-.PHONY: netlists typical check test signoff spread pending trim-table runs returns plots plot-data clean layout layout-plot model touchstone
+.PHONY: netlists typical check test signoff signoff-returns spread pending trim-table runs returns plots plot-data clean layout layout-plot model touchstone
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -44,6 +45,11 @@ build/xschem/ikal_core.spice: build/xschem/ikal_stage1.spice build/xschem/ikal_s
 build/extracted/ikal_core.spice: build/layout/ikal_core.gds build/xschem/ikal_core.spice $(CORE)
 	signoff extract $(CORE) ikal_core
 
+# The extracted core with the inductance of its drawn gnd and vcc returns
+build/returns/ikal_core.spice: build/extracted/ikal_core.spice build/layout/ikal_core.gds build/xschem/ikal_core.spice \
+                               tools/returns.py layout/ikal_core/devices.py
+	$(PYTHON) tools/returns.py --netlist-only
+
 # ------------------------------------------------------------------------------
 #  Main job: every bench at typical
 # ------------------------------------------------------------------------------
@@ -61,7 +67,7 @@ typical: netlists layout model
 #  Checks
 # ------------------------------------------------------------------------------
 
-check: test signoff spread pending
+check: test signoff spread signoff-returns pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +75,11 @@ test:
 signoff: netlists layout model build/trim_table.csv
 	signoff run $(CONFIG)
 	signoff run $(CORE)
+
+# Every row again on the core with its drawn returns, trimmed from its own table
+signoff-returns: netlists layout model build/extracted/ikal_core.spice build/returns/ikal_core.spice \
+                 build/returns/trim_table.csv
+	signoff run $(RETURNS)
 
 # Gain at 6.5 GHz before and after trim over the corners and samples of the
 # last signoff run, which must hold every trim run that its configuration asks for
@@ -110,15 +121,26 @@ build/trim/header_tt.spice:
 	  echo ".option seed=1 reltol=1e-4 method=gear gminfactor=3 rshunt=1e12"; echo ".temp 27"; \
 	  echo ".param vdd=1.5"; echo ".param vdig=1.2"; } > $@
 
+# Trim table of one cell netlist: $(call TRIM_TABLE,CELLS,WORK FOLDER)
+TRIM_INPUT := build/trim/.spiceinit build/trim/header_tt.spice benches/trim_fixture.inc benches/fixture_ac.inc \
+              spice/ikal_lna.spice python/ikal/trimtable.py
+TRIM_TABLE  = SPICE_USERINIT_DIR=$(CURDIR)/build/trim PYTHONPATH=python $(PYTHON) -m ikal.trimtable \
+              --fixture benches/trim_fixture.inc --header build/trim/header_tt.spice \
+              --netlist $(1) --out $@ --work $(2)
+
 build/trim/cells.spice: build/extracted/ikal_core.spice build/xschem/ikal_bias.spice build/xschem/ikal_dac.spice
 	@mkdir -p build/trim
 	cat $^ > $@
 
-build/trim_table.csv: build/trim/.spiceinit build/trim/header_tt.spice build/trim/cells.spice benches/trim_fixture.inc \
-                      benches/fixture_ac.inc spice/ikal_lna.spice python/ikal/trimtable.py
-	SPICE_USERINIT_DIR=$(CURDIR)/build/trim PYTHONPATH=python $(PYTHON) -m ikal.trimtable \
-	  --fixture benches/trim_fixture.inc --header build/trim/header_tt.spice \
-	  --netlist build/trim/cells.spice --out $@ --work build/trim/run
+build/trim_table.csv: build/trim/cells.spice $(TRIM_INPUT)
+	$(call TRIM_TABLE,build/trim/cells.spice,build/trim/run)
+
+build/returns/trim/cells.spice: build/returns/ikal_core.spice build/xschem/ikal_bias.spice build/xschem/ikal_dac.spice
+	@mkdir -p build/returns/trim
+	cat $^ > $@
+
+build/returns/trim_table.csv: build/returns/trim/cells.spice $(TRIM_INPUT)
+	$(call TRIM_TABLE,build/returns/trim/cells.spice,build/returns/trim/run)
 
 trim-table: build/trim_table.csv
 	cp build/trim_table.csv data/trim_table.csv
