@@ -138,10 +138,25 @@ def element(line):
     return None
 
 
+def netlist_lines(path, parents=()):
+    """Logical lines of a netlist with the files it includes read in place."""
+    path = Path(path).resolve()
+    if path in parents:
+        raise ModelError(f"{path} includes itself")
+    lines = []
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            lines += netlist_lines(path.parent / words[1].strip("'\""), (*parents, path))
+        else:
+            lines.append(line)
+    return lines
+
+
 def core_elements(path):
     """Elements of the ikal_core subcircuit, by lower-case name."""
     inside, elements = False, {}
-    for line in logical_lines(Path(path).read_text()):
+    for line in netlist_lines(path):
         words = line.lower().split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == "ikal_core":
             inside = True
