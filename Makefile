@@ -45,11 +45,6 @@ build/xschem/ikal_core.spice: build/xschem/ikal_stage1.spice build/xschem/ikal_s
 build/extracted/ikal_core.spice: build/layout/ikal_core.gds build/xschem/ikal_core.spice $(CORE)
 	signoff extract $(CORE) ikal_core
 
-# The extracted core with the inductance of its drawn gnd and vcc returns
-build/returns/ikal_core.spice: build/extracted/ikal_core.spice build/layout/ikal_core.gds build/xschem/ikal_core.spice \
-                               tools/returns.py layout/ikal_core/devices.py
-	$(PYTHON) tools/returns.py --netlist-only
-
 # ------------------------------------------------------------------------------
 #  Main job: every bench at typical
 # ------------------------------------------------------------------------------

@@ -119,8 +119,8 @@ Two commands set the project up and check it on a fresh chip machine:
 `.ci/run` installs the Python packages and runs `make check`, then `make
 typical`. `make typical CORES=2` gives each signoff sim call two cores. Other targets:
 `make trim-table` rebuilds data/trim_table.csv at typical. `make signoff-returns`
-writes build/returns/ikal_core.spice (`python3 tools/returns.py --netlist-only`)
-and its trim table build/returns/trim_table.csv, then runs signoff/ikal_returns.toml. `make runs`
+writes build/returns/ikal_core.spice and its trim table
+build/returns/trim_table.csv, then runs signoff/ikal_returns.toml. `make runs`
 writes the recorded runs of doc/runs (trim sweep, mismatch spread, noise
 breakdown, stage gains over temperature, power-up transients, bias and DAC,
 crossings on the extracted core and on the schematic, supply feed, IIP3 at the
