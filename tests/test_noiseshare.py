@@ -88,3 +88,16 @@ def test_later_cost(nf_db, share_pct, expected):
 def test_later_cost_bad_input_fails(nf_db, share_pct):
     with pytest.raises(noiseshare.ShareError):
         noiseshare.later_cost_db(nf_db, share_pct)
+
+
+def test_core_instances_follow_include(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".include {CASES / 'noiseshare_core.spice'}\n.subckt other a b\nX1 a b rppd\n.ends other\n")
+    assert noiseshare.core_instances(cells) == noiseshare.core_instances(CASES / "noiseshare_core.spice")
+
+
+def test_core_instances_missing_include_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".include absent.spice\n")
+    with pytest.raises(noiseshare.ShareError):
+        noiseshare.core_instances(cells)

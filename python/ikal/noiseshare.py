@@ -5,6 +5,7 @@
 import math
 import re
 import sys
+from pathlib import Path
 
 from ikal import cli
 from ikal.rf import RfError
@@ -72,12 +73,30 @@ LATER_NODES  = {"c2", "ref2", "ref3", "rfout"}
 LATER_PREFIX = ("x2_", "x3_")
 
 
-def core_instances(netlist):
-    """Node lists of the instances of the ikal_core subcircuit, by lower-case name."""
+def netlist_lines(netlist, depth=0):
+    """Lines of a netlist with its .include files read in place."""
     try:
-        lines = open(netlist).read().splitlines()
+        text = open(netlist).read()
     except OSError as error:
         raise ShareError(f"{netlist}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) > 1:
+            if depth > 8:
+                raise ShareError(f"{netlist}: includes nest deeper than 8")
+            target = Path(words[1].strip("'\""))
+            if not target.is_absolute():
+                target = Path(netlist).parent / target
+            lines += netlist_lines(target, depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def core_instances(netlist):
+    """Node lists of the instances of the ikal_core subcircuit, by lower-case name."""
+    lines = netlist_lines(netlist)
     instances, inside = {}, False
     for line in lines:
         words = line.split()
