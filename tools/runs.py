@@ -245,9 +245,36 @@ def dac_law(lines):
     lines.append("")
     return failed
 
+def touchstone_s22(lines):
+    """make touchstone once, and S22 at tt, code 8 read back from its file in scikit-rf."""
+    import numpy as np
+    import skrf
+
+    result = subprocess.run(["make", "touchstone"], capture_output=True, text=True)
+    lines += ["$ make touchstone", *result.stdout.rstrip().splitlines()]
+    if result.returncode:
+        lines += [f"(exit {result.returncode})", *result.stderr.rstrip().splitlines(), ""]
+        return True
+    network = skrf.Network("build/touchstone/ikal_tt_code8.s2p")
+    frequency = network.f
+    band = (frequency >= 3.1e9 * (1 - 1e-9)) & (frequency <= 9e9 * (1 + 1e-9))
+    s22 = np.abs(network.s[band, 1, 1])
+    worst = int(np.argmax(s22))
+    read = 20 * np.log10(s22[worst])
+    log = Path("build/touchstone/run_tt_code8.log").read_text()
+    found = re.search(r"^sp tt code=8(?:\.0)?: .*?s22_max_db=(\S+?),", log, re.MULTILINE)
+    bench = found.group(1) if found else "not printed"
+    lines += ["", "Greatest S22 from 3.1 to 9 GHz at tt, code 8:", "",
+              "| Source | S22 (dB) | At (GHz) |", "|---|---|---|",
+              f"| build/touchstone/ikal_tt_code8.s2p, read by scikit-rf {skrf.__version__} | {read:.3f} | "
+              f"{frequency[band][worst] / 1e9:.2f} |",
+              f"| sp bench post (s22_max_db, build/touchstone/run_tt_code8.log) | {bench} | |", ""]
+    return not found
+
+
 SPECIAL = {"bias_dac": dac_law, "iip3_trimmed": trimmed_two_tone, "stage_temperature": trimmed_stage_temperature,
            "schematic_extracted": schematic_against_extracted,
-           "model_compare": model_against_transistors}
+           "model_compare": model_against_transistors, "touchstone": touchstone_s22}
 
 
 def run(name, out):

@@ -15,7 +15,7 @@ T {Gain device} 40 -380 0 0 0.25 0.25 {}
 T {Q2 Nx=8: 0.38 mA per emitter at code 8} 40 -340 0 0 0.2 0.2 {}
 T {RE2 64 ohm: I RE2 = 7.4 VT at code 8 for the IIP3 budget} 40 -315 0 0 0.2 0.2 {}
 T {CE2 0.51 pF: zero near 4.9 GHz lifts 9 GHz against the stage-1 roll-off} 40 -295 0 0 0.2 0.2 {}
-T {RL2 70 ohm: sets the code-8 gain, places the trim range; VBC near 0.15 V at 125 C, code 15} 40 -270 0 0 0.2 0.2 {}
+T {RL2 76 ohm: sets the code-8 gain, places the trim range; VBC near 0.15 V at 125 C, code 15} 40 -270 0 0 0.2 0.2 {}
 T {Stage-2 mirror} 440 -380 0 0 0.25 0.25 {}
 T {QR2 Nx=1 with RER2 501 ohm = 7.8 x RE2: 1:7.8 mirror} 440 -340 0 0 0.2 0.2 {}
 T {ref2 takes iref2 plus itrim2 from the DAC} 440 -315 0 0 0.2 0.2 {}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 80 -200 0 0 {name=CE2 model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 80 -230 0 0 {name=l11 lab=e2}
 C {lab_pin.sym} 80 -170 0 0 {name=l12 lab=gnd}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RL2 w=5.7e-6 l=1.28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RL2 w=5.7e-6 l=1.407e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=c2}
 C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
