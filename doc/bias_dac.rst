@@ -74,7 +74,8 @@ editing ng and w together (w = 8 um times ng). The density was chosen at ss
 and 125 C, the corner with the least headroom for a 1.15 V output on a
 1.425 V supply: with 0.275 V across the source it loses 1.1 % of its current
 against a 0.675 V drop, where l = 1 um loses 1.4 % and a half-width finger
-2.3 %.
+2.3 %. The DAC outputs, which must work with only 0.2 V across them, use a
+longer and less dense finger of their own (section 1.4).
 
 iref1 is a current sink. The stage-1 bias loop compares the drop across RL1
 with the drop of iref1 across a replica rppd resistor of about 1.7 kohm from
@@ -111,13 +112,40 @@ spread to 3.5 %, and they run without self-heating
 as in the core. RTH1 to RTH4 are drawn 6 um wide like RPTATH, so the law
 remains a resistor ratio.
 
-MD (10 unit fingers) takes the QB current, 2.2 uA per finger at code 15, and
-mirrors it into MREF2 (256 fingers) and MREF3 (210). MF2 (28) and MF3 (24)
-on pbias add a fixed share, about 18 % of ref2 and ref3 at code 8, which
-shortens the lowest steps, where the stage gains are steepest against their
-current. At tt and code 8 the outputs into ref2 and ref3 are 382 and 317 uA,
-and over the codes they span 2.75 to 2.85 to 1 at the four corners
-(section 5).
+MD (40 fingers) takes the QB current and mirrors it into MREF2 (1022
+fingers) and MREF3 (839). These three use a finger of w 8 um and l 2 um. A
+fixed share, about 18 % of ref2 and ref3 at code 8, shortens the lowest
+steps, where the stage gains are steepest against their current. It enters
+ahead of the mirror: MFS (two pbias unit fingers) feeds the NMOS diode MNF,
+and MNS sinks 6/11 of that current from pexp, so MD carries it beside the QB
+current. MF3, one pbias unit finger, tops up ref3 so that iref3/iref2 keeps
+the value of the earlier law. At tt and code 8 the outputs into ref2 and
+ref3 are 370 and 307 uA, and over the codes they span 2.72 to 2.81 to 1 at
+the four corners and the crossings (section 5).
+
+The stages hold ref2 and ref3 at up to about 1.22 V at code 15 at ss_hot,
+so on a 1.425 V supply only about 0.2 V is left across the output devices.
+Their finger therefore carries at most 1 uA at code 15 (0.6 uA at tt,
+against 2.5 uA in a pbias unit finger). Of the lengths tried from 1.5 to
+3 um, 2 um lost least for a given gate area. Between 0.75 and 0.20 V under
+vcc the outputs lose at most 1.32 % at code 15 at every corner and hot
+crossing (compliance_020_pct, section 5). pbias unit fingers would lose 3.5
+to 4.5 % there when hot, so the fixed share goes through MD rather than
+through output fingers on pbias. MF3 carries only 0.5 % of ref3 at code 15.
+Below about 0.18 V the loss rises steeply, to 2.75 % at 0.16 V
+(loss_code15_pct at hbt_wcs_passive_bcs_hot_low), so each reference node
+must stay at least 0.2 V under vcc.
+
+The low density costs area and capacitance. The mirror devices hold about
+30400 um2 of gate against 6300 um2 in the earlier design, and in an AC
+analysis at tt a slow change of an output voltage sees about 40 pF, because
+the gate-drain capacitance is multiplied by the mirror ratio through pexp.
+The DAC draws about 7.7 uA more from vcc at tt, 5 uA in MFS and 2.7 uA of
+fixed share in MD. MNF and MNS are 4 um long, and in operating points at the
+corners and crossings their ratio stays within 1 % while MNS sits at pexp
+(0.61 to 1.0 V) and MNF at its own gate (0.63 to 0.77 V). pexp sits higher
+than before, 0.61 V at ss_cold and code 15 against 0.56 V, so QB keeps its
+base-collector junction at +0.15 V instead of +0.20 V.
 
 The trim pins drive only two hv inverters per bit on vcc, so the pins draw
 no static current and the switch gates swing from rail to rail. The switch
@@ -171,10 +199,10 @@ The trim DAC has the following ports.
      - static code from 1.2 V logic (high 1.08 to 1.32 V), a higher code adds current
    * - iref2
      - output
-     - stage-2 reference, 382 uA at tt and code 8
+     - stage-2 reference, 370 uA at tt and code 8, at least 0.2 V under vcc
    * - iref3
      - output
-     - stage-3 reference, 317 uA at tt and code 8
+     - stage-3 reference, 307 uA at tt and code 8, at least 0.2 V under vcc
 
 3. Device sizes
 ---------------
@@ -254,14 +282,20 @@ terminals during power-up.
      - rppd w 2 / l 19.66 um and rhigh w 6 / l 4.44 um each
      - four units of the PTAT resistor in parallel
    * - MD
-     - 10 unit fingers
-     - exponential mirror diode
+     - 40 fingers of w 8 / l 2 um
+     - mirror diode, QB current and fixed share
    * - MREF2, MREF3
-     - 256 and 210 unit fingers
-     - exponential shares of iref2 and iref3
-   * - MF2, MF3
-     - 28 and 24 unit fingers on pbias
-     - fixed shares of iref2 and iref3
+     - 1022 and 839 fingers of w 8 / l 2 um
+     - outputs iref2 and iref3
+   * - MFS
+     - 2 unit fingers on pbias
+     - source of the fixed share
+   * - MNF, MNS
+     - hv NMOS, w 2 / l 4 um per finger, 11 and 6 fingers
+     - fixed share sunk from pexp
+   * - MF3
+     - 1 unit finger on pbias
+     - top-up of the fixed share of iref3
    * - MIPkA, MINkA, MIPkB, MINkB
      - PMOS w 2 / l 0.4 um, NMOS w 1 / l 0.45 um
      - gate drive of bit k
@@ -301,14 +335,19 @@ through 1 kohm. The benches print the following figures.
        lies outside 100 to 700 uA
    * - benches/dac_codes.sp
      - Every code is settled from a 20 us supply ramp. A second pair has its
-       outputs held from 40 to 80 us, iref2 and iref3 on a source swept from
-       0.75 V to vdd - 0.15 V, and iref1 on one swept from 0.55 to 1.2 V.
+       outputs held from 40 to 84 us, iref2 and iref3 on a source swept from
+       vdd - 0.75 V to vdd - 0.15 V by 80 us and then held at vdd - 0.20 V,
+       and iref1 on one swept from 0.55 to 1.2 V.
      - iref1_ua_N, iref2_ua_N and iref3_ua_N for N = 0 to 15, lsb_np (the
        end-point ratio of ref2 over 15 codes, in neper), step_max_np and
        step_min_np (ln of each adjacent ratio of ref2 and ref3), the same in
        LSB, monotonic, range_ratio, share_span_pct (spread of ref3/ref2 over
        the codes), trim_input_na, compliance_iref_pct (ref2 and ref3 at every
-       code) and compliance_iref1_pct (the iref1 sink, code 0)
+       code), compliance_iref1_pct (the iref1 sink, code 0), and at code 15
+       loss_code15_pct (the current into the stage loads against the held
+       output at vdd - 0.75 V), compliance_020_pct (the held output at
+       vdd - 0.20 V against vdd - 0.75 V), each the worse of ref2 and ref3,
+       and ref2_v_15 and ref3_v_15 (the stage load voltages)
 
 The impedance method was checked against a voltage break at the MN gate (a
 1 MH coil and a 1 F capacitor in a copy of the netlist). At the four corners
@@ -319,13 +358,20 @@ gmin and source stepping. The DAC bench takes every code from a transient
 for the same reason.
 
 QR2 and QR3 of bias_startup and dac_codes run with self-heating, and
-ngspice 45 passes the temperature of a self-heated npn13G2 to the other
-npn13G2 instances of the netlist, those of the bias core included. In
-these two benches iref1 and core_ua therefore read about 1.5 % higher at
-code 15 than at code 0 at tt. With selft = 0 on QR2 and QR3 the emitter voltage of
-the core is the same at both codes to ten digits. A lone npn13G2 carrying
-1 mA with self-heating beside the core raises its PTAT voltage by 3.5 %, as
-if the core were 10 K warmer.
+ngspice 45 passes the temperature of a self-heated npn13G2 to the npn13G2
+instances parsed ahead of it, those of the bias core included. In
+bias_startup, whose cells come first, iref1 and core_ua therefore read about
+1.5 % higher at code 15 than at code 0 at tt. With selft = 0 on QR2 and QR3
+the emitter voltage of the core is the same at both codes to ten digits. A
+lone npn13G2 carrying 1 mA with self-heating beside the core raises its PTAT
+voltage by 3.5 %, as if the core were 10 K warmer. dac_codes places both
+pairs after QR2 and QR3, so its iref1 is the same at every code. With the
+pairs ahead of the diodes the loaded outputs read about 1.5 % more than the
+held ones at ss_hot and code 15, which loss_code15_pct would count as a gain.
+
+The held sweep moves the DAC outputs by 15 mV/us, and the 40 pF they present
+draws about 0.6 uA from it, 0.1 % of ref2 at code 15. compliance_020_pct is
+therefore read 3 us after the sweep, with the outputs held at vdd - 0.20 V.
 
 5. Results
 ----------
@@ -333,7 +379,7 @@ if the core were 10 K warmer.
 The figures below come from the schematics of this block. The start-up
 figures at codes 0 and 15 come from `signoff sim signoff/ikal.toml
 bias_startup --corner tt,ss_cold,ss_hot,ff_cold --at code=0,15`. Every
-current had settled 10 us after the ramp (settle_pct at most 2e-7 %).
+current had settled 10 us after the ramp (settle_pct at most 5e-7 %).
 
 .. list-table::
    :header-rows: 1
@@ -348,71 +394,74 @@ current had settled 10 us after the ramp (settle_pct at most 2e-7 %).
      - ref1_v (V)
    * - tt
      - 0
-     - 301.3
-     - 226.6
-     - 188.7
-     - 92.8
-     - 0.987
+     - 295.6
+     - 222.3
+     - 185.2
+     - 91.2
+     - 0.969
    * - tt
      - 15
-     - 305.6
-     - 641.8
-     - 531.2
-     - 94.2
-     - 0.980
+     - 299.7
+     - 630.1
+     - 521.2
+     - 92.5
+     - 0.961
    * - ss_cold
      - 0
-     - 194.5
-     - 145.5
-     - 121.1
-     - 59.5
-     - 1.064
+     - 190.0
+     - 141.6
+     - 117.9
+     - 58.2
+     - 1.053
    * - ss_cold
      - 15
-     - 196.8
-     - 411.6
-     - 340.4
-     - 60.3
-     - 1.060
+     - 192.2
+     - 401.7
+     - 332.1
+     - 59.0
+     - 1.049
    * - ss_hot
      - 0
-     - 372.7
-     - 282.3
-     - 235.2
-     - 118.3
-     - 0.714
+     - 366.0
+     - 277.4
+     - 231.1
+     - 116.6
+     - 0.688
    * - ss_hot
      - 15
-     - 377.2
-     - 775.8
-     - 656.2
-     - 119.9
-     - 0.705
+     - 370.5
+     - 775.7
+     - 645.5
+     - 118.2
+     - 0.679
    * - ff_cold
      - 0
-     - 262.3
-     - 196.0
-     - 163.2
-     - 79.2
-     - 1.176
+     - 257.4
+     - 192.6
+     - 160.4
+     - 77.8
+     - 1.162
    * - ff_cold
      - 15
-     - 266.5
-     - 559.5
-     - 462.4
-     - 80.6
-     - 1.170
+     - 261.5
+     - 549.2
+     - 453.9
+     - 79.1
+     - 1.155
 
 The change of iref1 and core_ua between the codes is the self-heating
 coupling of the bench described in section 4, not a share of the DAC.
 
 Over 20 mismatch samples at tt and code 0 (`signoff sim signoff/ikal.toml
-bias_startup --corner tt --samples 20 --at code=0`) iref1 runs from 287.4 to
-309.1 uA with a mean of 298.4 uA and a sigma of 6.06 uA (2.0 %), and core_ua
-has 2.1 % sigma.
+bias_startup --corner tt --samples 20 --at code=0`, run with the earlier
+DAC outputs) iref1 runs from 287.4 to 309.1 uA with a mean of 298.4 uA and a
+sigma of 6.06 uA (2.0 %), and core_ua has 2.1 % sigma.
 
 The loop figures at code 8 come from `signoff sim signoff/ikal.toml
-bias_loop --corner tt,ss_cold,ss_hot,ff_cold`.
+dac_codes bias_startup bias_loop --corner tt,ss_cold,ss_hot,ff_cold`, as do
+the DAC figures below. The output devices of the DAC have left pbias, which
+now carries fewer gates, so the phase margin is about 2 degrees higher than
+with the earlier outputs.
 
 .. list-table::
    :header-rows: 1
@@ -424,32 +473,31 @@ bias_loop --corner tt,ss_cold,ss_hot,ff_cold`.
      - Unity gain (MHz)
      - Phase margin (deg)
    * - tt
-     - 299.2
-     - 58.7
-     - 5.39
-     - 97.7
-   * - ss_cold
-     - 193.3
-     - 59.9
-     - 4.06
-     - 98.9
-   * - ss_hot
-     - 370.4
-     - 52.7
-     - 4.64
+     - 293.5
+     - 58.8
+     - 5.66
      - 99.8
+   * - ss_cold
+     - 188.8
+     - 60.0
+     - 4.20
+     - 100.9
+   * - ss_hot
+     - 363.8
+     - 52.9
+     - 4.87
+     - 101.7
    * - ff_cold
-     - 260.1
+     - 255.3
      - 61.5
-     - 5.92
-     - 95.7
+     - 6.23
+     - 98.1
 
-The DAC law comes from `signoff sim signoff/ikal.toml dac_codes --corner
-tt,ss_cold,ss_hot,ff_cold`. Every corner is monotonic.
+The DAC law is given in the table below. Every corner is monotonic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - lsb_np
@@ -457,47 +505,91 @@ tt,ss_cold,ss_hot,ff_cold`. Every corner is monotonic.
      - step_max_np
      - range_ratio
      - iref2, code 8 (uA)
+     - share_span_pct
+   * - tt
+     - 0.0685
+     - 0.0590
+     - 0.0753
+     - 2.796
+     - 370.3
+     - 0.68
+   * - ss_cold
+     - 0.0687
+     - 0.0592
+     - 0.0756
+     - 2.804
+     - 236.5
+     - 0.73
+   * - ss_hot
+     - 0.0678
+     - 0.0588
+     - 0.0744
+     - 2.765
+     - 461.3
+     - 0.53
+   * - ff_cold
+     - 0.0688
+     - 0.0590
+     - 0.0759
+     - 2.806
+     - 320.8
+     - 0.75
+
+At tt every current of ref2 and ref3 lies within 0.06 % of the earlier
+outputs at the same code, every step within 0.32 % and iref3/iref2 within
+0.04 %, on the same bench (the earlier cells of commit 3c197e6 run by
+ngspice on the bench as signoff wrote it).
+
+The output compliance at code 15 is given in the table below, in percent
+of the held output at vdd - 0.75 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - compliance_020_pct
+     - loss_code15_pct
+     - ref2_v_15 (V)
+     - ref3_v_15 (V)
      - compliance_iref_pct
      - compliance_iref1_pct
    * - tt
-     - 0.0694
-     - 0.0595
-     - 0.0768
-     - 2.833
-     - 382.1
-     - 3.46
-     - 1.80
+     - 0.81
+     - 0.44
+     - 1.160
+     - 0.952
+     - 1.55
+     - 1.81
    * - ss_cold
-     - 0.0693
-     - 0.0594
-     - 0.0767
-     - 2.830
-     - 245.2
-     - 1.65
-     - 2.14
+     - 0.76
+     - 0.50
+     - 1.113
+     - 0.967
+     - 1.63
+     - 2.15
    * - ss_hot
-     - 0.0674
-     - 0.0593
-     - 0.0755
-     - 2.748
-     - 474.4
-     - 8.26
+     - 1.16
+     - 0.97
+     - 1.211
+     - 0.926
+     - 3.33
      - 1.69
    * - ff_cold
-     - 0.0699
-     - 0.0597
-     - 0.0777
-     - 2.855
-     - 331.4
-     - 2.05
-     - 2.06
+     - 0.76
+     - 0.31
+     - 1.135
+     - 0.973
+     - 1.50
+     - 2.07
 
-compliance_iref_pct is large at ss_hot because the held outputs reach
-0.15 V under vcc, where MREF2 and MREF3 leave saturation.
+compliance_iref_pct is largest at ss_hot because the held outputs reach
+0.15 V under vcc, where the loss rises steeply.
 
 The crossings of tools/crossings.toml were run with `signoff sim
-tools/crossings.toml bias_startup dac_codes` and the corner and code of each
-crossing as tools/runs.py gives them.
+tools/crossings.toml dac_codes --corner ff_bcs_hot_low,ss_wcs_hot_high,hbt_bcs_passive_wcs_cold_high,hbt_wcs_passive_bcs_hot_low`
+and with bias_startup at the corner and code of each crossing as
+tools/runs.py gives them.
 
 .. list-table::
    :header-rows: 1
@@ -510,36 +602,101 @@ crossing as tools/runs.py gives them.
      - range_ratio
      - compliance_iref1_pct
    * - ff_bcs_hot_low
-     - 485.9
-     - 0.665
-     - 0.0537
-     - 2.706
+     - 478.8
+     - 0.635
+     - 0.0588
+     - 2.759
      - 1.77
    * - ss_wcs_hot_high
-     - 374.9
-     - 0.860
-     - 0.0593
-     - 2.809
+     - 368.2
+     - 0.834
+     - 0.0588
+     - 2.777
      - 1.69
    * - hbt_bcs_passive_wcs_cold_high, code 15
-     - 197.7
-     - 1.209
-     - 0.0595
-     - 2.841
-     - 2.18
+     - 193.1
+     - 1.197
+     - 0.0590
+     - 2.807
+     - 2.19
    * - hbt_wcs_passive_bcs_hot_low, code 0
-     - 487.4
-     - 0.663
-     - 0.0440
-     - 2.626
-     - 1.80
+     - 480.2
+     - 0.632
+     - 0.0588
+     - 2.716
+     - 1.79
 
-At hbt_wcs_passive_bcs_hot_low the last step (code 14 to 15) is 0.044
-neper, because ref2 reaches 1.25 V on the 1.425 V supply and MREF2 leaves
-saturation. An operating point of the earlier design at that crossing, with
-every HBT at selft = 0, gives 0.048 neper for the same step, so the short
-step is not new. The recorded runs in doc/runs (bias_dac.txt and
-crossings.txt) predate the sink mirror and the larger HBT pairs.
+The output compliance at the crossings, at code 15, is given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 12 12 14
+
+   * - Crossing
+     - compliance_020_pct
+     - loss_code15_pct
+     - ref2_v_15 (V)
+     - ref3_v_15 (V)
+     - compliance_iref_pct
+   * - ff_bcs_hot_low
+     - 1.30
+     - 1.62
+     - 1.239
+     - 0.933
+     - 3.90
+   * - ss_wcs_hot_high
+     - 1.16
+     - 0.41
+     - 1.215
+     - 0.926
+     - 3.34
+   * - hbt_bcs_passive_wcs_cold_high
+     - 0.76
+     - 0.27
+     - 1.097
+     - 0.951
+     - 1.65
+   * - hbt_wcs_passive_bcs_hot_low
+     - 1.32
+     - 2.75
+     - 1.263
+     - 0.963
+     - 3.98
+
+At hbt_wcs_passive_bcs_hot_low the bench's copy of the stage-2 reference
+diode sits at 1.263 V, 0.16 V under vcc, and the output into it loses
+2.75 %. The DAC stays under 2 % only while the reference node keeps about
+0.18 V, so the stage-2 reference must be held lower at that crossing. The
+same bench on the earlier cells gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner or crossing
+     - compliance_020_pct
+     - loss_code15_pct
+     - ref2_v_15 (V)
+   * - tt
+     - 1.45
+     - 0.59
+     - 1.160
+   * - ss_hot
+     - 2.99
+     - 2.18
+     - 1.206
+   * - ff_bcs_hot_low
+     - 3.78
+     - 3.90
+     - 1.227
+   * - hbt_wcs_passive_bcs_hot_low
+     - 3.89
+     - 5.86
+     - 1.247
+
+The recorded runs in doc/runs (bias_dac.txt and crossings.txt) predate the
+present DAC outputs.
 
 6. Not run
 ----------
@@ -553,5 +710,6 @@ The following were not run:
 - any bench on an extracted layout, since neither cell is drawn
 - noise and supply rejection of the bias core
 - start-up from supply ramps other than 50 us
-- the crossing at ss, 125 C and 1.575 V with a 1.32 V trim-pin high (only
-  1.08 V was run)
+- bias_startup under mismatch with the present DAC outputs
+- the amplifier rows with the present DAC outputs, apart from startup
+  (four corners) and power (tt) on the schematic core

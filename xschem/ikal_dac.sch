@@ -10,8 +10,8 @@ T {==============================================================
 ==============================================================} -400 -900 0 0 0.3 0.3 {}
 T {MOS junction areas and perimeters come from w and ng
 (kit subcircuits with as=0 and pre_layout=1).} -400 -600 0 0 0.2 0.2 {}
-T {Every PMOS on pbias or pexp is made of the ikal_bias unit finger (w 8 um, l 1.5 um),
-so a current ratio is a finger count.} -400 -540 0 0 0.2 0.2 {}
+T {Every PMOS on pbias is made of the ikal_bias unit finger (w 8 um, l 1.5 um) and every
+PMOS on pexp of a finger of w 8 um and l 2 um, so a current ratio is a finger count.} -400 -540 0 0 0.2 0.2 {}
 T {The trim pins drive only hv inverters on vcc, so a 1.08 V high still gives
 full-swing gates: MO is on and MX off while trim is high, and the other way round.} -400 -480 0 0 0.2 0.2 {}
 T {Switch bulks sit on vcc, so an off switch never forward-biases a drain junction.} -400 -420 0 0 0.2 0.2 {}
@@ -376,37 +376,54 @@ C {lab_pin.sym} 1180 550 0 1 {name=l201 lab=pexp}
 C {lab_pin.sym} 1140 580 0 0 {name=l202 lab=xb}
 C {lab_pin.sym} 1180 610 0 1 {name=l203 lab=gnd}
 C {lab_pin.sym} 1180 580 0 1 {name=l204 lab=gnd}
-T {MD 10 fingers: 2.2 uA per finger at code 15, under the density of the
-ikal_bias unit, so every mirror finger keeps its headroom at ss_cold.
-MREF2 256 and MREF3 210 fingers take the exponential share (305 and 250 uA at code 8, tt),
-MF2 28 and MF3 24 fingers on pbias a fixed share of about 18 % (70 and 60 uA). The fixed share
-shortens the lowest steps, where the stage gain is steepest against current.
-Stage 1 is held by its own loop from iref1 of ikal_bias and takes no share of the trim.} 1400 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 560 0 0 {name=MD l=1.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MD 40, MREF2 1022 and MREF3 839 fingers of w 8 um and l 2 um carry at most 1 uA per finger
+at code 15 (0.6 uA at tt), so the outputs lose at most 1.4 % from 0.75 to 0.20 V under vcc at code 15
+at every corner and hot crossing. The same area at l 1.5 um or l 2.5 um loses about 0.1 % more, and the
+earlier fingers, four times denser at l 1.5 um, lost 3.8 % at the ff, bcs, 125 C, 1.425 V crossing.
+The fixed share, about 18 % of ref2 and ref3 at code 8, shortens the lowest steps, where the stage gain
+is steepest against current. MNS sinks 6/11 of MFS (two pbias fingers) from pexp, so MD carries it
+beside the QB current and the outputs deliver it at their own low density. Fingers on pbias run
+three to four times denser and would lose 3.5 to 4.5 % at 0.20 V under vcc when hot.
+MF3, one pbias finger, tops up the fixed share of ref3 to that of the earlier law. It carries 0.5 %
+of ref3 at code 15, so its own compliance does not count.
+Stage 1 is held by its own loop from iref1 of ikal_bias and takes no share of the trim.} 1400 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 560 0 0 {name=MD l=2u w=320u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 590 0 1 {name=l205 lab=pexp}
 C {lab_pin.sym} 1380 560 0 0 {name=l206 lab=pexp}
 C {lab_pin.sym} 1420 530 0 1 {name=l207 lab=vcc}
 C {lab_pin.sym} 1420 560 0 1 {name=l208 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 560 0 0 {name=MREF2 l=1.5u w=2048u ng=256 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 560 0 0 {name=MREF2 l=2u w=8176u ng=1022 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1670 590 0 1 {name=l209 lab=iref2}
 C {lab_pin.sym} 1630 560 0 0 {name=l210 lab=pexp}
 C {lab_pin.sym} 1670 530 0 1 {name=l211 lab=vcc}
 C {lab_pin.sym} 1670 560 0 1 {name=l212 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 560 0 0 {name=MREF3 l=1.5u w=1680u ng=210 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 560 0 0 {name=MREF3 l=2u w=6712u ng=839 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 590 0 1 {name=l213 lab=iref3}
 C {lab_pin.sym} 1880 560 0 0 {name=l214 lab=pexp}
 C {lab_pin.sym} 1920 530 0 1 {name=l215 lab=vcc}
 C {lab_pin.sym} 1920 560 0 1 {name=l216 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 760 0 0 {name=MF2 l=1.5u w=224u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1670 790 0 1 {name=l221 lab=iref2}
-C {lab_pin.sym} 1630 760 0 0 {name=l222 lab=pbias}
-C {lab_pin.sym} 1670 730 0 1 {name=l223 lab=vcc}
-C {lab_pin.sym} 1670 760 0 1 {name=l224 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 760 0 0 {name=MF3 l=1.5u w=192u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 760 0 0 {name=MF3 l=1.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 790 0 1 {name=l225 lab=iref3}
 C {lab_pin.sym} 1880 760 0 0 {name=l226 lab=pbias}
 C {lab_pin.sym} 1920 730 0 1 {name=l227 lab=vcc}
 C {lab_pin.sym} 1920 760 0 1 {name=l228 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2550 560 0 0 {name=MFS l=1.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2570 590 0 1 {name=l364 lab=fix}
+C {lab_pin.sym} 2530 560 0 0 {name=l365 lab=pbias}
+C {lab_pin.sym} 2570 530 0 1 {name=l366 lab=vcc}
+C {lab_pin.sym} 2570 560 0 1 {name=l367 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2550 760 0 0 {name=MNF l=4u w=22u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2570 730 0 1 {name=l368 lab=fix}
+C {lab_pin.sym} 2530 760 0 0 {name=l369 lab=fix}
+C {lab_pin.sym} 2570 790 0 1 {name=l370 lab=gnd}
+C {lab_pin.sym} 2570 760 0 1 {name=l371 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 760 0 0 {name=MNS l=4u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 730 0 1 {name=l372 lab=pexp}
+C {lab_pin.sym} 2780 760 0 0 {name=l373 lab=fix}
+C {lab_pin.sym} 2820 790 0 1 {name=l374 lab=gnd}
+C {lab_pin.sym} 2820 760 0 1 {name=l375 lab=gnd}
+T {MNF and MNS: l 4 um holds the 6/11 ratio within 1 % while MNS
+sits at pexp (0.61 to 1.0 V) and MNF at its own gate (0.63 to 0.77 V).} 2550 860 0 0 0.2 0.2 {}
 T {Wire loads until extraction: 20 fF on ports, 5 fF inside} -40 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l229 lab=trim0_n}
@@ -486,3 +503,6 @@ C {lab_pin.sym} 120 1550 0 1 {name=l280 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 240 1520 0 0 {name=CW27 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 240 1490 0 1 {name=l281 lab=iref3}
 C {lab_pin.sym} 240 1550 0 1 {name=l282 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 360 1520 0 0 {name=CW28 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 1490 0 1 {name=l376 lab=fix}
+C {lab_pin.sym} 360 1550 0 1 {name=l377 lab=gnd}
