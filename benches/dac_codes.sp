@@ -18,7 +18,8 @@ rtrim1 trimsrc1 trim1 1k
 rtrim2 trimsrc2 trim2 1k
 rtrim3 trimsrc3 trim3 1k
 
-* loads: the stage-1 replica resistor and the stage reference diodes
+* loads: the stage-1 replica resistor and copies of the stage-2 and stage-3
+* reference diodes of xschem/ikal_stage2.sch and ikal_stage3.sch
 viref1 ref1 iref1 0
 viref2 iref2 ref2 0
 viref3 iref3 ref3 0
@@ -28,8 +29,9 @@ xmtd itail itail 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
 xmtdhold itailhold itailhold 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
 xqr2 ref2 ref2 er2 0 npn13G2 Nx=1
 xrer2 er2 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0
-xqr3 ref3 ref3 er3 0 npn13G2 Nx=1
-xrer3 er3 0 0 rppd w=1e-6 l=0.54e-6 m=1 b=0
+xqr3 ref3 br3 er3 0 npn13G2 Nx=1
+xrbr3 ref3 br3 0 rppd w=0.5e-6 l=23.6e-6 m=1 b=0
+xrer3 er3 0 0 rppd w=1e-6 l=2.054e-6 m=1 b=0
 
 * second pair with its outputs held from 40 to 84 us: iref2 and iref3 swept
 * from 0.75 V to 0.15 V under vcc, then held at 0.20 V under vcc from 81 us,

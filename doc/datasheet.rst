@@ -517,15 +517,20 @@ sigma (doc/runs/mismatch_spread.txt), against a budget of 3 %.
 5.2 Stages 2 and 3
 ~~~~~~~~~~~~~~~~~~
 
-Q2 (Nx = 8, 2.79 mA at code 8 from the headroom bench at tt) has RE2 of
-64 ohm bypassed by CE2 (0.43 pF) and a 66 ohm load. Q3 is two Nx = 9
-devices (5.96 mA at code 8) on RE3 of
-9.8 ohm bypassed by CE3 (2.65 pF), with the 50 ohm rppd load that is the
-output match. Each stage is biased from a Nx = 1 diode with an rppd emitter
-resistor in ratio with RE2 or RE3 (501 and 211 ohm), so the mirrors stay
-within a few percent under the kit's 10 % area mismatch, and the ref2 and
-ref3 nodes take the DAC outputs. The linearity, power and trim budget is
-given in doc/budget.rst.
+Q2 (Nx = 8) has RE2 of 64 ohm bypassed by CE2 (0.51 pF) and a 76 ohm
+load. Q3 is two Nx = 3 devices on RE3 of 27.6 ohm bypassed by CE3
+(1.63 pF), with a 43 ohm rppd load that, with the output conductance of Q3,
+makes the 50 ohm output match. Six emitters at about 0.9 mA each at code 8
+keep the capacitance at c3 low for S22, and CO of 5.4 pF adds 9.5 ohm at
+3.1 GHz. CC23 (0.49 pF) and the 700 ohm RB3 form a high-pass near 2 GHz,
+which levels the gain over the band at every trim code, where the emitter
+zeros alone peak less at low current. Stage 2 is biased from a Nx = 1 diode
+with a 501 ohm emitter resistor in ratio with RE2. Stage 3 is biased from a
+Nx = 1 diode with a 600 ohm emitter resistor, about 1:17 at code 8, and the
+12.3 kohm RBR3 in its base matches the drop of the base current of Q3 across
+RB3. The ref2 and ref3 nodes take the DAC outputs, and stay at or below
+1.19 V at ss_hot, code 15. The linearity, power and trim budget is given in
+doc/budget.rst.
 
 5.3 Bias core and trim DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

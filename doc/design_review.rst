@@ -363,6 +363,46 @@ are not built yet.
        With the drawn returns the greatest noise figure at ss_hot is 4.58 dB
        (4.74 dB without them), against 5.8 dB before.
      - nf_band; doc/runs/returns.txt (make returns, ss_hot included)
+   * - R43
+     - CE3 reached ground through 297.5 pH and CE2 through 128 pH; the CE3
+       path resonated near 5.7 GHz and lifted the gain at 6.5 GHz by 1.76 to
+       1.94 dB with the returns.
+     - serious
+     - CE2 and CE3 sit under Q2 and Q3 with their bottom plates beside the
+       gnd end of RE2 or RE3, and the gnd and vcc ports have pins on every
+       stage's tracks, where the macro's supply planes land. CE2 returns
+       through 8.3 pH and CE3 through 4.6 pH. Every row is judged again on
+       the extracted core with its drawn returns (signoff/ikal_returns.toml,
+       its own trim table), and the gain at 6.5 GHz with and without the
+       returns is a row.
+     - gain_6g5_returns and every row of signoff/ikal_returns.toml;
+       doc/runs/returns.txt
+   * - R44
+     - Stages 2 and 3 took about 0.95 dB of the noise figure at 6.5 GHz, tt;
+       RB3 was 287 ohm behind a 255 fF CC23.
+     - serious
+     - RB3 is 700 ohm with its match RBR3 in the mirror's base, CC23
+       0.49 pF. RB3 stays below the 2 kohm of the plan because with CC23 it
+       is the high-pass that levels the gain over the trim codes (R46).
+       Stage 2 kept its gain: every step toward more stage-2 gain cost 1.1
+       to 1.7 dB of IIP3 against iip3_tt (doc/failures.rst, entry 45). The
+       later stages' share and the greatest noise figure at tt stay over
+       their budgets and stand in signoff/pending with their figures.
+     - nf_band, nf_band_returns_hot; doc/runs/noise_breakdown.txt
+   * - R45
+     - S22 was -6.7 dB at 9 GHz at tt and -5.8 dB at ss_hot, code 15.
+     - serious
+     - Q3 has six emitters instead of eighteen, CO is 5.4 pF, and RL3 is
+       43 ohm, so that with Q3's output conductance the output sits near
+       45 ohm at ss, where the capacitance at the output is largest.
+     - s22_band, s22_band_returns; doc/runs/touchstone.txt
+   * - R46
+     - The droop after trim was 0.89 dB at ss_hot against 0.8 dB.
+     - minor
+     - The high-pass of CC23 and RB3 sets the slope where the emitter zeros
+       of stages 2 and 3 leave it to the current, and the greatest
+       departure from the 6.5 GHz gain after trim is a row at every corner.
+     - flatness_trimmed, flatness_trimmed_returns
    * - R47
      - rhigh in the PTAT resistor moves +-25 % with the resistor corner, and
        its 0.74-square piece had about 3 % sigma.

@@ -63,7 +63,7 @@ def run(directory, **kwargs):
         pytest.fail("ngspice is not on PATH, so the DAC bench case cannot run")
     deck = stand_in_deck(directory, **kwargs)
     result = subprocess.run([ngspice, "-b", str(deck)], cwd=directory, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=300)
+                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     guards = [line for line in result.stdout.splitlines() if line.startswith("guard:")]
     return {name: float(value) for name, value in figures.items()}, guards

@@ -62,7 +62,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COMPARE_GHZ = (3.1, 4.0, 5.0, 6.5, 8.0, 9.0)
 
 # benches that carry the rows of signoff/ikal.toml
-ROW_BENCHES = ["tone", "trim", "trim_steps", "sp", "noise", "startup", "power", "bias_loop", "stage1_loop", "twotone",
+ROW_BENCHES = ["tone", "trim", "trim_steps", "sp", "noise", "startup", "power", "bias_loop", "stage1_loop", "twotone", "dac_codes",
                "headroom"]
 
 # notes under a run's header

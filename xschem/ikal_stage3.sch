@@ -18,7 +18,7 @@ T {RE3 27.6 ohm with CE3 1.63 pF: zero at 3.5 GHz, 0.27 V at code 15, 125 C} 40 
 T {RL3 43 ohm: with Q3's output conductance near 45 ohm at ss, for S22 at 9 GHz} 40 -290 0 0 0.2 0.2 {}
 T {CO 5.4 pF: 9.5 ohm at 3.1 GHz, keeps S22 flat at the low band edge} 40 -265 0 0 0.2 0.2 {}
 T {Stage-3 mirror} 440 -380 0 0 0.25 0.25 {}
-T {QR3 Nx=1 with RER3 603 ohm: about 1:17 at code 8} 440 -340 0 0 0.2 0.2 {}
+T {QR3 Nx=1 with RER3 600 ohm: about 1:17 at code 8} 440 -340 0 0 0.2 0.2 {}
 T {RBR3 12.3 kohm: 17.6 x RB3, so both base drops match} 440 -295 0 0 0.2 0.2 {}
 T {ref3 takes iref3 plus itrim3 from the DAC} 440 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -460 0 0 {name=p1 lab=vcc}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 520 -130 0 1 {name=l19 lab=ref3}
 C {lab_pin.sym} 480 -100 0 0 {name=l20 lab=br3}
 C {lab_pin.sym} 520 -70 0 1 {name=l21 lab=er3}
 C {lab_pin.sym} 520 -100 0 1 {name=l22 lab=gnd}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RER3 w=1e-6 l=2.065e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RER3 w=1e-6 l=2.054e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l23 lab=er3}
 C {lab_pin.sym} 600 -170 0 0 {name=l24 lab=gnd}
 C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RBR3 w=0.5e-6 l=23.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

@@ -125,11 +125,11 @@ def logical_lines(text):
 
 
 def element(line):
-    """Name, nets and cell of an X or C line; None for other lines."""
+    """Name, nets and cell of an X, C, L or R line; None for other lines."""
     tokens = line.split()
     kind = tokens[0][0].lower()
-    if kind == "c" and len(tokens) >= 4:
-        return Element(tokens[0].lower(), (tokens[1].lower(), tokens[2].lower()), "c", line)
+    if kind in "clr" and len(tokens) >= 4:
+        return Element(tokens[0].lower(), (tokens[1].lower(), tokens[2].lower()), kind, line)
     if kind == "x":
         positional = [token for token in tokens[1:] if "=" not in token]
         if len(positional) >= 2:
@@ -169,12 +169,27 @@ def core_elements(path):
     return elements
 
 
+def return_network(elements):
+    """Inductors of drawn supply returns and the resistors among their nodes.
+
+    A core written with its returns has each device's gnd or vcc terminal on a
+    node of its own behind inductors; the ladder keeps that network.
+    """
+    inductors = [item for item in elements.values() if item.cell == "l"]
+    nodes = {net for item in inductors for net in item.nets} | set(GROUND_NETS)
+    resistors = [item for item in elements.values() if item.cell == "r" and set(item.nets) <= nodes]
+    return nodes, inductors + resistors
+
+
 def ladder_elements(elements):
-    """Capacitors of the core that lie on the ladder nets and ground alone."""
-    allowed = set(LADDER_NETS) | set(GROUND_NETS)
+    """Capacitors of the core that lie on the ladder nets and ground alone, with any return network."""
+    nodes, network = return_network(elements)
+    allowed = set(LADDER_NETS) | nodes
     ladder = [item for item in elements.values()
               if item.cell in ("c", *CAPACITORS) and set(item.nets) <= allowed
               and set(item.nets) & set(LADDER_NETS)]
+    if network:
+        ladder += network
     if not any(item.cell == "cap_cmim" and set(item.nets) == {"rfin", "lad"} for item in ladder):
         raise ModelError("the core netlist has no cap_cmim from rfin to lad (CB); "
                          "the model bench needs the extracted core")
