@@ -417,6 +417,124 @@ to the intercepts (`make plots`).
 
 .. image:: plots/twotone.png
 
+The output match and the flatness of the gain after trim are given below
+at each corner, from `make signoff` (rows s22_band and flatness_trimmed).
+S22 is the greatest from 3.1 to 9 GHz into the 100 fF mixer load, always at
+9 GHz. The flatness is the greatest departure of the gain from 3.1 to 9 GHz
+from its 6.5 GHz value at the code that the trim chooses at 27 C, and the
+last column gives the greatest over the 20 mismatch samples of each corner
+from the same run's trim bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 16 16 16
+
+   * - Corner
+     - S22, code 0
+     - S22, code 15
+     - Trimmed code
+     - Flatness
+     - Flatness, 20 samples
+   * - tt
+     - -9.80 dB
+     - -9.22 dB
+     - 6
+     - 0.07 dB
+     - 0.12 dB
+   * - ss_cold
+     - -9.53 dB
+     - -8.93 dB
+     - 11
+     - 0.64 dB
+     - 0.70 dB
+   * - ss_hot
+     - -9.40 dB
+     - -8.23 dB
+     - 11
+     - 0.60 dB
+     - 0.66 dB
+   * - ff_cold
+     - -9.99 dB
+     - -9.62 dB
+     - 3
+     - 0.70 dB
+     - 0.77 dB
+
+The trim lowers the stage currents at ff_cold, where the emitter zeros of
+stages 2 and 3 then peak less, so the gain there falls by up to 0.7 dB from
+3.1 to 6.5 GHz. At the ss corners the trim raises the currents and the gain
+rises by about 0.6 dB over the same span.
+
+The supply returns are drawn for the RF path: every emitter bypass and
+decoupling capacitor returns to its own device's tap, and the gnd and vcc
+ports have pins on every stage's tracks (section 8). Magic extracts no
+inductance, so tools/returns.py writes the extracted core with the
+inductance of each drawn return as an inductor (build/returns/ikal_core.spice),
+and signoff/ikal_returns.toml judges every row of the specification on it at
+every corner, with a trim table taken from that netlist; it adds the rows
+gain_6g5_returns, nf_band_returns_hot, s22_band_returns and
+flatness_trimmed_returns. The table below compares the extracted core
+without and with the returns (doc/runs/returns.txt, `make returns`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Corner
+     - Code
+     - Gain 6.5 GHz without
+     - Gain 6.5 GHz with
+     - Greatest NF without
+     - Greatest NF with
+   * - tt
+     - 0
+     - 15.56 dB
+     - 15.43 dB
+     - 3.38 dB
+     - 3.39 dB
+   * - tt
+     - 15
+     - 19.26 dB
+     - 19.14 dB
+     - 3.29 dB
+     - 3.29 dB
+   * - ss_cold
+     - 0
+     - 13.88 dB
+     - 13.81 dB
+     - 3.28 dB
+     - 3.33 dB
+   * - ss_cold
+     - 15
+     - 18.29 dB
+     - 18.23 dB
+     - 3.15 dB
+     - 3.15 dB
+   * - ss_hot
+     - 0
+     - 14.34 dB
+     - 14.26 dB
+     - 4.57 dB
+     - 4.62 dB
+   * - ss_hot
+     - 15
+     - 18.11 dB
+     - 18.05 dB
+     - 4.46 dB
+     - 4.47 dB
+   * - ff_cold
+     - 0
+     - 16.68 dB
+     - 16.48 dB
+     - 2.49 dB
+     - 2.49 dB
+   * - ff_cold
+     - 15
+     - 19.97 dB
+     - 19.78 dB
+     - 2.43 dB
+     - 2.43 dB
+
 5. Circuit
 ----------
 
@@ -773,7 +891,7 @@ transistor figures of section 4 are the ones to design with.
 8. Layout
 ---------
 
-ikal_core is 618 x 339 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
+ikal_core is 605 x 342 um, drawn by layout/ikal_core/ikal_core.tcl in Magic
 with the kit's KLayout PCells for the HBTs, MOS devices, resistors and
 capacitors. The stage-1 loop's amplifier and its 20 pF sit in a row of their
 own along the top. Below it the stages run left to right, with the twelve

@@ -52,7 +52,7 @@ specification asks, and reads about 3 dB above the transistor two-tone
 (-11.2 against -14.6 dBm at tt, code 8). The headroom and stage-1 loop
 benches probe the extracted core's flat node names, so they have no
 schematic figure. `signoff run signoff/ikal_core.toml` passes DRC, LVS,
-extraction and core_gain_6g5 on the drawn core (510 x 305 um,
+extraction and core_gain_6g5 on the drawn core (605 x 342 um,
 doc/plots/ikal_core_layout.png). In `make signoff` every row of
 signoff/ikal.toml is met, including the trim range and both budget rows, and
 the faults check catches the four circuit faults (the layout fault is held
@@ -61,11 +61,13 @@ every row again on the extracted core with the inductance of its drawn gnd
 and vcc returns (build/returns/ikal_core.spice), trimmed from a table taken
 from that netlist (build/returns/trim_table.csv), and adds the last two rows
 of the table, whose figures are in its run (build/signoff/ikal_returns).
-signoff/pending, which `make check` prints, lists
-one crossing run outside CI whose first power-up profile stopped on a time
-step and the parts not built yet (the drawn bias core and DAC, the macro top
-and the bypass range). doc/datasheet.rst gives the ranges, the stage-1 loop,
-the IIP3 at the trimmed codes and the trim table.
+signoff/pending, which `make check` prints, lists the parts not built yet
+(the drawn bias core and DAC, the macro top and the bypass range), the two
+noise budgets of the later stages that the intercept row holds over their
+figures, and one hot crossing where the DAC's stage-2 output loses more than
+2 % (doc/runs/crossings.txt). doc/datasheet.rst gives the ranges, the output
+match and flatness at each corner, the core with and without its drawn
+returns, the stage-1 loop, the IIP3 at the trimmed codes and the trim table.
 
 | Row | Limit | Extracted core, worst | Where | Status | Schematic, worst |
 |---|---|---|---|---|---|
