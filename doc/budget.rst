@@ -22,6 +22,14 @@ currents from the headroom bench of the signoff run at tt, the steps from
 the trim_steps bench, and the code table from data/trim_table.csv. doc/runs/schematic_extracted.txt sets
 every row's worst value on the schematic beside the extracted one.
 
+Section 3 is taken from the present design (stage 3 with six emitters,
+RE3 of 27.6 ohm, RL3 of 43 ohm and RB3 of 700 ohm). Sections 2, 4, 5 and 6
+give the figures of the design before stage 3 was redrawn for the output
+match and were not run again; the present power (29.95 mW at tt, code 15),
+start-up current (6.07 mA at ss_cold, code 0), trim table and headroom
+(0.22 V at ss_hot, code 15) are those of `make signoff`
+(README, results table).
+
 2. Linearity
 ------------
 
@@ -78,16 +86,18 @@ corner at the code its trim chooses. Only code 8 at tt is held by a row.
 3. Band shape
 -------------
 
-Stage 1 falls as 1/f above its collector pole. CE2 of 0.43 pF puts a zero
-near 6 GHz into the 64 ohm RE2, and CE3 of 2.65 pF a zero near 6 GHz into
-RE3. A larger CE2 removes more droop but costs about 0.7 dB of IIP3 for each
-0.4 dB of tilt, so CE2 is the one setting that trades the band edge against
-the intercept.
+Stage 1 falls as 1/f above its collector pole. CE2 of 0.51 pF puts a zero
+near 4.9 GHz into the 64 ohm RE2, and CE3 of 1.63 pF a zero near 3.5 GHz
+into the 27.6 ohm RE3. The emitter zeros peak less at low current, so on
+their own they tilted the gain by 0.9 dB between codes 3 and 12
+(doc/failures.rst, entry 47). CC23 of 0.49 pF with RB3 of 700 ohm is a
+high-pass near 2 GHz that does not move with the code, and with it the
+greatest departure from the 6.5 GHz gain after trim stays under the 0.8 dB
+of row flatness_trimmed at every corner.
 
-The droop grows as the code falls, because stages 2 and 3 then carry less
-of the tilt. The table below gives the largest droop after trim (gain at
-6.5 GHz less the least gain from 3.1 to 9 GHz) over 20 mismatch samples per
-corner, from the trim runs of `make plots`.
+The table below gives the codes chosen and the greatest departure of the
+gain from 3.1 to 9 GHz from its 6.5 GHz value after trim over 20 mismatch
+samples per corner, from the trim bench of `make signoff`.
 
 .. list-table::
    :header-rows: 1
@@ -95,27 +105,27 @@ corner, from the trim runs of `make plots`.
 
    * - Corner
      - Codes chosen
-     - Largest droop
+     - Greatest departure
      - At
    * - tt
-     - 4 to 13
-     - 0.75 dB
-     - sample 3, code 4
+     - 5 to 8
+     - 0.12 dB
+     - sample 17, code 5, 3.1 GHz
    * - ss_cold
-     - 8 to 15
-     - 0.81 dB
-     - sample 14, code 9
+     - 8 to 13
+     - 0.70 dB
+     - sample 10, code 10, 3.1 GHz
    * - ss_hot
-     - 8 to 15
-     - 0.89 dB
-     - sample 14, code 9
+     - 8 to 13
+     - 0.66 dB
+     - sample 1, code 13, 3.1 GHz
    * - ff_cold
-     - 1 to 8
-     - 0.75 dB
-     - sample 3, code 1
+     - 2 to 4
+     - 0.77 dB
+     - sample 17, code 3, 3.1 GHz
 
-The least gain over the band after trim is 15.65 dB (ss_hot, sample 10),
-0.65 dB above the row.
+At ff_cold the trim lowers the currents and the gain falls toward 9 GHz; at
+the ss corners it raises them and the gain is lowest at 3.1 GHz.
 
 4. Trim
 -------

@@ -172,89 +172,89 @@ same extracted core.
      - Schematic, worst
    * - 6.5 GHz tone gain from power-up, mid code (8), typical
      - at least 16, at most 19 dB
-     - 17.85 dB
+     - 17.837 dB
      - tt code=8
-     - 19.461 dB
+     - 19.403 dB
    * - 6.5 GHz tone gain from power-up, mid code (8), untrimmed
      - at least 13, at most 22 dB
-     - 16.305 to 19.131 dB
+     - 16.557 to 18.673 dB
      - ff_cold code=8
-     - 20.833 dB
+     - 20.311 dB
    * - gain at 6.5 GHz after trim
      - at least 16, at most 19 dB
-     - 17.151 to 17.793 dB
-     - ss_hot
-     - 18.587 dB
+     - 17.374 to 17.571 dB
+     - tt
+     - 18.358 dB
    * - gain at 6.5 GHz after trim, mismatch samples
      - at least 16, at most 19 dB
-     - 17.06 to 17.902 dB
-     - ss_hot sample 4
-     - 18.957 dB
+     - 17.108 to 17.829 dB
+     - ss_cold sample 16
+     - 18.839 dB
    * - least gain from 3.1 to 9 GHz after trim
      - at least 15 dB
-     - 16.278 to 17.089 dB
-     - ss_hot
-     - 16.385 dB
+     - 16.795 to 17.524 dB
+     - ss_cold
+     - 16.61 dB
    * - least gain from 3.1 to 9 GHz after trim, mismatch samples
      - at least 15 dB
-     - 16.145 to 17.18 dB
-     - ss_hot sample 13
-     - 16.047 dB
+     - 16.571 to 17.829 dB
+     - ss_cold sample 14
+     - 16.477 dB
    * - greatest S11 from 3.1 to 9 GHz, mid code
      - at most -7 dB
-     - -16.715 to -12.653 dB
+     - -16.645 to -12.277 dB
      - ss_cold code=8
-     - -16.28 dB
+     - -16.448 dB
    * - greatest noise figure from 3.1 to 9 GHz, from .noise, mid code
      - at most 6 dB
-     - 2.6477 to 4.7542 dB
+     - 2.447 to 4.4856 dB
      - ss_hot code=8
-     - 4.6397 dB
+     - 4.4183 dB
    * - greatest noise figure from 3.1 to 9 GHz at typical, from .noise
      - at most 4.5 dB
-     - 3.5477 dB
+     - 3.3156 dB
      - tt code=8
-     - 3.4581 dB
+     - 3.2729 dB
    * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes
      - at least 1
-     - 77.944 to 208.96
+     - 103.31 to 304.09
      - ff_cold code=15
-     - 52.042
+     - 56.186
    * - least B1 from 0.1 to 40 GHz, lowest and highest codes
      - at least 0
-     - 0.0877 to 0.1515
+     - 0.138 to 0.233
      - ff_cold code=0
-     - 0.0876
+     - 0.137
    * - supply current 10 us after a 50 us supply ramp, lowest code
      - at least 5 mA
-     - 6.3933 to 11.777 mA
+     - 6.0658 to 11.415 mA
      - ss_cold code=0
-     - 6.3934 mA
+     - 6.0644 mA
    * - supply current 10 us after the ramp against its value 300 us after it, magnitude of the difference
      - at most 2 %
-     - 4.0422e-09 to 0.00069101 %
+     - 6.0579e-09 to 0.0007206 %
      - ss_hot code=0
-     - 0.00067997 %
+     - 0.00070996 %
    * - supply power at the highest code (15), from a transient
      - at most 32 mW
-     - 29.906 mW
+     - 29.95 mW
      - tt code=15
-     - 29.908 mW
+     - 29.94 mW
    * - model against transistors, magnitude of the gain difference at 6.5 GHz
      - at most 0.5 dB
-     - 0.0268 to 0.0319 dB
+     - 0.0257 to 0.0304 dB
      - ff_cold
      - not run
    * - IIP3 at 6.5 GHz on the model
      - at least -16 dBm
-     - -13.699 to -8.381 dBm
+     - -12.201 to -7.318 dBm
      - ff_cold
      - not run
    * - phase margin of the bias core's loop with its real loads
      - at least 45 deg
-     - 95.463 to 99.62 deg
+     - 98.148 to 101.68 deg
      - ff_cold
-     - 95.463 deg
+     - 98.148 deg
    * - stage-1 collector current at code 15 against code 0 in one run, magnitude of the difference
      - at most 1 %
      - 0 %
@@ -267,82 +267,97 @@ same extracted core.
      - not measured
    * - stage-1 collector current, mismatch samples, mid code, from the drop across RL1 of 150 ohm
      - at least 3.256, at most 3.784 mA
-     - 3.418 to 3.6705 mA
-     - tt sample 4
+     - 3.3912 to 3.7186 mA
+     - tt sample 14
      - not measured
    * - phase margin of the stage-1 bias loop at the amplifier's output, with coils, pad, CB and Q1
      - at least 45 deg
-     - 54.466 to 85.797 deg
+     - 54.451 to 85.581 deg
      - ff_cold
      - not measured
    * - stage-1 collector current 10 us after a 50 us ramp against 300 us after it, lowest code
      - at most 2 %
-     - 4.7792e-09 to 0.0018533 %
+     - 3.075e-08 to 0.0018729 %
      - ss_hot code=0
-     - 0.0018237 %
+     - 0.0018449 %
    * - peak-to-peak supply current over the last 50 us of a 400 us power-up, lowest code
      - at most 1 %
-     - 1.7374e-08 to 7.4459e-08 %
+     - 2.7091e-08 to 7.908e-08 %
      - ff_cold code=0
-     - 1.2747e-07 %
+     - 9.601e-08 %
    * - IIP3 from two tones at 6.5 and 6.6 GHz, -45 dBm each, mid code, on the transistors
      - at least -16 dBm
-     - -14.602 dBm
+     - -15.252 dBm
      - tt code=8
-     - -15.572 dBm
+     - -16.364 dBm
    * - greatest collector-base forward bias of Q1, Q2 and Q3 after power-up, lowest and highest codes
      - at most 0.3 V
-     - -0.28282 to 0.11905 V
+     - -0.28282 to 0.21599 V
      - ss_hot code=15
      - not measured
    * - 6.5 GHz gain at the mid code (8), typical, 27 C, 1.5 V
      - at least 17, at most 18 dB
-     - 17.896 dB
+     - 17.883 dB
      - tt
-     - 19.516 dB
+     - 19.458 dB
    * - greatest gain step between adjacent codes at 6.5 GHz, typical, 27 C
      - at most 0.5 dB
-     - 0.34468 dB
+     - 0.32992 dB
      - tt
-     - 0.34316 dB
+     - 0.3268 dB
    * - least gain step between adjacent codes at 6.5 GHz, typical, 27 C
      - at least 0 dB
-     - 0.19332 dB
+     - 0.1579 dB
      - tt
-     - 0.19122 dB
+     - 0.15832 dB
    * - trim code chosen at 27 C and 1.5 V, mismatch samples, so a step is left at each end
      - at least 1, at most 14
-     - 1 to 13
-     - ff_cold sample 16
+     - 2 to 13
+     - ss_cold sample 1
      - 0
+   * - greatest S22 from 3.1 to 9 GHz, lowest and highest codes, into the 100 fF mixer load
+     - at most -8 dB
+     - -9.9912 to -8.2344 dB
+     - ss_hot code=15
+     - -10.024 dB
+   * - greatest departure of the gain from 3.1 to 9 GHz from its 6.5 GHz value, at the code chosen at 27 C
+     - at most 0.8 dB
+     - 0.0662 to 0.7021 dB
+     - ff_cold
+     - 0.7273 dB
+   * - DAC output current lost at code 15 into the stage loads against an output held 0.75 V under vcc, worse of ref2 and ref3
+     - at most 2 %
+     - 0.31158 to 1.319 %
+     - ss_hot
+     - 1.319 %
    * - supply power at the highest code (15), typical
      - at most 30 mW
-     - 29.906 mW
+     - 29.95 mW
      - tt code=15
-     - 29.908 mW
+     - 29.94 mW
    * - supply current 10 us after a 50 us supply ramp, lowest code, ss at -40 C
      - at least 6 mA
-     - 6.3933 mA
+     - 6.0658 mA
      - ss_cold code=0
-     - 6.3934 mA
+     - 6.0644 mA
    * - greatest S11 from 3.1 to 9 GHz, mid code, ss at 125 C and 1.575 V
      - at most -7 dB
-     - -15.088 dB
+     - -14.569 dB
      - ss_hot code=8 vdd=1.575 vdig=1.32
-     - -20.801 dB
+     - -21.093 dB
    * - least Rollett K from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
      - at least 1
-     - 100.51 to 209.47
+     - 124.42 to 306.97
      - ss_hot code=15 vdd=1.575 vdig=1.32
-     - 73.271
+     - 79.636
    * - least B1 from 0.1 to 40 GHz, lowest and highest codes, ss at 125 C and 1.575 V
      - at least 0
-     - 0.1491 to 0.1508
-     - ss_hot code=15 vdd=1.575 vdig=1.32
-     - 0.1506
+     - 0.2328 to 0.2332
+     - ss_hot code=0 vdd=1.575 vdig=1.32
+     - 0.2318
    * - 6.5 GHz gain of the stage model in the extracted ladder, mid code (8), typical
      - at least 16, at most 19 dB
-     - 17.859 dB
+     - 17.855 dB
      - tt
      - not run
 
@@ -350,8 +365,8 @@ same extracted core.
 extracted core, which the hierarchical schematic does not have. The
 schematic column is the stage netlists without wire loads, with the trim
 table of the extracted core, so its gain lies about 1.6 dB above the
-extracted core's at code 8, and its samples trim to code 0 and reach
-18.96 dB. The model rows come from the model bench of `make signoff`.
+extracted core's at code 8, and its samples trim to codes 0 to 6 and reach
+18.84 dB. The model rows come from the model bench of `make signoff`.
 
 (b) The model bench fits the stage models to the extracted core and refuses
 a schematic core. Its figures come from the model bench at each corner
@@ -382,33 +397,39 @@ tone, once with breakpoints every 5 ps and once every 2.5 ps
      - IIP3, 5 ps
      - IIP3, 2.5 ps
    * - tt
-     - 7
-     - 17.55 dB
-     - -59.9 dBc
-     - -15.1 dBm
-     - -15.1 dBm
+     - 6
+     - 17.33 dB
+     - -57.3 dBc
+     - -16.4 dBm
+     - -16.4 dBm
    * - ss_cold
      - 11
-     - 17.40 dB
-     - -58.1 dBc
-     - -15.9 dBm
-     - -16.0 dBm
+     - 17.39 dB
+     - -56.9 dBc
+     - -16.6 dBm
+     - -16.6 dBm
    * - ss_hot
      - 11
-     - 17.10 dB
-     - -68.3 dBc
-     - -10.9 dBm (a)
-     - -11.4 dBm
+     - 17.54 dB
+     - -65.8 dBc
+     - -12.1 dBm (a)
+     - -12.4 dBm
    * - ff_cold
      - 3
-     - 17.70 dB
-     - -52.1 dBc
-     - -18.9 dBm
-     - -18.9 dBm
+     - 17.45 dB
+     - -50.4 dBc
+     - -19.8 dBm
+     - -19.8 dBm
 
-(a) At ss_hot IM3 lies near -68 dBc, where the 5 ps run's IM3 rose 3.19 dB
-per dB between the two levels against 3.00 with 2.5 ps breakpoints; the
+(a) At ss_hot IM3 lies near -66 dBc, where the 5 ps run's IM3 rose 3.14 dB
+per dB between the two levels against 3.03 with 2.5 ps breakpoints; the
 2.5 ps figure is the one to use there.
+
+The trimmed codes at tt, ss_cold and ff_cold lie below -16 dBm, about 1 dB
+lower than before the output match was improved: RL3 of 43 ohm and six Q3
+emitters hold S22 at ss_hot, code 15, under -8 dB, and cost output
+intercept at the low currents that those codes set (doc/failures.rst,
+entry 48). iip3_tt holds code 8 at tt (-15.25 dBm).
 
 The output powers of the fundamental and of IM3 at tt and code 8 are
 plotted below for the extracted core (twotone bench) and for the Verilog-A
@@ -859,33 +880,33 @@ point, because with b1 held the loop would rail.
      - Gain difference
      - IIP3, model
    * - tt
-     - 17.89 dB
-     - 17.86 dB
-     - 0.030 dB
-     - -11.2 dBm
+     - 17.88 dB
+     - 17.85 dB
+     - 0.028 dB
+     - -10.0 dBm
    * - ss_cold
-     - 16.55 dB
-     - 16.52 dB
-     - 0.027 dB
-     - -12.6 dBm
+     - 16.64 dB
+     - 16.61 dB
+     - 0.026 dB
+     - -11.4 dBm
    * - ss_hot
-     - 16.35 dB
-     - 16.32 dB
-     - 0.027 dB
-     - -8.4 dBm
+     - 16.87 dB
+     - 16.84 dB
+     - 0.026 dB
+     - -7.3 dBm
    * - ff_cold
-     - 19.19 dB
-     - 19.16 dB
-     - 0.032 dB
-     - -13.7 dBm
+     - 18.73 dB
+     - 18.70 dB
+     - 0.030 dB
+     - -12.2 dBm
 
 The agreement at 6.5 GHz is close because the model is fitted from the same
 circuit at that frequency. Over the band the fixed admittances part from the
 transistors (doc/runs/model_compare.txt, recorded before the stage-1 loop
-and not run again). The model's IIP3 reads 3.4 dB above the transistor
-two-tone at tt (-11.2 against -14.6 dBm), because a3 is fitted to
-.dc curves, where CE2 is open so stage 2 keeps its whole degeneration and
-self-heating acts. The model's IIP3 is therefore an upper bound, and the
+and not run again). The model's IIP3 reads 5.3 dB above the transistor
+two-tone at tt (-10.0 against -15.3 dBm), because a3 is fitted to
+.dc curves, where CE2 and CE3 are open so stages 2 and 3 keep their whole
+degeneration and self-heating acts. The model's IIP3 is therefore an upper bound, and the
 transistor figures of section 4 are the ones to design with.
 
 8. Layout
@@ -1061,7 +1082,7 @@ signoff sim commands that made it.
    * - mismatch_spread.txt
      - the untrimmed spread of 20 mismatch samples at tt
    * - noise_breakdown.txt
-     - the noise shares at tt and ss_hot
+     - the noise shares at tt and ss_hot, and the later stages' share in dB
    * - stage_temperature.txt
      - the stage gains at -40, 27 and 125 C at the trimmed code of tt, ss_hot and ff_cold
    * - transients.txt
@@ -1082,6 +1103,14 @@ signoff sim commands that made it.
      - power-up from three ramps and after a supply dip at the four corners
    * - returns.txt
      - the extracted core with and without its drawn return inductance at the four corners, codes 0 and 15 (`make returns`)
+   * - dac_crossings.txt
+     - the DAC's output loss at code 15 into the stage loads at the four crossings
+   * - touchstone.txt
+     - `make touchstone` once, and S22 at tt, code 8, read from its file by scikit-rf beside the sp bench's figure
+
+stage_temperature.txt, model_compare.txt, powerup.txt and stage1_loop.txt
+were recorded on the design before stages 2 and 3 and the DAC outputs were
+redrawn for the output match and the drawn returns, and were not run again.
 
 `make touchstone` writes build/touchstone/ikal_<corner>_code<N>.s2p for the
 four corners and codes 0, 8 and 15 from the sp bench on the extracted core,
@@ -1091,12 +1120,15 @@ for simulation of the receiver. The files are built, not committed.
 ------------------------
 
 The trim range is held by power and by the HBT corner. The stage gain rises
-only about 3 dB per neper of current near code 15, code 15 draws 29.9 mW at
-tt against the 30 mW budget, and the code-0 current at ss_cold is 6.39 mA
-against the 6 mA budget, so the law cannot widen. At 27 C the wcs HBTs alone
+only about 3 dB per neper of current near code 15, code 15 draws 29.95 mW at
+tt against the 30 mW budget, and the code-0 current at ss_cold is 6.07 mA
+against the 6 mA budget, so the law cannot widen. The stage-3 mirror adds to
+this: its diode runs at about a third of the current density of Q3's six
+emitters, so the VBE difference takes about 28 mV off the drop across RE3
+and the stage-3 current spans more than the DAC's ratio. At 27 C the wcs HBTs alone
 take 1.47 dB off the gain at code 8 (doc/failures.rst, entry 41), and code 8
-sits at 17.90 dB at tt to place the range. Every sample of `make signoff`
-trims to codes 1 to 13, with no step to spare at the bottom of ff.
+sits at 17.88 dB at tt to place the range. Every sample of `make signoff`
+trims to codes 2 to 13.
 
 The stage-1 current does not move with the code (stage1_ic1_codes reads 0 %
 at the four corners with an ideal supply). It rests on the mirror of iref1
@@ -1105,18 +1137,17 @@ about 1.8 % sigma over 20 samples at tt (stage1_ic1_mismatch). The loop
 crosses over at 0.1 to 0.6 MHz, so it takes no part in the band, and its
 phase margin is least at ff_cold, where beta is highest.
 
-At the trimmed codes IIP3 is -15.1 dBm (tt, code 7), -15.9 dBm (ss_cold,
-code 11) and -11.4 dBm (ss_hot, code 11), and -18.9 dBm at ff_cold, where
-the trim chooses code 3 and stages 2 and 3 run at about 70 % of their code-8
-current (doc/runs/iip3_trimmed.txt, 2.5 ps breakpoints). Only tt, code 8 is
-held by a row (section 4), and ff_cold misses the -16 dBm aim.
+At the trimmed codes IIP3 is -16.4 dBm (tt, code 6), -16.6 dBm (ss_cold,
+code 11) and -12.4 dBm (ss_hot, code 11), and -19.8 dBm at ff_cold, where
+the trim chooses code 3 (doc/runs/iip3_trimmed.txt, 2.5 ps breakpoints).
+Only tt, code 8 is held by a row (section 4); tt, ss_cold and ff_cold miss
+the -16 dBm aim at their trimmed codes.
 
 The extracted core hangs the capacitance of each rppd body on a node of its
 own, tied off by 1e15 ohm, so it does not reach the resistor's terminals.
-There are nine such nodes, and the largest carries 5.7 fF to gnd and 1.2 fF
-to x3_e3 under RE3, where CE3 holds 2.65 pF. Every other coupling of a body
-node to a signal node is below 0.5 fF (0.49 fF to x3_c3, 0.20 fF to c2 and
-0.19 fF to c1), read from build/extracted/ikal_core.spice. Magic extracts no inductance
+Their couplings to signal nodes are of the order of 1 fF, against the
+CE3 of 1.63 pF beside the largest of them (read from
+build/extracted/ikal_core.spice of the earlier layout and not counted again). Magic extracts no inductance
 either. doc/runs/returns.txt estimates every drawn gnd and vcc return from
 its length and width and runs the extracted core with them (section 8).
 

@@ -412,6 +412,18 @@ are not built yet.
        corner moves the gain at 27 C by -0.24 dB against -1.47 dB for the HBT
        corner, so the all-rppd resistor was not taken.
      - trim_code_range, startup_budget; doc/failures.rst, entry 41
+   * - R48
+     - At code 15 only 0.2 V was left across MREF2 and MF2 when hot; the
+       outputs lost 3.7 % at ss_hot and 5.8 % at the ff, bcs, 125 C, 1.425 V
+       crossing, and dac_codes swept its held outputs only to 1.15 V.
+     - minor
+     - The output mirrors run at a quarter of the finger density with l of
+       2 um, and the fixed share passes through the same mirror. dac_codes
+       sweeps its held outputs to 0.15 V under vcc and prints the loss into
+       copies of the stage loads; the worst corner loses 1.32 % (ss_hot).
+       The hbt wcs, passive bcs, 125 C, 1.425 V crossing, where ref3 sits
+       0.15 V under vcc and the output loses 4.23 %, stands in signoff/pending.
+     - dac_compliance; doc/runs/bias_dac.txt, doc/runs/dac_crossings.txt
    * - R49
      - bias_startup's core current subtracted an iref1 that held the DAC's
        share.

@@ -749,3 +749,17 @@ trimmed code (3) departed 1.07 dB from its 6.5 GHz gain. RB3 of 700 ohm with
 CC23 of 0.49 pF makes a high-pass near 2 GHz that does not depend on the
 current, and the emitter zeros were set lower; the greatest departure at the
 trimmed codes fell to 0.73 dB (extracted core, ff_cold, code 3).
+
+48. The output match against the intercept at the trimmed codes
+---------------------------------------------------------------
+
+S22 at ss_hot, code 15, was -7.78 dB with RL3 of 50 ohm, because the
+wcs resistor raises the output resistance where the capacitance at the
+output is largest. QR3 back to one emitter cut the VBE offset of the stage-3
+mirror but raised the current at code 15 and the power to 30.36 mW, and
+RL3 of 47.5 ohm left S22 at -7.90 dB. RL3 of 43 ohm with RER3 of 600 ohm
+gives -8.23 dB at 29.95 mW (make signoff), and RL2 of 76 ohm restores the
+gain at code 8. The lower load costs output intercept at low current, so
+the two-tone at the trimmed codes fell by about 1 dB, to -16.4 dBm at tt
+(code 6) and -19.8 dBm at ff_cold (code 3) (doc/runs/iip3_trimmed.txt);
+iip3_tt at code 8 stays met at -15.25 dBm.

@@ -245,6 +245,57 @@ def dac_law(lines):
     lines.append("")
     return failed
 
+def noise_breakdown(lines):
+    """The noise runs, then the later stages' share of the noise figure in dB."""
+    sys.path.insert(0, "python")
+    from ikal.noiseshare import later_cost_db
+
+    failed, rows = False, []
+    for config, benches, extra in RUNS["noise_breakdown"]:
+        output, call_failed = simulate(config, benches, extra, lines)
+        failed = failed or call_failed
+        found = re.search(r"^noise (\S+) code=\S+: (.*)$", output, re.MULTILINE)
+        figures = dict(re.findall(r"(\w+)=([-\d.eE+]+)", found.group(2))) if found else {}
+        needed = ("nf_max_db", "nf_max_at_ghz", "nf_6g5_db", "later_6g5_pct", "nf_3g1_db", "later_3g1_pct")
+        if not all(name in figures for name in needed):
+            lines += [f"no later-stage figures in the call with {' '.join(extra)}", ""]
+            failed = True
+            continue
+        value = {name: float(figures[name]) for name in needed}
+        rows.append(f"| {found.group(1)} | {value['nf_max_db']:.2f} dB at {value['nf_max_at_ghz']:g} GHz | "
+                    f"{value['nf_6g5_db']:.2f} dB | {value['later_6g5_pct']:.1f} % | "
+                    f"{later_cost_db(value['nf_6g5_db'], value['later_6g5_pct']):.2f} dB | "
+                    f"{later_cost_db(value['nf_3g1_db'], value['later_3g1_pct']):.2f} dB |")
+    lines += ["Stages 2 and 3 (with the DAC, which biases only them) against the noise figure, code 8.",
+              "The share is of the added output noise; the cost in dB is the noise figure less the",
+              "noise figure without that share (python/ikal/noiseshare.py, later_cost_db).", "",
+              "| Corner | Greatest NF | NF 6.5 GHz | Later share 6.5 GHz | Later cost 6.5 GHz | Later cost 3.1 GHz |",
+              "|---|---|---|---|---|---|", *rows, ""]
+    return failed
+
+
+def dac_crossings(lines):
+    """dac_codes at the four crossings, with its compliance figures read from each run's log."""
+    folder = Path("build/runs/dac_crossings")
+    corners = ("ff_bcs_hot_low", "ss_wcs_hot_high", "hbt_bcs_passive_wcs_cold_high", "hbt_wcs_passive_bcs_hot_low")
+    _, failed = simulate("tools/crossings.toml", ["dac_codes"], ["--corner", ",".join(corners), "--out", str(folder)],
+                         lines)
+    names = ("loss_code15_pct", "compliance_020_pct", "ref2_v_15", "ref3_v_15")
+    lines += ["| Crossing | Loss at code 15 into the stage loads (%) | Loss at 0.20 V under vcc (%) | ref2 (V) | ref3 (V) |",
+              "|---|---|---|---|---|"]
+    for corner in corners:
+        log = folder / "spec" / "dac_codes" / corner / "run.log"
+        text = log.read_text() if log.is_file() else ""
+        values = [re.search(rf"^{name} = (\S+)", text, re.MULTILINE) for name in names]
+        if not all(values):
+            lines.append(f"| {corner} | not printed in {log} | | | |")
+            failed = True
+            continue
+        lines.append(f"| {corner} | " + " | ".join(f"{float(value.group(1)):.3g}" for value in values) + " |")
+    lines.append("")
+    return failed
+
+
 def touchstone_s22(lines):
     """make touchstone once, and S22 at tt, code 8 read back from its file in scikit-rf."""
     import numpy as np
@@ -274,7 +325,8 @@ def touchstone_s22(lines):
 
 SPECIAL = {"bias_dac": dac_law, "iip3_trimmed": trimmed_two_tone, "stage_temperature": trimmed_stage_temperature,
            "schematic_extracted": schematic_against_extracted,
-           "model_compare": model_against_transistors, "touchstone": touchstone_s22}
+           "model_compare": model_against_transistors, "touchstone": touchstone_s22,
+           "noise_breakdown": noise_breakdown, "dac_crossings": dac_crossings}
 
 
 def run(name, out):
@@ -294,7 +346,7 @@ def run(name, out):
 
 def main():
     parser = argparse.ArgumentParser(description="Recorded runs of IKAL outside CI.")
-    names = [*RUNS, *SPECIAL]
+    names = list(dict.fromkeys([*RUNS, *SPECIAL]))
     parser.add_argument("names", nargs="*", help=f"runs to make, from {', '.join(names)}; all by default")
     parser.add_argument("--out", default="doc/runs")
     arguments = parser.parse_args()

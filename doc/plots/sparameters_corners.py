@@ -43,7 +43,7 @@ def draw(arguments):
     output.set_xlabel("Frequency (GHz)", fontsize=9)
     upper.legend(fontsize=7, ncol=5, loc="lower center")
     lower.legend(fontsize=7, ncol=5, loc="lower center")
-    output.legend(fontsize=7, ncol=5, loc="lower center")
+    output.legend(fontsize=7, ncol=5, loc="upper left")
 
     plotting.finish(figure, "IKAL |S21|, |S11| and |S22|, code 8 (untrimmed), four corners, extracted core",
                     f"{plotting.EXTRACTED}. Run: {plotting.command(arguments.runs)}", arguments.png)
