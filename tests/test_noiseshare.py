@@ -101,3 +101,10 @@ def test_core_instances_missing_include_fails(tmp_path):
     cells.write_text(".include absent.spice\n")
     with pytest.raises(noiseshare.ShareError):
         noiseshare.core_instances(cells)
+
+
+def test_core_instances_join_continued_lines(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ikal_core vcc gnd c2\n* wrapped as Magic writes long lines\nX52 vcc\n+ c2 gnd rppd l=1.31u w=5.7u b=0\n.ends ikal_core\n")
+    assert noiseshare.core_instances(cells) == {"x52": ["vcc", "c2", "gnd"]}
+    assert noiseshare.is_later("xdut.xcore.x52.nr1", noiseshare.core_instances(cells))

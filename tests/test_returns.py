@@ -223,28 +223,28 @@ def test_a_supply_terminal_without_a_drawn_return_stops_the_variant(cases, tmp_p
                               tmp_path / "variant.spice")
 
 
+def match_edited_extraction(cases, tmp_path, old, new):
+    """Match the schematic case against the extracted case with old replaced by new."""
+    text = (cases / "returns_extracted.spice").read_text()
+    assert old in text
+    (tmp_path / "extracted.spice").write_text(text.replace(old, new))
+    return returns.match(returns.schematic_units(cases / "returns_schematic.spice"),
+                         returns.read_extracted(tmp_path / "extracted.spice")[2])
+
+
 def test_a_schematic_device_missing_from_the_extraction_fails(cases, tmp_path):
-    text = (cases / "returns_extracted.spice").read_text().replace("X8 in net_5_1\n+ gnd rppd l=5u w=1u b=0\n", "")
-    (tmp_path / "extracted.spice").write_text(text)
     with pytest.raises(returns.ReturnsError, match="x1_xrb .* matches no extracted device"):
-        returns.match(returns.schematic_units(cases / "returns_schematic.spice"),
-                      returns.read_extracted(tmp_path / "extracted.spice")[2])
+        match_edited_extraction(cases, tmp_path, "X8 in net_5_1\n+ gnd rppd l=5u w=1u b=0\n", "")
 
 
 def test_an_extra_extracted_device_fails(cases, tmp_path):
-    text = (cases / "returns_extracted.spice").read_text().replace("Cw0", "X9 out gnd cap_cmim l=3u w=3u\nCw0")
-    (tmp_path / "extracted.spice").write_text(text)
     with pytest.raises(returns.ReturnsError, match="extracted X9 match no schematic device"):
-        returns.match(returns.schematic_units(cases / "returns_schematic.spice"),
-                      returns.read_extracted(tmp_path / "extracted.spice")[2])
+        match_edited_extraction(cases, tmp_path, "Cw0", "X9 out gnd cap_cmim l=3u w=3u\nCw0")
 
 
 def test_a_size_outside_the_lvs_tolerance_does_not_match(cases, tmp_path):
-    text = (cases / "returns_extracted.spice").read_text().replace("l=2.005u w=4u", "l=2.1u w=4u")
-    (tmp_path / "extracted.spice").write_text(text)
     with pytest.raises(returns.ReturnsError, match="x1_xrl .* matches no extracted device"):
-        returns.match(returns.schematic_units(cases / "returns_schematic.spice"),
-                      returns.read_extracted(tmp_path / "extracted.spice")[2])
+        match_edited_extraction(cases, tmp_path, "l=2.005u w=4u", "l=2.1u w=4u")
 
 
 def test_two_unlabelled_resistors_are_ambiguous(tmp_path):

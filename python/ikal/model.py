@@ -12,6 +12,7 @@ import numpy as np
 
 from ikal import cli, im3, model_fit, noiseshare, rf, trim
 from ikal.decks import dc_deck, model_card, model_deck, transistor_deck
+from ikal.netlist import NetlistError, logical_lines, netlist_lines
 from ikal.session import Session, VectorError
 from ikal.trimbench import (RUN_ERRORS, BenchError, environment, existing, run_from_reset,
                             set_point, supply_current_ma)
@@ -113,17 +114,6 @@ class Element:
     line:  str
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
-    return lines
-
-
 def element(line):
     """Name, nets and cell of an X, C, L or R line; None for other lines."""
     tokens = line.split()
@@ -138,25 +128,14 @@ def element(line):
     return None
 
 
-def netlist_lines(path, parents=()):
-    """Logical lines of a netlist with the files it includes read in place."""
-    path = Path(path).resolve()
-    if path in parents:
-        raise ModelError(f"{path} includes itself")
-    lines = []
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        if words[0].lower() in (".include", ".inc") and len(words) > 1:
-            lines += netlist_lines(path.parent / words[1].strip("'\""), (*parents, path))
-        else:
-            lines.append(line)
-    return lines
-
-
 def core_elements(path):
     """Elements of the ikal_core subcircuit, by lower-case name."""
     inside, elements = False, {}
-    for line in netlist_lines(path):
+    try:
+        lines = netlist_lines(path)
+    except NetlistError as error:
+        raise ModelError(str(error)) from None
+    for line in lines:
         words = line.lower().split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == "ikal_core":
             inside = True

@@ -5,9 +5,9 @@
 import math
 import re
 import sys
-from pathlib import Path
 
 from ikal import cli
+from ikal.netlist import NetlistError, netlist_lines
 from ikal.rf import RfError
 
 DEVICE_LINE = re.compile(r"^onoise_(\w)\.(\S+) = (\S+)\s*$")
@@ -73,35 +73,15 @@ LATER_NODES  = {"c2", "ref2", "ref3", "rfout"}
 LATER_PREFIX = ("x2_", "x3_")
 
 
-def netlist_lines(netlist, depth=0):
-    """Lines of a netlist with its .include files read in place."""
-    try:
-        text = open(netlist).read()
-    except OSError as error:
-        raise ShareError(f"{netlist}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include" and len(words) > 1:
-            if depth > 8:
-                raise ShareError(f"{netlist}: includes nest deeper than 8")
-            target = Path(words[1].strip("'\""))
-            if not target.is_absolute():
-                target = Path(netlist).parent / target
-            lines += netlist_lines(target, depth + 1)
-        else:
-            lines.append(line)
-    return lines
-
-
 def core_instances(netlist):
     """Node lists of the instances of the ikal_core subcircuit, by lower-case name."""
-    lines = netlist_lines(netlist)
+    try:
+        lines = netlist_lines(netlist)
+    except NetlistError as error:
+        raise ShareError(str(error)) from None
     instances, inside = {}, False
     for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == "ikal_core"
         elif words[0].lower() == ".ends":
