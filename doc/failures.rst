@@ -763,3 +763,50 @@ gain at code 8. The lower load costs output intercept at low current, so
 the two-tone at the trimmed codes fell by about 1 dB, to -16.4 dBm at tt
 (code 6) and -19.8 dBm at ff_cold (code 3) (doc/runs/iip3_trimmed.txt);
 iip3_tt at code 8 stays met at -15.25 dBm.
+
+49. Returns that still cost gain after CE2 and CE3 moved
+---------------------------------------------------------
+
+With CE3 on its own pin the gain with the returns was still 0.68 dB low at
+tt, code 0: RE3's gnd end sat 60 um of track from the pin (53.5 pH, 0.5 dB
+alone), and Q1's emitter (53.6 pH) and the vb1 caps added the rest. CE now
+precedes RE with RE's gnd end beside it (5.9 pH), and Q1's emitter, CD1 and
+CD2 have pins. The taller row A then lengthened the stage-1 loop's returns,
+which got pins on the top channel. In the script the pin list was first
+named taps, which the tap counter overwrote; it is stage_pins. tools/returns.py
+first read the Metal3 pad of a drop's own via stack as a second track and
+found no drops; a track is now the shape whose far side reaches a terminal.
+A loop of inductors has no DC solution in ngspice, so each inductor that
+closes a loop has 1 mohm in series.
+
+50. The returns configuration and its benches
+---------------------------------------------
+
+In tools/crossings.toml the new [vars] table came before kind and kit, so
+TOML put them inside it; it moved after the top-level keys. A cell with only
+netlist = made signoff refuse rows whose corners change the supply ("no
+schematic"), so the returns cell lists the schematic too. signoff passes
+such a netlist as an .include, which the model bench did not follow; it now
+does (python/ikal/netlist.py). `--at code=0` reaches a command bench as
+0.0, so returngain takes the code from the header.
+
+51. The model ladder dropped the bypass capacitors behind return inductors
+---------------------------------------------------------------------------
+
+On the core with its returns model_agreement read 0.78 to 1.03 dB, because
+the model bench kept only ladder capacitors to gnd or vcc, and the vb1 bank
+and C1 now return through nodes of their own. The ladder keeps the return
+network (inductors and the resistors among their nodes); model_agreement
+with the returns is 0.021 dB.
+
+52. The DAC compliance bench read high
+--------------------------------------
+
+ngspice 45 passes the temperature of a self-heated npn13G2 to the npn13G2
+instances parsed ahead of it, and the loaded DAC copy stood before the stage
+diodes, so its outputs read about 1.5 % high at ss_hot, code 15; both DAC
+copies now come after the diodes. The held outputs' gate-drain capacitance,
+multiplied through pexp, draws about 0.6 uA at the sweep's 15 mV/us, so the
+0.20 V figure is read after the sweep. Merging the DAC's fixed share into
+MD moved the ref3 steps by up to 1.24 %, because ref2 and ref3 had different
+fixed shares; MF3 stays as one pbias finger.
