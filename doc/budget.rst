@@ -22,10 +22,11 @@ currents from the headroom bench of the signoff run at tt, the steps from
 the trim_steps bench, and the code table from data/trim_table.csv. doc/runs/schematic_extracted.txt sets
 every row's worst value on the schematic beside the extracted one.
 
-Section 3 is taken from the present design (stage 3 with six emitters,
-RE3 of 27.6 ohm, RL3 of 43 ohm and RB3 of 700 ohm). Sections 2, 4, 5 and 6
-give the figures of the design before stage 3 was redrawn for the output
-match and were not run again; the present power (29.95 mW at tt, code 15),
+Section 3 and the code table of section 4 are taken from the present
+design (stage 3 with six emitters, RE3 of 27.6 ohm, RL3 of 43 ohm and RB3 of
+700 ohm). Sections 2, 5 and 6 and the rest of section 4 give the figures of
+the design before stage 3 was redrawn for the output match and were not run
+again; the present power (29.95 mW at tt, code 15),
 start-up current (6.07 mA at ss_cold, code 0), trim table and headroom
 (0.22 V at ss_hot, code 15) are those of `make signoff`
 (README, results table).
@@ -169,13 +170,12 @@ each collector resistor in the headroom bench (`make signoff` at codes 0 and
 Each stage moves its gain by r_e' / (r_e' + |ZE|) of a dB for each dB of
 current, so the degeneration that buys linearity also flattens the gain
 against current at the top codes. The lowest steps are shortened by the
-fixed share instead. At tt the gain at 6.5 GHz runs from 15.35 dB at code 0
-through 17.90 dB at code 8 to 19.53 dB at code 15 (data/trim_table.csv, `make
-trim-table`), so the trim reaches 1.63 dB up and 2.55 dB down from code 8,
-in steps that shrink from 0.34 dB (code 0 to 1) to 0.19 dB (code 14 to 15).
-The stage-1 current no longer moves with the code, so the range is about
-0.6 dB narrower than with the earlier share of iref1, and code 8 sits high
-to place it.
+fixed share instead. At tt the gain at 6.5 GHz runs from 15.56 dB at code 0
+through 17.88 dB at code 8 to 19.26 dB at code 15 (data/trim_table.csv, `make
+trim-table`), so the trim reaches 1.38 dB up and 2.32 dB down from code 8,
+in steps that shrink from 0.33 dB (code 0 to 1) to 0.16 dB (code 14 to 15).
+The stage-1 current does not move with the code, which narrows the range,
+and code 8 sits high to place it.
 
 The process offset at the trim point is about -1.25 dB (ss) and +1.25 dB
 (ff) from tt, and the wcs HBTs alone take 1.47 dB (doc/failures.rst,

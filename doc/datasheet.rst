@@ -12,7 +12,7 @@ mixer, from a 1.425 to 1.575 V supply and from -40 to 125 C. A 4-bit code on
 static pins trims the bias of stages 2 and 3 once, at 27 C and 1.5 V, from a
 single gain reading at 6.5 GHz, and the code is then held over supply and
 temperature. Each code step multiplies the trimmed currents by a fixed ratio,
-so the gain steps by 0.19 to 0.34 dB at tt (trim_steps bench, section 6).
+so the gain steps by 0.16 to 0.33 dB at tt (trim_steps bench, section 6).
 A bias loop holds the stage-1 current at every code, so the input match and
 the noise do not move with the trim.
 
@@ -105,17 +105,21 @@ The macro is specified over the following conditions.
      - 50 ohm with 100 fF
      -
    * - Supply current, code 0 to 15 (tt)
-     - 7.92 mA
-     - 14.46 mA (code 8)
-     - 20.04 mA
+     - 9.58 mA
+     - 13.54 mA (code 8)
+     - 19.97 mA
 
-The supply currents come from the operating points of the trim sweep
-(doc/runs/trim_sweep.txt) on the extracted core.
+The supply currents come from the operating points of the trim sweep at tt,
+27 C and 1.5 V (`python3 tools/runs.py trim_sweep`, doc/runs/trim_sweep.txt,
+extracted core).
 
-The bias core starts at every locked corner from supply ramps of 10 us,
-1 ms and 10 ms and after a 20 us dip to 0 V, as the table below gives
-(`python3 tools/runs.py powerup`, doc/runs/powerup.txt, extracted core,
-code 0).
+In the power-up run the bias core started at every locked corner from
+supply ramps of 10 us, 1 ms and 10 ms and after a 20 us dip to 0 V, as the
+table below gives (`python3 tools/runs.py powerup`, doc/runs/powerup.txt,
+extracted core, code 0). That run was recorded on the design before the
+stage-1 bias loop and was not run again (section 9.4). Its final currents
+lie 2.1 to 5.3 % under the present code-0 currents of the startup row
+(section 4, doc/runs/schematic_extracted.txt), 9.58 mA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -127,29 +131,29 @@ code 0).
      - Half current and settled, 1 ms and 10 ms ramps
      - Settled after the dip
    * - tt
-     - 7.92 mA
-     - 1.12 us
-     - 0.88 V and 1.22 V
-     - 0.54 us
+     - 9.28 mA
+     - 2.52 us
+     - 0.89 V and 1.22 V
+     - 1.33 us
    * - ss_cold
-     - 5.08 mA
-     - 3.22 us
-     - 0.92 V and 1.11 V
-     - 1.93 us
+     - 5.94 mA
+     - 5.63 us
+     - 0.92 V and 1.13 V
+     - 3.03 us
    * - ss_hot
-     - 9.40 mA
-     - 2.58 us
-     - 0.90 V and 1.20 V
-     - 2.05 us
+     - 10.82 mA
+     - 3.72 us
+     - 0.90 V and 1.19 V
+     - 3.01 us
    * - ff_cold
-     - 7.05 mA
-     - before the ramp ends
-     - 0.89 V and 1.34 V
+     - 8.31 mA
+     - 1.45 us
+     - 0.90 V and 1.34 V
      - before the ramp ends
 
 Settling times run from the end of the last ramp. With the slow ramps the
-core comes up between 0.88 and 0.92 V of supply and settles before the
-supply reaches 1.425 V.
+core came up between 0.89 and 0.92 V of supply and settled before the
+supply reached 1.425 V.
 
 4. Characteristics
 ------------------
@@ -723,14 +727,14 @@ The typical table gives the following gains at 6.5 GHz.
      - 6
      - 7
    * - Gain (dB)
-     - 15.35
-     - 15.70
-     - 16.04
-     - 16.37
-     - 16.70
-     - 17.01
-     - 17.32
-     - 17.61
+     - 15.56
+     - 15.89
+     - 16.21
+     - 16.52
+     - 16.82
+     - 17.10
+     - 17.37
+     - 17.64
 
 .. list-table::
    :header-rows: 1
@@ -745,17 +749,17 @@ The typical table gives the following gains at 6.5 GHz.
      - 14
      - 15
    * - Gain (dB)
-     - 17.90
-     - 18.17
-     - 18.43
-     - 18.68
-     - 18.91
-     - 19.13
-     - 19.34
-     - 19.53
+     - 17.88
+     - 18.12
+     - 18.34
+     - 18.55
+     - 18.75
+     - 18.93
+     - 19.10
+     - 19.26
 
-The steps shrink from 0.34 dB (code 0 to 1) to 0.19 dB (code 14 to 15), and
-the range is 4.18 dB. In the trim runs of `make signoff` every sample of the
+The steps shrink from 0.33 dB (code 0 to 1) to 0.16 dB (code 14 to 15), and
+the range is 3.70 dB. In the trim runs of `make signoff` every sample of the
 four corners trimmed to codes 1 to 13.
 
 The gain at 6.5 GHz against code at 27 C and 1.5 V is plotted below for tt,
@@ -1108,9 +1112,10 @@ signoff sim commands that made it.
    * - touchstone.txt
      - `make touchstone` once, and S22 at tt, code 8, read from its file by scikit-rf beside the sp bench's figure
 
-stage_temperature.txt, model_compare.txt, powerup.txt and stage1_loop.txt
-were recorded on the design before stages 2 and 3 and the DAC outputs were
-redrawn for the output match and the drawn returns, and were not run again.
+stage_temperature.txt, model_compare.txt and powerup.txt were recorded on
+the design before the stage-1 bias loop replaced the QR1 mirror, and
+stage1_loop.txt on the design before stages 2 and 3 and the DAC outputs were
+redrawn for the output match and the drawn returns. None was run again.
 
 `make touchstone` writes build/touchstone/ikal_<corner>_code<N>.s2p for the
 four corners and codes 0, 8 and 15 from the sp bench on the extracted core,
